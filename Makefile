@@ -1,0 +1,23 @@
+# jescascadeadc
+
+CONFIG  := signoff/jescascadeadc.toml
+MODE    ?= precise
+CORNER  ?= tt
+PYTHON  ?= python3
+JOBS    ?= $(shell nproc)
+
+.PHONY: sim test unit
+
+# Whole modulator on transistors at one corner, through the decimator RTL
+sim:
+	@case "$(MODE)" in precise|fast) ;; *) echo "MODE is precise or fast"; exit 2;; esac
+	@case "$(CORNER)" in tt|ss|ff|ss_cold) ;; *) echo "CORNER is tt, ss, ff or ss_cold"; exit 2;; esac
+	signoff sim $(CONFIG) modulator_$(MODE) --corner $(CORNER)
+
+# Unit tests of the measuring scripts, then the whole sign-off run and its open items
+test: unit
+	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+unit:
+	$(PYTHON) -m pytest -q tests

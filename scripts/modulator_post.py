@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""Decimated output of a whole-modulator run."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import RailError, emit, rail_guard, read_wrdata  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FULL_SCALE = 0.9
+WORD_SCALE = 2 ** 21
+# A word covers 3 * 128 - 2 cancelled samples, and the cancellation reaches two samples further back
+SPAN = 3 * 128 - 2 + 2
+RTL = ["rtl/cancel.sv", "rtl/sinc3.sv", "rtl/decimator.sv", "benches/replay.sv"]
+SIGNALS = ["clk", "c1", "c2", "rst", "vinp", "vinn", "u1p", "u1n", "u2p", "u2n"]
+
+
+class WindowError(RuntimeError):
+    """The decimated word would rest on samples taken before the reset was released."""
+
+
+def falling_edges(time, clock, threshold):
+    """Times at which the clock falls through the threshold, interpolated."""
+    above = clock > threshold
+    index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    if index.size == 0:
+        raise ValueError("the clock never falls")
+    share = (clock[index] - threshold) / (clock[index] - clock[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sample(time, values, instants):
+    return numpy.interp(instants, time, values)
+
+
+def bitstreams(columns, vdd):
+    """Sample rst, c1 and c2 at each falling clock edge, as the decimator does."""
+    time, clock = columns["clk"]
+    edges = falling_edges(time, clock, vdd / 2)
+    bits = {name: (sample(*columns[name], edges) > vdd / 2).astype(int) for name in ("rst", "c1", "c2")}
+    return edges, bits
+
+
+def release_index(rst):
+    """First sample after the last one taken in reset."""
+    held = numpy.nonzero(rst)[0]
+    if held.size == 0:
+        raise WindowError("the run never held the reset, so nothing marks its release")
+    if held[-1] + 1 >= len(rst):
+        raise WindowError("the reset is never released")
+    return int(held[-1]) + 1
+
+
+def replay(bits, folder):
+    """Run the decimator RTL on the bitstreams in Icarus and return its words as (sample, value)."""
+    folder = Path(folder)
+    stream = folder / "bits.txt"
+    stream.write_text("".join(f"{r} {a} {b}\n" for r, a, b in zip(bits["rst"], bits["c1"], bits["c2"])))
+    binary = folder / "replay.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / path) for path in RTL]], check=True)
+    done = subprocess.run(["vvp", "-n", str(binary), f"+bits={stream}"], check=True, capture_output=True, text=True)
+    return parse_words(done.stdout)
+
+
+def parse_words(text):
+    words, finished = [], False
+    for line in text.splitlines():
+        if line.startswith(("error", "unknown")):
+            raise ValueError(f"decimator replay: {line}")
+        if match := re.fullmatch(r"word sample=(\d+) value=(-?\d+)", line.strip()):
+            words.append((int(match[1]), int(match[2])))
+        elif line.startswith("done samples="):
+            finished = True
+    if not finished:
+        raise ValueError("decimator replay did not finish")
+    return words
+
+
+def first_complete(words, release):
+    """The first word marked valid, refused if its window holds a sample from before the release."""
+    if not words:
+        raise WindowError("the decimator gave no complete word within the run")
+    index, value = words[0]
+    start = index - SPAN + 1
+    if start < release:
+        raise WindowError(f"the word at sample {index} spans samples from {start}, before the release at {release}")
+    return index, value
+
+
+def figures(folder, vdd):
+    """Input, decimated value and error of the first complete word, all in units of full scale."""
+    columns = dict(zip(SIGNALS, read_wrdata(Path(folder) / "modulator.dat", len(SIGNALS))))
+    rail_guard({name: columns[name][1] for name in ("u1p", "u1n", "u2p", "u2n")}, vdd)
+    edges, bits = bitstreams(columns, vdd)
+    release = release_index(bits["rst"])
+    index, value = first_complete(replay(bits, folder), release)
+    window = edges[index - SPAN + 1:index + 1]
+    applied = numpy.mean(sample(*columns["vinp"], window) - sample(*columns["vinn"], window)) / FULL_SCALE
+    decimated = value / WORD_SCALE
+    print(f"first complete word at sample {index}, {index - release} after the release", flush=True)
+    return {"input_fs": applied, "decimated_fs": decimated, "error_pct_fs": 100 * (decimated - applied)}
+
+
+def supply_power_mw(folder, vdd):
+    """Mean supply power from the current that the deck averaged over the run."""
+    path = Path(folder) / "supply.txt"
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    words = path.read_text().split()
+    if len(words) != 1:
+        raise ValueError(f"{path}: expected one number, found {words[:4]}")
+    current = float(words[0])
+    if not numpy.isfinite(current) or current >= 0:
+        raise ValueError(f"{path}: the supply delivered no current ({current})")
+    return -current * vdd * 1e3
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["precise", "fast"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    args = parser.parse_args(argv)
+    if not args.dir or not numpy.isfinite(args.vdd):
+        parser.error("give --dir and --vdd, or run under signoff")
+    print(f"reading the {args.mode}-mode run in {args.dir}", flush=True)
+    try:
+        results = figures(args.dir, args.vdd)
+        if args.mode == "fast":
+            results["power_mw"] = supply_power_mw(args.dir, args.vdd)
+    except (RailError, WindowError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"no figure: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        emit(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
