@@ -5,6 +5,7 @@ jescascadeadc modulator, fast mode, -0.3 of full scale
 .include ../circuits/bias.spice
 .include ../circuits/bootswitch.spice
 .include ../circuits/ota.spice
+.include ../circuits/ota2.spice
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
 .include ../circuits/comparator.spice
@@ -12,15 +13,47 @@ jescascadeadc modulator, fast mode, -0.3 of full scale
 
 .param fclk=4.096e6 period={1/fclk} cycles=450 hold=32 xin=-0.3 speedlevel=1
 
-.options method=gear
+.options method=gear klu
 
 .control
-save v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) i(vdd) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)
+* check that every OTA branch carries current at t = 0
+op
+let branch = vector(22)
+let branch[0] = abs(@m.xdut.xint1.xamp.xtail1.msky130_fd_pr__pfet_01v8[id])
+let branch[1] = abs(@m.xdut.xint1.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[id])
+let branch[2] = abs(@m.xdut.xint1.xamp.xinn.msky130_fd_pr__pfet_01v8_lvt[id])
+let branch[3] = abs(@m.xdut.xint1.xamp.xsinkp1.msky130_fd_pr__nfet_01v8[id])
+let branch[4] = abs(@m.xdut.xint1.xamp.xsinkn1.msky130_fd_pr__nfet_01v8[id])
+let branch[5] = abs(@m.xdut.xint1.xamp.xncasp1.msky130_fd_pr__nfet_01v8[id])
+let branch[6] = abs(@m.xdut.xint1.xamp.xncasn1.msky130_fd_pr__nfet_01v8[id])
+let branch[7] = abs(@m.xdut.xint1.xamp.xpcasp1.msky130_fd_pr__pfet_01v8[id])
+let branch[8] = abs(@m.xdut.xint1.xamp.xpcasn1.msky130_fd_pr__pfet_01v8[id])
+let branch[9] = abs(@m.xdut.xint1.xamp.xtopp1.msky130_fd_pr__pfet_01v8[id])
+let branch[10] = abs(@m.xdut.xint1.xamp.xtopn1.msky130_fd_pr__pfet_01v8[id])
+let branch[11] = abs(@m.xdut.xint2.xamp.xtail1.msky130_fd_pr__pfet_01v8[id])
+let branch[12] = abs(@m.xdut.xint2.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[id])
+let branch[13] = abs(@m.xdut.xint2.xamp.xinn.msky130_fd_pr__pfet_01v8_lvt[id])
+let branch[14] = abs(@m.xdut.xint2.xamp.xsinkp1.msky130_fd_pr__nfet_01v8[id])
+let branch[15] = abs(@m.xdut.xint2.xamp.xsinkn1.msky130_fd_pr__nfet_01v8[id])
+let branch[16] = abs(@m.xdut.xint2.xamp.xncasp1.msky130_fd_pr__nfet_01v8[id])
+let branch[17] = abs(@m.xdut.xint2.xamp.xncasn1.msky130_fd_pr__nfet_01v8[id])
+let branch[18] = abs(@m.xdut.xint2.xamp.xpcasp1.msky130_fd_pr__pfet_01v8[id])
+let branch[19] = abs(@m.xdut.xint2.xamp.xpcasn1.msky130_fd_pr__pfet_01v8[id])
+let branch[20] = abs(@m.xdut.xint2.xamp.xtopp1.msky130_fd_pr__pfet_01v8[id])
+let branch[21] = abs(@m.xdut.xint2.xamp.xtopn1.msky130_fd_pr__pfet_01v8[id])
+let branch_min_ua = vecmin(branch)*1e6
+echo "branch_min_ua = $&branch_min_ua"
+if branch_min_ua < 0.5
+  echo "Error: an OTA branch carries no current at t = 0"
+end
+
+* run the whole modulator, saving only what the post script reads
+save v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) i(vdd) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
 tran 15.2587890625n 109.86328125u
 meas tran supply_current avg i(vdd) from=0 to=109.86328125u
 echo "$&supply_current" > supply.txt
-linearize v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)
-wrdata modulator.dat v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n)
+linearize v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
+wrdata modulator.dat v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
 .endc
 
 .end

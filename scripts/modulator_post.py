@@ -20,7 +20,7 @@ WORD_SCALE = 2 ** 21
 # A word covers 3 * 128 - 2 cancelled samples, and the cancellation reaches two samples further back
 SPAN = 3 * 128 - 2 + 2
 RTL = ["rtl/cancel.sv", "rtl/sinc3.sv", "rtl/decimator.sv", "benches/replay.sv"]
-SIGNALS = ["clk", "c1", "c2", "rst", "vinp", "vinn", "u1p", "u1n", "u2p", "u2n"]
+SIGNALS = ["clk", "c1", "c2", "rst", "vinp", "vinn", "u1p", "u1n", "u2p", "u2n", "vcmi", "sum1a", "sum1b", "sum2a", "sum2b"]
 
 
 class WindowError(RuntimeError):
@@ -37,6 +37,10 @@ def falling_edges(time, clock, threshold):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def rising_edges(time, clock, threshold):
+    return falling_edges(time, -clock, -threshold)
+
+
 def sample(time, values, instants):
     return numpy.interp(instants, time, values)
 
@@ -47,6 +51,22 @@ def bitstreams(columns, vdd):
     edges = falling_edges(time, clock, vdd / 2)
     bits = {name: (sample(*columns[name], edges) > vdd / 2).astype(int) for name in ("rst", "c1", "c2")}
     return edges, bits
+
+
+def summing_shift_mv(columns, vdd, release_time):
+    """Worst distance of either integrator's summing-node common mode from vcmi at the end of phase 2."""
+    time, clock = columns["clk"]
+    step = time[1] - time[0]
+    ends = rising_edges(time, clock, vdd / 2) - step
+    ends = ends[ends > release_time]
+    if ends.size == 0:
+        raise ValueError("no phase 2 ends after the release")
+    reference = sample(*columns["vcmi"], ends)
+    worst = 0.0
+    for first, second in (("sum1a", "sum1b"), ("sum2a", "sum2b")):
+        common = (sample(*columns[first], ends) + sample(*columns[second], ends)) / 2
+        worst = max(worst, float(numpy.max(numpy.abs(common - reference))))
+    return 1e3 * worst
 
 
 def release_index(rst):
@@ -106,7 +126,8 @@ def figures(folder, vdd):
     applied = numpy.mean(sample(*columns["vinp"], window) - sample(*columns["vinn"], window)) / FULL_SCALE
     decimated = value / WORD_SCALE
     print(f"first complete word at sample {index}, {index - release} after the release", flush=True)
-    return {"input_fs": applied, "decimated_fs": decimated, "error_pct_fs": 100 * (decimated - applied)}
+    return {"input_fs": applied, "decimated_fs": decimated, "error_pct_fs": 100 * (decimated - applied),
+            "sum_cm_shift_mv": summing_shift_mv(columns, vdd, edges[release - 1])}
 
 
 def supply_power_mw(folder, vdd):

@@ -33,7 +33,7 @@ def ideal_bits(x, cycles=450, hold=32):
     return rst, c1, c2
 
 
-def write_run(folder, x, outputs=(0.6, 1.2), cycles=450, hold=32, period=1e-6):
+def write_run(folder, x, outputs=(0.6, 1.2), cycles=450, hold=32, period=1e-6, summing=(0.4, 0.4)):
     """A modulator.dat as the deck writes it: each vector beside its time, sampled STEPS times a cycle."""
     rst, c1, c2 = ideal_bits(x, cycles, hold)
     time = numpy.arange(cycles * STEPS) * period / STEPS
@@ -41,8 +41,12 @@ def write_run(folder, x, outputs=(0.6, 1.2), cycles=450, hold=32, period=1e-6):
     high = (time / period - cycle) < 0.5
     stretch = lambda bits: VDD * numpy.asarray(bits, dtype=float)[cycle]  # noqa: E731
     u = numpy.where(high, outputs[0], outputs[1])
+    # The summing nodes sit at their common mode in phase 2 and move elsewhere in phase 1.
+    level = lambda value: numpy.where(high, 0.7, value)  # noqa: E731
     columns = [VDD * high, stretch(c1), stretch(c2), stretch(rst),
-               numpy.full_like(time, 0.9 + 0.45 * x), numpy.full_like(time, 0.9 - 0.45 * x), u, u[::-1], u, u[::-1]]
+               numpy.full_like(time, 0.9 + 0.45 * x), numpy.full_like(time, 0.9 - 0.45 * x), u, u[::-1], u, u[::-1],
+               numpy.full_like(time, 0.4), level(summing[0] + 0.01), level(summing[0] - 0.01),
+               level(summing[1] + 0.02), level(summing[1] - 0.02)]
     table = numpy.column_stack([part for column in columns for part in (time, column)])
     numpy.savetxt(Path(folder) / "modulator.dat", table)
 
@@ -133,3 +137,9 @@ def test_full_fast_run_prints_every_figure(tmp_path, capsys):
     out = capsys.readouterr().out
     for name in ("input_fs", "decimated_fs", "error_pct_fs", "power_mw"):
         assert f"{name} = " in out
+
+
+@pytest.mark.parametrize("summing, expected", [((0.4, 0.4), 0.0), ((0.43, 0.41), 30.0), ((0.39, 0.46), 60.0)])
+def test_summing_common_mode_shift_is_the_worst_of_both_loops(tmp_path, summing, expected):
+    write_run(tmp_path, 0.3, summing=summing)
+    assert modulator_post.figures(tmp_path, VDD)["sum_cm_shift_mv"] == pytest.approx(expected, abs=1e-6)

@@ -1,0 +1,111 @@
+jescascadeadc clock generator timing
+
+.include ../circuits/clockgen.spice
+
+.param fclk=4.096e6 period={1/fclk}
+.csparam period={period}
+
+.options method=gear
+
+Vdd vdd 0 {vdd}
+
+* clock through the source's own resistance, 0.5 ns edges
+Vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n {period/2-0.5n} {period})
+Rclk clk_source clk 100
+cwire_clk clk 0 20f
+
+xdut clk p1 p1d p2 p2d p1b p1db p2b p2db vdd 0 clockgen
+
+* switch gate loads, 1.5 pF a phase and half that on each complement
+XCp1 p1 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCp1d p1d 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCp2 p2 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCp2d p2d 0 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCp1b p1b 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCp1db p1db 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCp2b p2b 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCp2db p2db 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+
+.control
+save v(vdd) v(p1) v(p1d) v(p2) v(p2d) v(p1b) v(p1db) v(p2b) v(p2db)
+tran 20p 760n
+
+* set levels from the supply
+let half = v(vdd)[0]/2
+let low = v(vdd)[0]/10
+let high = v(vdd)[0]*9/10
+
+* measure the third cycle, p1 falling after 300 ns and rising after 450 ns
+* Every result starts at -1 because a failed meas keeps the value it had.
+foreach name gap12 gap21 gap12b gap21b delay1 delay2 width2 rise1 fall1 rise2 fall2 rise1d fall1d rise2d fall2d rise1b fall1b rise2b fall2b
+  let $name = -1
+end
+meas tran gap12 trig v(p1d) val=$&half fall=1 td=300n targ v(p2) val=$&half rise=1 td=300n
+meas tran gap21 trig v(p2d) val=$&half fall=1 td=450n targ v(p1) val=$&half rise=1 td=450n
+meas tran gap12b trig v(p1db) val=$&half rise=1 td=300n targ v(p2b) val=$&half fall=1 td=300n
+meas tran gap21b trig v(p2db) val=$&half rise=1 td=450n targ v(p1b) val=$&half fall=1 td=450n
+meas tran delay1 trig v(p1) val=$&half fall=1 td=300n targ v(p1d) val=$&half fall=1 td=300n
+meas tran delay2 trig v(p2) val=$&half fall=1 td=450n targ v(p2d) val=$&half fall=1 td=450n
+meas tran width2 trig v(p2) val=$&half rise=1 td=300n targ v(p2) val=$&half fall=1 td=300n
+
+* measure edges from 10 to 90 percent
+meas tran rise1 trig v(p1) val=$&low rise=1 td=450n targ v(p1) val=$&high rise=1 td=450n
+meas tran fall1 trig v(p1) val=$&high fall=1 td=300n targ v(p1) val=$&low fall=1 td=300n
+meas tran rise2 trig v(p2) val=$&low rise=1 td=300n targ v(p2) val=$&high rise=1 td=300n
+meas tran fall2 trig v(p2) val=$&high fall=1 td=450n targ v(p2) val=$&low fall=1 td=450n
+meas tran rise1d trig v(p1d) val=$&low rise=1 td=450n targ v(p1d) val=$&high rise=1 td=450n
+meas tran fall1d trig v(p1d) val=$&high fall=1 td=300n targ v(p1d) val=$&low fall=1 td=300n
+meas tran rise2d trig v(p2d) val=$&low rise=1 td=300n targ v(p2d) val=$&high rise=1 td=300n
+meas tran fall2d trig v(p2d) val=$&high fall=1 td=450n targ v(p2d) val=$&low fall=1 td=450n
+meas tran rise1b trig v(p1b) val=$&low rise=1 td=300n targ v(p1b) val=$&high rise=1 td=300n
+meas tran fall1b trig v(p1b) val=$&high fall=1 td=450n targ v(p1b) val=$&low fall=1 td=450n
+meas tran rise2b trig v(p2b) val=$&low rise=1 td=450n targ v(p2b) val=$&high rise=1 td=450n
+meas tran fall2b trig v(p2b) val=$&high fall=1 td=300n targ v(p2b) val=$&low fall=1 td=300n
+
+* check that every measurement succeeded
+let failed = 0
+foreach name gap12 gap21 gap12b gap21b delay1 delay2 width2 rise1 fall1 rise2 fall2 rise1d fall1d rise2d fall2d rise1b fall1b rise2b fall2b
+  if $name = -1
+    echo "$name failed"
+    let failed = failed + 1
+  end
+end
+
+* reduce to worst cases
+let gap_min = gap12
+foreach name gap21 gap12b gap21b
+  if $name < gap_min
+    let gap_min = $name
+  end
+end
+let rise_max = rise1
+foreach name rise2 rise1d rise2d rise1b rise2b
+  if $name > rise_max
+    let rise_max = $name
+  end
+end
+let fall_max = fall1
+foreach name fall2 fall1d fall2d fall1b fall2b
+  if $name > fall_max
+    let fall_max = $name
+  end
+end
+
+* print in ns
+if failed = 0
+  let gap_min_ns = gap_min*1e9
+  let delay_p1_p1d_ns = delay1*1e9
+  let delay_p2_p2d_ns = delay2*1e9
+  let phase2_loss_ns = (period/2 - width2)*1e9
+  let rise_max_ns = rise_max*1e9
+  let fall_max_ns = fall_max*1e9
+  echo "gap_min_ns = $&gap_min_ns"
+  echo "delay_p1_p1d_ns = $&delay_p1_p1d_ns"
+  echo "delay_p2_p2d_ns = $&delay_p2_p2d_ns"
+  echo "phase2_loss_ns = $&phase2_loss_ns"
+  echo "rise_max_ns = $&rise_max_ns"
+  echo "fall_max_ns = $&fall_max_ns"
+end
+.endc
+
+.end

@@ -1,0 +1,78 @@
+jescascadeadc OTA gain from a clocked integrator walk
+
+.include ../circuits/clockgen.spice
+.include ../circuits/bias.spice
+.include ../circuits/bootswitch.spice
+.include ../circuits/ota.spice
+.include ../circuits/integrator1.spice
+.include ../circuits/integrator2.spice
+
+* The input stays at zero for rest cycles while the CMFB settles out of reset. The output then
+* walks to -0.85 V in a few large steps and climbs to +0.85 V in steps of 25 mV.
+.param period=976.5625n speedlevel=0
+.param hold=4 rest=24 walk=5 xwalk=-0.34 xramp=0.05
+.param start={(hold+rest-1+0.75)*period} climb={(hold+rest+walk-1+0.75)*period}
+
+* supply and references
+Vdd vdd 0 {vdd}
+Vrefp refp_source 0 1.35
+Rrefp refp_source vrefp 20
+Vrefn refn_source 0 0.45
+Rrefn refn_source vrefn 20
+
+* clock, phase 1 first
+Vclk clk_source 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
+Rclk clk_source clk 50
+xclock clk p1 p1d p2 p2d p1b p1db p2b p2db vdd 0 clockgen
+
+* bias
+Vspeed speed_source 0 {speedlevel*vdd}
+Rspeed speed_source speed 1k
+xbias speed vbp vbpc vbn vbnc vocm vcmi vdd 0 bias
+
+* reset, released in phase 2
+Vrst rst_source 0 pwl(0 {vdd} {(hold-0.25)*period} {vdd} {(hold-0.25)*period+1n} 0)
+Rrst rst_source rst 1k
+
+* input steps in mid phase 2
+Vinp inp_source 0 pwl(0 0.9 {start} 0.9 {start+1n} {0.9+xwalk/2} {climb} {0.9+xwalk/2} {climb+1n} {0.9+xramp/2})
+Rinp inp_source vinp 100
+Vinn inn_source 0 pwl(0 0.9 {start} 0.9 {start+1n} {0.9-xwalk/2} {climb} {0.9-xwalk/2} {climb+1n} {0.9-xramp/2})
+Rinn inn_source vinn 100
+
+* DAC idle
+Rdpos dpos 0 1k
+Rdneg dneg 0 1k
+
+xint1 vinp vinn u1p u1n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db
++ dpos dneg rst vdd 0 integrator1
+
+* next stage, held in reset so that it only samples u1
+xint2 u1p u1n u2p u2n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db
++ dpos dneg vdd vdd 0 integrator2
+
+* comparator input
+Xcomparatorp u1p 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+Xcomparatorn u1n 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+cwire_u1p u1p 0 20f
+cwire_u1n u1n 0 20f
+
+* Gear integration, to keep trapezoidal ringing at the switch edges out of the readings
+.options method=gear
+
+.control
+save v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vdd)
+
+* precise mode, 1.024 MHz
+tran 4n 98.6328125u
+wrdata gain_precise.dat v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vdd)
+
+* fast mode, 4.096 MHz
+alterparam period=244.140625n
+alterparam speedlevel=1
+reset
+tran 2n 24.658203125u
+wrdata gain_fast.dat v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vdd)
+.endc
+
+.end

@@ -1,0 +1,91 @@
+* Non-overlapping clock generator
+
+* short delay, sets p1 to p1d
+.subckt clockgen_delay_short in out vdd vss
+Xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long channel sets the delay
+Xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel sets the delay
+Xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long channel sets the delay
+Xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel sets the delay
+Xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long channel sets the delay
+Xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel sets the delay
+Xp4 out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.8 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long channel sets the delay
+Xn4 out n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel sets the delay
+.ends clockgen_delay_short
+
+* long delay, sets the non-overlap gap
+.subckt clockgen_delay_long in out vdd vss
+Xp1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long channel sets the delay
+Xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel sets the delay
+Xp2 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long channel sets the delay
+Xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel sets the delay
+Xp3 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long channel sets the delay
+Xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel sets the delay
+Xp4 out n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1.3 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long channel sets the delay
+Xn4 out n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel sets the delay
+.ends clockgen_delay_long
+
+* two-input NOR
+.subckt clockgen_nor a b out vdd vss
+Xpa middle a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the NMOS
+Xpb out b middle vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, twice the NMOS
+Xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives one small inverter
+Xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ drives one small inverter
+.ends clockgen_nor
+
+* phase driver into 1.5 pF, true and complement outputs
+.subckt clockgen_driver in out outb vdd vss
+
+* true output, two stages
+Xp1 inb in vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fan-out of four
+Xn1 inb in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ fan-out of four
+Xp2 out inb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.4 ns rise into 1.5 pF at ss_cold
+Xn2 out inb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 ns fall into 1.5 pF at ss_cold
+
+* complement output, three stages
+Xp3 first in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, keeps the input load low
+Xn3 first in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, keeps the input load low
+Xp4 second first vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ fan-out of four
+Xn4 second first vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ fan-out of four
+Xp5 outb second vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as the true output
+Xn5 outb second vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the true output
+
+.ends clockgen_driver
+
+.subckt clockgen clk p1 p1d p2 p2d p1b p1db p2b p2db vdd vss
+
+* buffer the clock input
+Xpin clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the clock net
+Xnin clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ small load on the clock net
+Xpbuf clkbuf clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the input inverter
+Xnbuf clkbuf clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ matches the input inverter
+
+* phase 1 enable, held off until p2d has fallen
+* The feedback is taken from the loaded p2d output, so the gap includes the driver delay whatever the load.
+Xwait1 p2d late2 vdd vss clockgen_delay_long
+Xgate1 clkb late2 one vdd vss clockgen_nor
+
+* stretch the falling edge of p1d
+Xdelay1 one onelate vdd vss clockgen_delay_short
+Xor1 one onelate oned_b vdd vss clockgen_nor
+Xrestorep1 oned oned_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the NOR output
+Xrestoren1 oned oned_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ restores the NOR output
+
+* drive phase 1
+Xdrive1 one p1 p1b vdd vss clockgen_driver
+Xdrive1d oned p1d p1db vdd vss clockgen_driver
+
+* phase 2 enable, held off until p1d has fallen
+Xwait2 p1d late1 vdd vss clockgen_delay_long
+Xgate2 clkbuf late1 two vdd vss clockgen_nor
+
+* stretch the falling edge of p2d
+Xdelay2 two twolate vdd vss clockgen_delay_short
+Xor2 two twolate twod_b vdd vss clockgen_nor
+Xrestorep2 twod twod_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores the NOR output
+Xrestoren2 twod twod_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ restores the NOR output
+
+* drive phase 2
+Xdrive2 two p2 p2b vdd vss clockgen_driver
+Xdrive2d twod p2d p2db vdd vss clockgen_driver
+
+.ends clockgen

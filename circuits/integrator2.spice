@@ -1,0 +1,112 @@
+* Second integrator, gain 0.4
+.subckt integrator2 vinp vinn outp outn vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d
++ p1b p1db p2b p2db dpos dneg rst vdd vss
+
+* Amplifier
+Xamp sumb suma outp outn vocm cmfb vbp vbpc vbn vbnc p1 p2 p1b p2b vdd vss ota2
+
+* Sampling capacitors, 4 units per side
+Xsamplea1 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xsamplea2 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xsamplea3 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xsamplea4 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xsampleb1 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xsampleb2 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xsampleb3 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xsampleb4 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+
+* Integrating capacitors, 10 units per side
+Xintegratea1 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegratea2 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegratea3 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegratea4 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegratea5 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegratea6 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegratea7 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegratea8 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegratea9 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegratea10 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegrateb1 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegrateb2 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegrateb3 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegrateb4 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegrateb5 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegrateb6 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegrateb7 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegrateb8 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegrateb9 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegrateb10 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+
+* DAC capacitors
+Xdac1 dac1p dac1n sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ Cd = Cs/4, one unit
+Xdac2 dac2p dac2n sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ Cd = Cs/4, one unit
+
+* Common-mode return capacitors
+Xreturna1 returna vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against the plate strays
+Xreturna2 returna vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against the plate strays
+Xreturnb1 returnb vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against the plate strays
+Xreturnb2 returnb vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against the plate strays
+
+* Sample the input
+Xinputa vinp bottoma p1d p1db vdd vss bootswitch
+Xinputb vinn bottomb p1d p1db vdd vss bootswitch
+Xvcmia topa p1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small against the sampling time constant at vcmi
+Xvcmib topb p1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small against the sampling time constant at vcmi
+
+* Integrate
+Xshare bottoma bottomb p2d p2db vdd vss bootswitch
+Xsuma topa p2 suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low resistance inside the integrating loop
+Xsumb topb p2 sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low resistance inside the integrating loop
+
+* Precharge the DAC
+Xrefp1 dac1p p1b vrefp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS passes vrefp with full gate drive
+Xrefn1 dac1n p1 vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS passes vrefn
+Xrefp2 dac2n p1b vrefp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS passes vrefp with full gate drive
+Xrefn2 dac2p p1 vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS passes vrefn
+
+* Connect the DAC straight or crossed
+Xdpos1p dac1p dpos suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ summing nodes sit at vcmi, NMOS is enough
+Xdpos1n dac1n dpos sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ summing nodes sit at vcmi, NMOS is enough
+Xdpos2n dac2n dpos suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ summing nodes sit at vcmi, NMOS is enough
+Xdpos2p dac2p dpos sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ summing nodes sit at vcmi, NMOS is enough
+Xdneg1p dac1p dneg sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ summing nodes sit at vcmi, NMOS is enough
+Xdneg1n dac1n dneg suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ summing nodes sit at vcmi, NMOS is enough
+Xdneg2n dac2n dneg sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ summing nodes sit at vcmi, NMOS is enough
+Xdneg2p dac2p dneg suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ summing nodes sit at vcmi, NMOS is enough
+
+* Return the summing-node common mode to vcmi
+* Only plate strays carry common-mode charge in phase 2, so a small capacitor
+* charged to vcmi in phase 1 and shared in phase 2 holds the summing nodes there.
+Xreturnvcmia returna p1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small capacitor, a slow path is enough
+Xreturnvcmib returnb p1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small capacitor, a slow path is enough
+Xreturnsuma returna p2 suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small capacitor, a slow path is enough
+Xreturnsumb returnb p2 sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small capacitor, a slow path is enough
+
+* Invert reset
+Xresetp rstb rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+Xresetn rstb rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+
+* Reset the outputs, summing nodes and common-mode feedback
+Xshortn outp rst outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for mid-supply outputs
+Xshortp outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for mid-supply outputs
+Xcleara suma rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
+Xclearb sumb rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
+* Tie cmfb to the shorted outputs rather than to vbn. The sinks then close a continuous
+* common-mode loop, which holds the outputs near vbn through reset, where a fixed gate on
+* cmfb would leave their level to the current mismatch and let them run to a rail.
+Xholdn cmfb rst outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
+Xholdp cmfb rstb outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
+
+* Estimated wire loads
+Cwire_bottoma bottoma vss 10f
+Cwire_bottomb bottomb vss 10f
+Cwire_dac1p dac1p vss 8f
+Cwire_dac1n dac1n vss 8f
+Cwire_dac2p dac2p vss 8f
+Cwire_dac2n dac2n vss 8f
+Cwire_suma suma vss 10f
+Cwire_sumb sumb vss 10f
+Cwire_outp outp vss 10f
+Cwire_outn outn vss 10f
+
+.ends integrator2

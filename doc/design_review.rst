@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and again later by reading the plan
+against the specification. Each finding is a concrete case that breaks the plan. The
+table gives its severity, the fix taken and the test or run that covers it. Where that
+test does not exist yet, the table says so, and the case stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - At ss_cold and 1.62 V a transmission gate at 0.9 V sees about 0.72 V of gate drive
+       against a threshold near 0.93 V, so input, bottom-plate, common-mode and loop 2
+       sampling switches stay in weak inversion and settling and the DC row fail.
+     - Blocks binding rows
+     - Summing nodes at vcmi (about 0.4 V) with a PMOS-input OTA and NMOS switches there.
+       PMOS and NMOS switches at vrefp and vrefn. Bootstrapped switches for the input, u1
+       and the bottom-plate shorts. A floating-pair DAC with no mid-supply switch.
+     - ``settling`` and ``modulator_dc`` rows at ss_cold. The settling bench prints the
+       on-resistance of each switch kind. The crossing sweep outside CI has not been run.
+   * - R2
+     - ``.op`` and ``.ac`` leave the switched-capacitor CMFB node and the summing nodes on
+       leakage alone, so the outputs sit at a rail and gain and phase margin are void.
+     - Blocks binding rows
+     - Gain from a clocked transient. Phase margin after a clocked transient has settled
+       the CMFB node in the same deck. No figure from an operating point that ngspice
+       chose. Every bench prints nothing when an OTA output is within 0.3 V of a rail.
+     - ``gain`` and ``loop`` rows at every corner. Unit test of the rail guard
+       (``tests/test_modulator_post.py``).
+   * - R3
+     - Fast-mode settling at a 60 degree margin takes 11.2 tau to 0.02 %, so the budget
+       lands at 129 to 132 ns against the 122.07 ns limit, worse at ss.
+     - Blocks a binding row
+     - Two-pole budget at a 70 degree target, gm1 of 0.85 mS at tt, slew current taken
+       at ss_cold, clock gap budgeted at ss_cold.
+     - ``settling`` row at every corner.
+   * - R4
+     - Phase margin checked only in the integrating phase of OTA1. In the holding phase
+       beta is near 1 and the load small, which leaves 25 to 50 degrees.
+     - Blocks the phase-margin requirement
+     - The least margin over both OTAs, both phases and both modes is the figure.
+     - ``loop`` rows at every corner.
+   * - R5
+     - The 450-cycle run leaves 66 cycles of slack. CMFB recovery and a free-running
+       decimation counter put junk samples into the window or the output past the run.
+     - Blocks the DC and agreement rows
+     - Start from the operating point with the supply on, check OTA currents at t = 0,
+       hold rst for 32 cycles, release the decimator with rst (first complete word at
+       sample 385 after the release, cycle 417), refuse a window that holds an earlier
+       sample.
+     - The modulator post script. Unit test that a window with an early sample fails
+       (``tests/test_modulator_post.py``).
+   * - R6
+     - Nine long transistor runs and 28 model runs push CI past an hour on 8 cores.
+     - Blocks CI
+     - The DC and agreement rows share one command bench. Long rows run first. Three
+       mismatch samples. Long decks save only what they read.
+     - CPU time of one run and of the whole CI recorded in the README.
+   * - R7
+     - DAC plate parasitics make the DAC gain about 1 % higher than the input gain, which
+       a model with a single gain misses.
+     - Blocks the agreement row
+     - The model takes separate input and DAC gains from integrator1 runs.
+     - Not built yet. The model and the ``agreement`` row are pending.
+   * - R8
+     - A pessimistic noise budget would let a planted 60 dB gain fault pass unnoticed.
+     - Risk to the fault check
+     - Budget from behavioural runs. Gain targets 63 dB precise and 58 dB fast. The
+       model-figure fault cuts OTA1 gain below about 48 dB and is aimed at ``sndr_fast``.
+     - Not built yet. The model and its fault are pending.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - S1
+     - Nothing sets the common mode of the summing nodes. In phase 2 the shorted Cs bottom
+       plates and the DAC plates float, so plate strays (about 12.5 fC a cycle) lift the
+       summing nodes towards a stray-defined level. At power-up an empty Ci leaves them
+       near the output level, where their NMOS switches barely conduct.
+     - Blocks binding rows at ss_cold
+     - A switched capacitor on each summing node, large against the plate strays, returns
+       its common mode to vcmi every cycle in both integrators. Reset connects both
+       summing nodes to vcmi and holds the CMFB node at its reference.
+     - See the status below.
+   * - S2
+     - A decision taken as p2 falls can reverse the DAC pair while p2d still holds it on
+       the summing nodes. A full swap injects 2 Vos whenever the decision changes, a
+       second harmonic near -54 dB at -6 dBFS.
+     - Blocks the SNDR rows
+     - The comparators are clocked by p1, which rises only after p2d has fallen, and the
+       steering gates are enabled by p2d. A decision can only change with the DAC
+       switches open.
+     - See the status below.
+   * - S3
+     - The untrimmed DC error is never checked with transistor mismatch. A part with
+       -4 mV of OTA1 offset lands near -1.2 % of full scale at +0.3 FS.
+     - Blocks the DC row on real parts
+     - A short integrator1 bench with fixed-seed transistor mismatch at every corner,
+       holding the input-referred offset plus the nominal DC error within 1 % of full scale.
+     - See the status below.

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""Settling time of the first integrator after a full-scale DAC step."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from waves import RailError, emit, rail_guard, read_wrdata  # noqa: E402
+
+SIGNALS = ("p2", "rst", "outp", "outn", "vdd")
+SWITCHES = ("input", "share", "sum", "vrefp", "vrefn", "dac", "cmfb")
+SWITCH_SIGNALS = ("p1d", "p2", "vdd") + SWITCHES
+# each copy has 10 mV across it; the bootstrapped ones are read at the end of their own phase
+PROBE_VOLTS = 0.01
+PHASE = {"input": "p1d", "share": "p2"}
+TOLERANCE = 2e-4
+MARGIN = 1e-9
+
+
+def crossings(time, values, threshold, rising):
+    """Times at which a signal crosses the threshold in one direction, interpolated."""
+    above = values > threshold
+    index = numpy.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    share = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def phases2(columns, vdd):
+    """Start and end of every phase 2 that begins after the reset is released."""
+    time, p2 = columns["p2"]
+    starts = crossings(time, p2, vdd / 2, rising=True)
+    ends = crossings(time, p2, vdd / 2, rising=False)
+    release = crossings(*columns["rst"], vdd / 2, rising=False)
+    if release.size == 0:
+        raise ValueError("the reset is never released")
+    pairs = []
+    for start in starts[starts > release[-1]]:
+        later = ends[ends > start]
+        if later.size:
+            pairs.append((start, later[0]))
+    if not pairs:
+        raise ValueError("no complete phase 2 after the reset")
+    return pairs
+
+
+def settle_time(time, output, start, end, tolerance=TOLERANCE):
+    """Time from start until the output stays within tolerance of its value at the end of the phase."""
+    final = numpy.interp(end - MARGIN, time, output)
+    inside = (time >= start) & (time <= end - MARGIN)
+    if inside.sum() < 10:
+        raise ValueError("too few points in the step phase")
+    stretch_time = time[inside]
+    error = numpy.abs(output[inside] - final)
+    limit = tolerance * abs(final)
+    outside = numpy.nonzero(error > limit)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last + 1 >= stretch_time.size:
+        return end - MARGIN - start
+    # interpolate the instant the error falls through the limit
+    before, after = error[last], error[last + 1]
+    share = (before - limit) / (before - after)
+    return stretch_time[last] + share * (stretch_time[last + 1] - stretch_time[last]) - start
+
+
+def step_settling_ns(path):
+    columns = dict(zip(SIGNALS, read_wrdata(path, len(SIGNALS))))
+    vdd = float(numpy.median(columns["vdd"][1]))
+    time = columns["outp"][0]
+    outp, outn = columns["outp"][1], numpy.interp(time, *columns["outn"])
+    output = outp - outn
+    pairs = phases2(columns, vdd)
+    steps = [abs(numpy.interp(end - MARGIN, time, output) - numpy.interp(start, time, output)) for start, end in pairs]
+    start, end = pairs[int(numpy.argmax(steps))]
+    # judge the levels that the outputs settle to, not the kick at the start of a phase
+    settled = numpy.array([instant for start, end in pairs for instant in (start - MARGIN, end - MARGIN)])
+    rail_guard({"outp": numpy.interp(settled, time, outp), "outn": numpy.interp(settled, time, outn)}, vdd)
+    return 1e9 * settle_time(time, output, start, end)
+
+
+def switch_resistances(path):
+    columns = dict(zip(SWITCH_SIGNALS, read_wrdata(path, len(SWITCH_SIGNALS))))
+    vdd = float(numpy.median(columns["vdd"][1]))
+    resistances = {}
+    for name in SWITCHES:
+        time, current = columns[name]
+        clock = PHASE.get(name)
+        if clock:
+            ends = crossings(*columns[clock], vdd / 2, rising=False)
+            if ends.size == 0:
+                raise ValueError(f"{clock} never falls")
+            instant = ends[-1] - MARGIN
+        else:
+            instant = time[-1]
+        level = abs(float(numpy.interp(instant, time, current)))
+        if level == 0:
+            raise ValueError(f"no current through the {name} switch copy")
+        resistances[name] = PROBE_VOLTS / level
+    return resistances
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(parser.parse_args(argv).folder)
+    try:
+        print(f"reading {folder / 'settling.dat'}", file=sys.stderr)
+        settle = step_settling_ns(folder / "settling.dat")
+        print(f"reading {folder / 'switches.dat'}", file=sys.stderr)
+        resistances = switch_resistances(folder / "switches.dat")
+    except (ValueError, RailError) as error:
+        print(f"settling_post: {error}", file=sys.stderr)
+        return 1
+    emit("settle_ns", settle)
+    for name in SWITCHES:
+        emit(f"ron_{name}_ohm", resistances[name])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,110 @@
+"""Tests of the settling post script on made-up step responses."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import settling_post  # noqa: E402
+
+PERIOD = 244e-9
+STEP = 0.05e-9
+
+
+def write_steps(path, steps, vdd=1.8, common=0.9, hold=2):
+    """Write settling.dat: reset, then one exponential step (start, end, tau) in phase 2 of each cycle."""
+    cycles = hold + len(steps) + 1
+    time = numpy.arange(0, cycles * PERIOD, STEP)
+    cycle = numpy.floor(time / PERIOD).astype(int)
+    within = time - cycle * PERIOD
+    p2 = numpy.where((within > PERIOD / 2) & (within < PERIOD - 1e-9), vdd, 0.0)
+    rst = numpy.where(time < (hold - 0.25) * PERIOD, vdd, 0.0)
+    output = numpy.zeros_like(time)
+    level = 0.0
+    for index, (start, end, tau) in enumerate(steps):
+        number = hold + index
+        begin = number * PERIOD + PERIOD / 2
+        output[(time >= number * PERIOD) & (time < begin)] = start
+        phase = (time >= begin) & (time < (number + 1) * PERIOD)
+        output[phase] = end - (end - start) * numpy.exp(-(time[phase] - begin) / tau)
+        level = end
+    output[time >= (hold + len(steps)) * PERIOD] = level
+    columns = [p2, rst, common + output / 2, common - output / 2, numpy.full_like(time, vdd)]
+    numpy.savetxt(path, numpy.column_stack([numpy.column_stack([time, column]) for column in columns]))
+
+
+def write_switches(path, resistances, vdd=1.8):
+    """Write switches.dat with the probe currents that the given resistances draw."""
+    time = numpy.arange(0, 4 * PERIOD, 1e-9)
+    within = time % PERIOD
+    p1d = numpy.where(within < PERIOD / 2 - 1e-9, vdd, 0.0)
+    p2 = numpy.where((within > PERIOD / 2) & (within < PERIOD - 2e-9), vdd, 0.0)
+    columns = [p1d, p2, numpy.full_like(time, vdd)]
+    for name in settling_post.SWITCHES:
+        on = {"input": p1d, "share": p2}.get(name, numpy.full_like(time, vdd)) > vdd / 2
+        columns.append(numpy.where(on, -0.01 / resistances[name], 0.0))
+    numpy.savetxt(path, numpy.column_stack([numpy.column_stack([time, column]) for column in columns]))
+
+
+RESISTANCES = {"input": 240.0, "share": 230.0, "sum": 220.0, "vrefp": 1500.0, "vrefn": 630.0, "dac": 280.0, "cmfb": 3200.0}
+
+
+def figures(capsys):
+    printed = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+
+
+def expected_ns(start, end, tau):
+    return tau * math.log(abs(end - start) / (settling_post.TOLERANCE * abs(end))) * 1e9
+
+
+def test_exponential_step(tmp_path, capsys):
+    print("0.9 V step with an 8 ns time constant")
+    write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 8e-9)])
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["settle_ns"] == pytest.approx(expected_ns(-0.45, 0.45, 8e-9), abs=0.5)
+    for name, value in RESISTANCES.items():
+        assert found[f"ron_{name}_ohm"] == pytest.approx(value, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_step_is_taken(tmp_path, capsys, order):
+    print("small slow step and large fast step, order", order)
+    steps = [(-0.1, 0.1, 12e-9), (0.1, -0.8, 6e-9)] if order == 0 else [(0.1, 0.9, 6e-9), (0.9, 0.7, 12e-9)]
+    write_steps(tmp_path / "settling.dat", steps)
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 0
+    large = steps[1] if order == 0 else steps[0]
+    assert figures(capsys)["settle_ns"] == pytest.approx(expected_ns(*large), abs=0.5)
+
+
+def test_rail_prints_nothing(tmp_path, capsys):
+    print("output common mode 0.2 V from ground")
+    write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 8e-9)], common=0.45)
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 1
+    assert figures(capsys) == {}
+
+
+def test_missing_switches_fail(tmp_path, capsys):
+    print("switch probes missing")
+    write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 8e-9)])
+    assert settling_post.main([str(tmp_path)]) == 1
+    assert figures(capsys) == {}
+
+
+def test_garbled_settling_fails(tmp_path, capsys):
+    print("settling file with a word in it")
+    write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 8e-9)])
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    path = tmp_path / "settling.dat"
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = "nan-ish garbage"
+    path.write_text("\n".join(lines) + "\n")
+    assert settling_post.main([str(tmp_path)]) == 1
+    assert figures(capsys) == {}
