@@ -4,6 +4,7 @@ jescascadeadc OTA gain from a clocked integrator walk
 .include ../circuits/bias.spice
 .include ../circuits/bootswitch.spice
 .include ../circuits/ota.spice
+.include ../circuits/ota2.spice
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
 

@@ -1,4 +1,5 @@
 Loop gain and phase margin of both OTAs
+* Written by benches/loop_generator.py: change the generator and run it again, not this deck.
 
 .include ../circuits/bias.spice
 .include ../circuits/ota.spice

@@ -4,6 +4,7 @@ jescascadeadc first integrator settling after a full-scale DAC step
 .include ../circuits/bias.spice
 .include ../circuits/bootswitch.spice
 .include ../circuits/ota.spice
+.include ../circuits/ota2.spice
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
 

@@ -16,7 +16,11 @@ FINAL_SPAN = 4e-6
 
 
 class StartupError(RuntimeError):
-    """The bias did not reach a usable current."""
+    """The record cannot give a start-up time."""
+
+
+class NotSettled(StartupError):
+    """The bias did not reach a usable, steady current within the record."""
 
 
 def settle_time(time, current, nominal):
@@ -32,13 +36,13 @@ def settle_time(time, current, nominal):
         raise StartupError("record too short to take a final value")
     final = float(current[time >= time[-1] - FINAL_SPAN].mean())
     if not 0.5 * nominal <= final <= 2.0 * nominal:
-        raise StartupError(f"final current {final * 1e6:.3g} uA, expected near {nominal * 1e6:.3g} uA")
+        raise NotSettled(f"final current {final * 1e6:.3g} uA, expected near {nominal * 1e6:.3g} uA")
     outside = numpy.flatnonzero(numpy.abs(current - final) > TOLERANCE * final)
     if outside.size == 0:
         return float(time[0]), final
     last = int(outside[-1])
     if last == time.size - 1:
-        raise StartupError("current still outside 2% at the end of the record")
+        raise NotSettled("current still outside 2% at the end of the record")
     return float(time[last + 1]), final
 
 
@@ -48,8 +52,13 @@ def main(folder):
     columns = read_wrdata(path, len(MODES))
     worst = 0.0
     for (mode, nominal), (time, current) in zip(MODES, columns):
-        settled, final = settle_time(time, current, nominal)
-        print(f"{mode}: unit current {final * 1e6:.3f} uA, settled at {settled * 1e6:.3f} us", flush=True)
+        # Report a bias that never settles as the record length, a lower bound that fails the row
+        try:
+            settled, final = settle_time(time, current, nominal)
+            print(f"{mode}: unit current {final * 1e6:.3f} uA, settled at {settled * 1e6:.3f} us", flush=True)
+        except NotSettled as error:
+            settled = float(time[-1])
+            print(f"{mode}: not settled within the record ({error}), so the figure is the record length", flush=True)
         worst = max(worst, settled)
     emit("settle_us", worst * 1e6)
 

@@ -73,27 +73,37 @@ def test_worst_mode_is_reported(tmp_path, order, capsys):
     assert figure == pytest.approx(expected(*slow) * 1e6, abs=0.05)
 
 
-def test_core_that_never_starts_gives_no_figure(tmp_path):
-    print("checking a core stuck at zero current")
+@pytest.mark.parametrize("stuck_mode", ["precise", "fast", "both"])
+def test_core_that_never_starts_gives_the_record_length(tmp_path, stuck_mode):
+    print(f"checking a core stuck at zero current in {stuck_mode} mode")
     time = numpy.arange(0.0, END + STEP / 2, STEP)
     stuck = (time, numpy.full_like(time, 5e-12))
-    write_waves(tmp_path, stuck, stuck)
+    precise = stuck if stuck_mode in ("precise", "both") else settling(6e-6, 1e-6, 5e-6)
+    fast = stuck if stuck_mode in ("fast", "both") else settling(6e-6, 1e-6, 20e-6)
+    write_waves(tmp_path, precise, fast)
     result = run_script(tmp_path)
-    assert result.returncode != 0
-    assert "settle_us" not in result.stdout
+    assert result.returncode == 0
+    assert float(result.stdout.split("settle_us =")[1]) == pytest.approx(END * 1e6, abs=0.05)
 
 
-def test_current_twice_too_high_gives_no_figure():
+def test_current_twice_too_high_is_not_settled():
     print("checking a current far above the unit current")
     time, current = settling(6e-6, 1e-6, 11e-6)
-    with pytest.raises(startup_post.StartupError):
+    with pytest.raises(startup_post.NotSettled):
         startup_post.settle_time(time, current, 5e-6)
 
 
-def test_negative_current_gives_no_figure():
+def test_negative_current_is_not_settled():
     print("checking a current of the wrong sign")
     time, current = settling(6e-6, 1e-6, -5e-6)
-    with pytest.raises(startup_post.StartupError):
+    with pytest.raises(startup_post.NotSettled):
+        startup_post.settle_time(time, current, 5e-6)
+
+
+def test_current_still_moving_at_the_end_is_not_settled():
+    print("checking a current that is still rising at the end of the record")
+    time, current = settling(30e-6, 5e-6, 5e-6)
+    with pytest.raises(startup_post.NotSettled):
         startup_post.settle_time(time, current, 5e-6)
 
 

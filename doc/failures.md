@@ -1,0 +1,40 @@
+# Design failures
+
+Each entry gives what failed, its cause and the fix. Entries that are still open say so.
+
+## Whole modulator
+
+- The first fast-mode run of the whole modulator printed no figure, because the rail guard saw u1p at 0.18 V just after the release of reset. Reset held the CMFB node at vbn, so the output common mode was left to the current mismatch of the OTA and sat at 0.39 V, and the reset ties to vocm pulled the bias ladder's vocm down to 0.39 V and vcmi to 0.17 V. Fixed by tying the CMFB node to the shorted outputs during reset, which closes a continuous common-mode loop and keeps the outputs in range.
+- Letting the switched-capacitor CMFB run through reset, with the CMFB node set by an initial condition and the outputs tied weakly to vocm, was tried as an alternative. The operating point put the outputs at 1.63 V and pulled vocm up with them, and the common mode had only come back to 1.16 V when reset ended. Rejected.
+- The decimated value is about 2.1 % of reading smaller than the input in both modes (-0.63 % of full scale at +0.3 of full scale in precise mode at tt). The plates of the DAC capacitors swing between a reference and a summing node, so the junctions of their switches and their wiring (about 26 fF a plate) deliver charge on top of Cd, which makes the DAC gain larger than the input gain. The row is met at tt. Open: smaller DAC switches and plate wiring, or a DAC unit sized for the parasitic.
+- A 450-cycle fast-mode run took 20 minutes of CPU with ngspice's default sparse solver. KLU cut a 40-cycle run from 110 s to 78 s with the same supply current to 0.1 %, so the modulator decks use it.
+
+## OTA and integrators
+
+- The untrimmed offset of integrator1 with transistor mismatch reaches +0.53 % of full scale in one of three signoff mismatch samples at every corner, and plain ngspice runs on the kit's mismatch library gave -1.44 % to +0.22 % over five seeds (sigma near 0.6 %). The input pair and the sinks are too small for the 1 % untrimmed budget. Open.
+- The summing-node common mode of integrator1 rises to about 133 mV above vcmi in the first cycles after the release of reset and decays with a time constant of about 10 cycles to 30 mV to 35 mV. The reset loop holds the outputs near vbn, and the step to vocm when the CMFB takes over couples through Ci. In the whole modulator the peak is 72 mV to 177 mV over the corners. Open.
+
+- The first open-loop check gave 20 dB. The scratch deck held p1b low, so the CMFB transmission gates tied both outputs to vocm. Every complement is now driven opposite to its phase.
+- A W=20 L=0.5 input pair gave 60 dB at tt and 55.7 dB at ss in fast mode. Its output conductance and the sinks load the folding node. The pair is now W=120 L=1 (0.86 mS at 80 uA).
+- The gain at ss (100 C, 1.62 V) falls to 44.0 dB in precise mode and 36.7 dB in fast mode at +-0.7 V, against 68 dB and 63 dB at the centre of the range. The cascodes are left with 0.12 V to 0.16 V at vocm +-0.35 V. Cascode current densities from one to three times the unit density, and low- and high-threshold cascodes, were tried without moving the edge. Open.
+- With the CMFB node tied to vbn in reset, the output common mode ran to 0.34 V at ss and 1.59 V at tt. The gate voltage that balances the OTA differs from vbn by 2 mV to 20 mV over the corners, and nothing else restores the output common mode. Fixed by the continuous loop described above.
+- The CMFB took more than 20 cycles to recover after reset with 50 fF switched capacitors against 200 fF sense capacitors. The switched capacitors are now 100 fF, and the block benches wait 24 cycles after reset before they measure.
+- Trapezoidal integration put about 10 uA of false current through open bootstrapped switches. The benches use Gear integration.
+- The first settling deck stepped one cycle late, because the first cycle after the release already integrates. The input is now set before phase 1 of that cycle.
+
+## Bias
+
+- A start-up pull-up of W=0.42 L=20 stopped ngspice at ss with a BSIM4 fatal error (negative Pclm in that bin). Two W=0.42 L=10 devices in series replace it.
+- A half-size vbp diode (W=5) gave a unit PMOS current 15 % below the unit NMOS current at tt, because the kit's bins make W=5 stronger per micron than W=10. The diode now stays in the unit's bin (W=7 fed with 0.7 Iu), which brings the units within 5 % of each other at every corner.
+- Plain diode references sat at 0.7 V or more of Vds while the OTA's units sit at 0.3 V, so channel-length modulation moved the mirrored current by several percent. The vbn and vbp diodes are now cascoded by vbnc and vbpc.
+- The first cascode-bias legs took their current from a quarter-size PMOS on vbp, whose bin made it 20 % to 50 % strong, so the units' drains sat 0.36 V to 0.45 V from the rail instead of 0.3 V. The legs now use copies of the core slices, steered so that the resistor current is the same in both modes.
+- In a fast-mode run of the whole modulator, vbnc jumped by up to 90 mV at the clock edges through the cascode gates. 2 pF of MIM decoupling on vbnc and vbpc brought the steps under 10 mV.
+- The phase-margin deck first computed its loop gains in a `foreach` loop, where the `alter` lines of the current injection had no effect and no error was printed. The control lines are now written out for each case by the deck's generator, and a single-case deck confirmed the low-frequency loop gain of about 700.
+- Holding the CMFB node at its settled voltage during the AC run left the output common mode at the mercy of microvolts on that node. The deck holds the settled offset between the output common mode and the CMFB node instead, and the outputs stay within 20 mV of vocm.
+
+## Clocks, switches and comparator
+
+- The clock generator's scratch bench stopped with "timestep too small" at ss_cold, because the clock source drove only a small gate (a sub-picosecond time constant). The bench clock net carries a 20 fF wire load and the bench uses Gear integration.
+- The first clock driver put the complement in phase with the true output. The complement path now has three inversions and the true path two.
+- At ff the first decision after the operating point went the wrong way for +1 mV, because the latch's internal nodes start from a DC point that no clock has set. The comparator bench takes a first decision under rst as a warm-up and times only the later ones. In the modulator the first decisions fall inside reset.
+- Driven by the real clock generator, the bootstrapped switch's shield device saw 2.03 V at turn-off at ss_cold. The bottom-plate pull-down is now 4 um wide, so the top plate drops first, and the gate pull-down is 1 um. The peak is 1.98 V or less at every corner.
