@@ -16,7 +16,10 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 
 - The first open-loop check gave 20 dB. The scratch deck held p1b low, so the CMFB transmission gates tied both outputs to vocm. Every complement is now driven opposite to its phase.
 - A W=20 L=0.5 input pair gave 60 dB at tt and 55.7 dB at ss in fast mode. Its output conductance and the sinks load the folding node. The pair is now W=120 L=1 (0.86 mS at 80 uA).
-- The gain at ss (100 C, 1.62 V) falls to 44.0 dB in precise mode and 36.7 dB in fast mode at +-0.7 V, against 68 dB and 63 dB at the centre of the range. The cascodes are left with 0.12 V to 0.16 V at vocm +-0.35 V. Cascode current densities from one to three times the unit density, and low- and high-threshold cascodes, were tried without moving the edge. Open.
+- The gain at ss (100 C, 1.62 V) falls to 44.0 dB in precise mode and 36.7 dB in fast mode at +-0.7 V, against 68 dB and 63 dB at the centre of the range. At +-0.7 V an operating-point listing shows the NMOS cascode of the low output with 0.076 V and the PMOS cascode of the high output with 0.079 V, both in triode. At ss the bias leaves 0.39 V across the unit sinks and sources instead of 0.30 V, and in fast mode the units themselves need 0.23 V (NMOS) and 0.26 V (PMOS) of the 0.46 V left on each side. Open, after these attempts:
+  1. Cascode current densities from one to three times the unit density, and low- and high-threshold cascodes. The edge did not move.
+  2. Every unit device doubled in width at the same current (NMOS W=8 L=1, PMOS W=20 L=1, cascodes likewise) in both OTAs and the bias replicas, with the vbnc and vbpc resistors cut to 0.7 of their length. In a copy of the tree the gain bench gave 67.4 / 63.1 dB at tt, 62.6 / 54.6 at ss, 68.6 / 64.8 at ff and 66.3 / 62.6 at ss_cold (precise / fast), the loop bench 79.9 degrees or more and the settling bench 112.8 ns or less at every corner. It was not adopted yet, because it redefines the unit devices on vbp and vbn, so the start-up bench's probe and loads must follow, and the whole-modulator and offset rows have not been run on it.
+  3. The unit definitions kept, the vbnc and vbpc resistors halved, and the OTA making its own half-density gate voltages from the shared bias (2 Iu more in each OTA). The gain bench gave 66.9 / 61.8 dB at tt, 64.0 / 55.9 at ss, 67.7 / 62.9 at ff and 65.7 / 61.3 at ss_cold in a copy of the tree. The loop, settling and start-up benches have not been run on it, and ota2 was not changed.
 - With the CMFB node tied to vbn in reset, the output common mode ran to 0.34 V at ss and 1.59 V at tt. The gate voltage that balances the OTA differs from vbn by 2 mV to 20 mV over the corners, and nothing else restores the output common mode. Fixed by the continuous loop described above.
 - The CMFB took more than 20 cycles to recover after reset with 50 fF switched capacitors against 200 fF sense capacitors. The switched capacitors are now 100 fF, and the block benches wait 24 cycles after reset before they measure.
 - Trapezoidal integration put about 10 uA of false current through open bootstrapped switches. The benches use Gear integration.
