@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import RailError, emit, rail_guard, read_wrdata  # noqa: E402
+from waves import RailError, emit, falling_edges, rail_guard, read_wrdata  # noqa: E402
 
 MODES = ("precise", "fast")
 SIGNALS = ("p2", "rst", "outp", "outn", "suma", "sumb", "vdd")
@@ -19,20 +19,12 @@ STEP = 0.025
 MARGIN = 1e-9
 
 
-def falling_edges(time, values, threshold):
-    """Times at which a signal falls through the threshold, interpolated."""
-    above = values > threshold
-    index = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    if index.size == 0:
-        raise ValueError("phase 2 never ends")
-    share = (values[index] - threshold) / (values[index] - values[index + 1])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def end_of_phase2(columns):
     """Output, summing-node difference and output levels at the end of each phase 2 out of reset."""
     vdd = float(numpy.median(columns["vdd"][1]))
     instants = falling_edges(*columns["p2"], vdd / 2) - MARGIN
+    if instants.size == 0:
+        raise ValueError("phase 2 never ends")
     at = {name: numpy.interp(instants, *columns[name]) for name in SIGNALS}
     free = at["rst"] < vdd / 2
     if not free.any():

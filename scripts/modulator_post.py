@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import RailError, emit, rail_guard, read_wrdata  # noqa: E402
+from waves import RailError, emit, falling_edges, rail_guard, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FULL_SCALE = 0.9
@@ -27,18 +27,16 @@ class WindowError(RuntimeError):
     """The decimated word would rest on samples taken before the reset was released."""
 
 
-def falling_edges(time, clock, threshold):
-    """Times at which the clock falls through the threshold, interpolated."""
-    above = clock > threshold
-    index = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    if index.size == 0:
+def clock_edges(time, clock, threshold):
+    """Falling edges of the clock, which must fall at least once."""
+    edges = falling_edges(time, clock, threshold)
+    if edges.size == 0:
         raise ValueError("the clock never falls")
-    share = (clock[index] - threshold) / (clock[index] - clock[index + 1])
-    return time[index] + share * (time[index + 1] - time[index])
+    return edges
 
 
 def rising_edges(time, clock, threshold):
-    return falling_edges(time, -clock, -threshold)
+    return clock_edges(time, -clock, -threshold)
 
 
 def sample(time, values, instants):
@@ -48,7 +46,7 @@ def sample(time, values, instants):
 def bitstreams(columns, vdd):
     """Sample rst, c1 and c2 at each falling clock edge, as the decimator does."""
     time, clock = columns["clk"]
-    edges = falling_edges(time, clock, vdd / 2)
+    edges = clock_edges(time, clock, vdd / 2)
     bits = {name: (sample(*columns[name], edges) > vdd / 2).astype(int) for name in ("rst", "c1", "c2")}
     return edges, bits
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import RailError, emit, rail_guard, read_wrdata  # noqa: E402
+from waves import RailError, emit, falling_edges, rail_guard, read_wrdata  # noqa: E402
 
 SIGNALS = ("p1", "p2", "rst", "outp", "outn", "suma", "sumb", "vcmi", "dpos", "dneg", "vdd")
 GAIN = 0.5
@@ -18,14 +18,6 @@ SETTLE = 16
 SPAN = 16
 SWING = 0.7
 MARGIN = 1e-9
-
-
-def falling_edges(time, values, threshold):
-    """Times at which a signal falls through the threshold, interpolated."""
-    above = values > threshold
-    index = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    share = (values[index] - threshold) / (values[index] - values[index + 1])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def release_time(columns, vdd):

@@ -41,6 +41,14 @@ def read_wrdata(path, count):
     return [(table[:, 2 * index], table[:, 2 * index + 1]) for index in range(count)]
 
 
+def falling_edges(time, values, threshold):
+    """Times at which a signal falls through the threshold, interpolated; empty where it never does."""
+    above = values > threshold
+    index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    share = (values[index] - threshold) / (values[index] - values[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
 def rail_guard(signals, vdd, margin=0.3):
     """Raise RailError when any of the named signals comes within margin of 0 V or vdd."""
     for name, values in signals.items():
