@@ -99,8 +99,11 @@ Findings of the second review
      - Blocks binding rows at ss_cold
      - A switched capacitor on each summing node, large against the plate strays, returns
        its common mode to vcmi every cycle in both integrators. Reset connects both
-       summing nodes to vcmi and holds the CMFB node at its reference.
-     - See the status below.
+       summing nodes to vcmi.
+     - Row ``summing_cm`` (the modulator_precise runs, every corner), and the offset bench's
+       ``sum_cm_mv``. The steady level holds within 30 mV to 35 mV of vcmi, but a step of
+       72 mV to 177 mV after the release of reset misses the 50 mV row, which stands in
+       ``signoff/pending``.
    * - S2
      - A decision taken as p2 falls can reverse the DAC pair while p2d still holds it on
        the summing nodes. A full swap injects 2 Vos whenever the decision changes, a
@@ -109,11 +112,15 @@ Findings of the second review
      - The comparators are clocked by p1, which rises only after p2d has fallen, and the
        steering gates are enabled by p2d. A decision can only change with the DAC
        switches open.
-     - See the status below.
+     - Row ``clock_gap`` (least non-overlap gap of clockgen at every corner, at least
+       2 ns).
    * - S3
      - The untrimmed DC error is never checked with transistor mismatch. A part with
        -4 mV of OTA1 offset lands near -1.2 % of full scale at +0.3 FS.
      - Blocks the DC row on real parts
-     - A short integrator1 bench with fixed-seed transistor mismatch at every corner,
-       holding the input-referred offset plus the nominal DC error within 1 % of full scale.
-     - See the status below.
+     - A short integrator1 bench with fixed-seed transistor mismatch at every corner. Its
+       row holds the input-referred offset within +-0.5 % of full scale, the share of the
+       1 % budget left beside the DAC gain term of about -0.6 %.
+     - Row ``integrator_offset`` (bench ``offset``, three samples at every corner). One
+       sample gives +0.53 %, so the row stands in ``signoff/pending`` and the input pair and
+       sinks must grow.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Entries that are still open say so.
+Each entry gives what failed, its cause and the fix. Entries that are still open say so. Every figure here comes from a schematic netlist: single-bench `signoff sim` runs at the corner named, scratch ngspice decks with the kit's models where an entry says so, or the `.ci/run` whose results the README lists.
 
 ## Whole modulator
 
