@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import RailError, emit, falling_edges, rail_guard, read_wrdata  # noqa: E402
+from waves import RailError, crossings, emit, rail_guard, read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FULL_SCALE = 0.9
@@ -27,16 +27,12 @@ class WindowError(RuntimeError):
     """The decimated word would rest on samples taken before the reset was released."""
 
 
-def clock_edges(time, clock, threshold):
-    """Falling edges of the clock, which must fall at least once."""
-    edges = falling_edges(time, clock, threshold)
+def clock_edges(time, clock, threshold, rising=False):
+    """Falling (or rising) edges of the clock, which must occur at least once."""
+    edges = crossings(time, clock, threshold, rising)
     if edges.size == 0:
-        raise ValueError("the clock never falls")
+        raise ValueError(f"the clock never {'rises' if rising else 'falls'}")
     return edges
-
-
-def rising_edges(time, clock, threshold):
-    return clock_edges(time, -clock, -threshold)
 
 
 def sample(time, values, instants):
@@ -55,7 +51,7 @@ def summing_shift_mv(columns, vdd, release_time):
     """Worst distance of either integrator's summing-node common mode from vcmi at the end of phase 2."""
     time, clock = columns["clk"]
     step = time[1] - time[0]
-    ends = rising_edges(time, clock, vdd / 2) - step
+    ends = clock_edges(time, clock, vdd / 2, rising=True) - step
     ends = ends[ends > release_time]
     if ends.size == 0:
         raise ValueError("no phase 2 ends after the release")

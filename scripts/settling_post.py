@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waves import RailError, emit, rail_guard, read_wrdata  # noqa: E402
+from waves import RailError, crossings, emit, rail_guard, read_wrdata  # noqa: E402
 
 SIGNALS = ("p2", "rst", "outp", "outn", "vdd")
 SWITCHES = ("input", "share", "sum", "vrefp", "vrefn", "dac", "cmfb")
@@ -19,14 +19,6 @@ PROBE_VOLTS = 0.01
 PHASE = {"input": "p1d", "share": "p2"}
 TOLERANCE = 2e-4
 MARGIN = 1e-9
-
-
-def crossings(time, values, threshold, rising):
-    """Times at which a signal crosses the threshold in one direction, interpolated."""
-    above = values > threshold
-    index = numpy.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    share = (threshold - values[index]) / (values[index + 1] - values[index])
-    return time[index] + share * (time[index + 1] - time[index])
 
 
 def phases2(columns, vdd):

@@ -41,12 +41,16 @@ def read_wrdata(path, count):
     return [(table[:, 2 * index], table[:, 2 * index + 1]) for index in range(count)]
 
 
-def falling_edges(time, values, threshold):
-    """Times at which a signal falls through the threshold, interpolated; empty where it never does."""
+def crossings(time, values, threshold, rising):
+    """Times at which a signal crosses the threshold in one direction, interpolated; empty where it never does."""
     above = values > threshold
-    index = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    share = (values[index] - threshold) / (values[index] - values[index + 1])
+    index = numpy.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    share = (threshold - values[index]) / (values[index + 1] - values[index])
     return time[index] + share * (time[index + 1] - time[index])
+
+
+def falling_edges(time, values, threshold):
+    return crossings(time, values, threshold, rising=False)
 
 
 def rail_guard(signals, vdd, margin=0.3):
