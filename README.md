@@ -47,7 +47,7 @@ You need the tools of this machine: ngspice 45, Icarus Verilog, Python 3 with nu
 
 `signoff` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells and faults not met or not built yet, with the measured figure and the reason for each. `.ci/run` installs the Python packages, runs `make test` and fails on `SIGNOFF FAIL`.
 
-One 450-cycle precise-mode transistor run at tt took 940 s of CPU at one thread (ngspice with KLU, measured inside `.ci/run` while seven other runs shared the eight cores). The whole `.ci/run` took about 26 minutes of wall time on 8 cores, of which the spec check took 1544 s. On a 2-core machine expect about four times the wall time.
+One 450-cycle precise-mode transistor run at tt took 940 s of CPU at one thread (ngspice with KLU, measured inside `.ci/run` while seven other runs shared the eight cores). The whole `.ci/run` took about 24 minutes of wall time on 8 cores, of which the spec check took 1378 s. On a 2-core machine expect about four times the wall time.
 
 ## Pins
 

@@ -7,6 +7,7 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - The first fast-mode run of the whole modulator printed no figure, because the rail guard saw u1p at 0.18 V just after the release of reset. Reset held the CMFB node at vbn, so the output common mode was left to the current mismatch of the OTA and sat at 0.39 V, and the reset ties to vocm pulled the bias ladder's vocm down to 0.39 V and vcmi to 0.17 V. Fixed by tying the CMFB node to the shorted outputs during reset, which closes a continuous common-mode loop and keeps the outputs in range.
 - Letting the switched-capacitor CMFB run through reset, with the CMFB node set by an initial condition and the outputs tied weakly to vocm, was tried as an alternative. The operating point put the outputs at 1.63 V and pulled vocm up with them, and the common mode had only come back to 1.16 V when reset ended. Rejected.
 - The decimated value is about 2.1 % of reading smaller than the input in both modes (-0.63 % of full scale at +0.3 of full scale in precise mode at tt). The plates of the DAC capacitors swing between a reference and a summing node, so the junctions of their switches and their wiring (about 26 fF a plate) deliver charge on top of Cd, which makes the DAC gain larger than the input gain. The row is met at tt. Open: smaller DAC switches and plate wiring, or a DAC unit sized for the parasitic.
+- The planted start-up fault was first not counted as caught. The start-up post script refused a run whose bias core never started, and signoff takes a refused run as an error rather than a miss. The script now reports such a run as the record length (40 us), a lower bound that fails the 20 us row.
 - A 450-cycle fast-mode run took 20 minutes of CPU with ngspice's default sparse solver. KLU cut a 40-cycle run from 110 s to 78 s with the same supply current to 0.1 %, so the modulator decks use it.
 
 ## OTA and integrators
