@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim test unit
+.PHONY: sim test unit crossings
 
 # Whole modulator on transistors at one corner, through the decimator RTL
 sim:
@@ -21,3 +21,11 @@ test: unit
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Shortest bench of each block at the crossing corners, outside CI
+CROSSING_CORNERS := slow_cold,fast_hot,slow_low_rc,fast_high_rc
+CROSSING_BENCHES := gain loop settling startup offset clockgen_timing comparator_timing bootswitch_check
+crossings:
+	@mkdir -p build
+	@status=0; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
+	  --out build/crossings > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; exit $$status

@@ -10,6 +10,14 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - The planted start-up fault was first not counted as caught. The start-up post script refused a run whose bias core never started, and signoff takes a refused run as an error rather than a miss. The script now reports such a run as the record length (40 us), a lower bound that fails the 20 us row.
 - A 450-cycle fast-mode run took 20 minutes of CPU with ngspice's default sparse solver. KLU cut a 40-cycle run from 110 s to 78 s with the same supply current to 0.1 %, so the modulator decks use it.
 
+## Run time
+
+- A 450-cycle precise-mode run at tt took 714 s of analysis time at one thread (133,018 accepted and 55,263 rejected time points, about 4.5 iterations each, 72 % of the time in device evaluation). About 92 % of the points fall in the first 8 ns after each clock edge, where the clock phases, the comparators and the switches move, so the step limit (tstep 61 ns) sets few of them. These solver changes were tried on scratch copies of the deck at tt and rejected:
+  1. trtol=20 halved the run (390 s) but moved the first complete word from 0.29372 to 0.29056 of full scale (-0.32 % of full scale), far beyond the 0.02 % allowed for a solver change. The loop-1 part of the word moved, so the looser truncation control leaks charge in the integrators.
+  2. reltol=2e-3 with trtol=20, trtol=40 and chgtol=1e-13 each changed c1 decisions within the first 27 cycles after the release of reset.
+  3. itl4=30, newtrunc and a step limit of 244 ns left the point count and the run time unchanged (the rejected points fail the truncation test, not convergence).
+- A run with trtol=3.5 (about half the default) gave 0.29369 of full scale, 0.003 % of full scale from the default, so the default tolerances are converged and stay. The run time can only come down with fewer devices.
+
 ## OTA and integrators
 
 - The untrimmed offset of integrator1 with transistor mismatch reaches +0.53 % of full scale in one of three signoff mismatch samples at every corner, and plain ngspice runs on the kit's mismatch library gave -1.44 % to +0.22 % over five seeds (sigma near 0.6 %). The input pair and the sinks are too small for the 1 % untrimmed budget. Open.
