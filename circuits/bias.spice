@@ -34,17 +34,17 @@ XPN3 sn3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps
 XSN1 vbn speedb sn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, mV drop
 XSN2 vbn speedb sn2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, mV drop
 XSN3 vbn speedb sn3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, mV drop
-XKN vbn vbnc dn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half cascode
-XDN dn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half unit at half the unit current
+XKN vbn vbnc dn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ half cascode
+XDN dn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ half unit at half the unit current
 XCN vbn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against CMFB kicks
 
 * vbp leg
-* The kit's pfet_01v8 bins make a W=5 device 13% stronger per micron than the
-* W=10 unit, so the diode stays in the unit's bin at W=7 and takes 0.7 Iu.
-XNP np vbn vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=1 ad=0.812 as=0.812 pd=5.38 ps=5.38 $ 1.4 times the vbn diode
-XKNP vbp vbnc np vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=5.38 ps=5.38 $ cascode at the same density
-XKP vbp vbpc dp vdd sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ cascode at the same density
-XDP dp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.7 unit at 0.7 Iu
+* The kit's pfet_01v8 bins change strength per micron below W=7, so the diode
+* stays in the unit's bin and takes 0.7 Iu.
+XNP np vbn vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=2 ad=4.872 as=4.872 pd=34.47 ps=34.47 $ 1.4 times the vbn diode
+XKNP vbp vbnc np vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.67 ps=17.67 $ cascode at the same density
+XKP vbp vbpc dp vdd sky130_fd_pr__pfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.87 ps=42.87 $ cascode at the same density
+XDP dp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=2 ad=12.18 as=12.18 pd=84.87 ps=84.87 $ 0.7 unit at 0.7 Iu
 XCP vdd vbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vdd
 
 * vbnc leg
@@ -58,14 +58,14 @@ XPG1 pg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=
 XPG2 steern vpg pg vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half slice, two in series
 XSNF vbnc speedb steern vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steer, fast
 XSNP nx speed steern vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steer, precise
-XDNC vbnc vbnc nx vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ quarter cascode, widened for narrow-width Vt
+XDNC vbnc vbnc nx vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ quarter cascode, widened for narrow-width Vt
 XCNC vbnc vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF against kicks from the folding nodes
-XRN1 nx rn1 vss sky130_fd_pr__res_high_po_0p35 l=9.9 $ 65 kOhm in all, trimmed for 0.3 V on the unit sink at tt
-XRN2 rn1 rn2 vss sky130_fd_pr__res_high_po_0p35 l=9.9
-XRN3 rn2 rn3 vss sky130_fd_pr__res_high_po_0p35 l=9.9
-XRN4 rn3 rn4 vss sky130_fd_pr__res_high_po_0p35 l=9.9
-XRN5 rn4 rn5 vss sky130_fd_pr__res_high_po_0p35 l=9.9
-XRN6 rn5 vss vss sky130_fd_pr__res_high_po_0p35 l=9.9
+XRN1 nx rn1 vss sky130_fd_pr__res_high_po_0p35 l=5.445 $ 36 kOhm in all, 0.55 of the first cut, for headroom at slow MOS with low resistors
+XRN2 rn1 rn2 vss sky130_fd_pr__res_high_po_0p35 l=5.445
+XRN3 rn2 rn3 vss sky130_fd_pr__res_high_po_0p35 l=5.445
+XRN4 rn3 rn4 vss sky130_fd_pr__res_high_po_0p35 l=5.445
+XRN5 rn4 rn5 vss sky130_fd_pr__res_high_po_0p35 l=5.445
+XRN6 rn5 vss vss sky130_fd_pr__res_high_po_0p35 l=5.445
 
 * vbpc leg, the mirror image of the vbnc leg
 XNH1 nh vng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half slice, two in series
@@ -75,14 +75,14 @@ XNG1 ng vng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XNG2 steerp vng ng vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half slice, two in series
 XSPF vbpc speed steerp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steer, fast
 XSPP px speedb steerp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steer, precise
-XDPC vbpc vbpc px vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ quarter cascode
+XDPC vbpc vbpc px vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter cascode
 XCPC vdd vbpc sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF to vdd
-XRP1 vdd rp1 vss sky130_fd_pr__res_high_po_0p35 l=10.9 $ 71 kOhm in all, trimmed for 0.3 V on the unit source at tt
-XRP2 rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=10.9
-XRP3 rp2 rp3 vss sky130_fd_pr__res_high_po_0p35 l=10.9
-XRP4 rp3 rp4 vss sky130_fd_pr__res_high_po_0p35 l=10.9
-XRP5 rp4 rp5 vss sky130_fd_pr__res_high_po_0p35 l=10.9
-XRP6 rp5 px vss sky130_fd_pr__res_high_po_0p35 l=10.9
+XRP1 vdd rp1 vss sky130_fd_pr__res_high_po_0p35 l=5.995 $ 39 kOhm in all, 0.55 of the first cut, for headroom at slow MOS with low resistors
+XRP2 rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=5.995
+XRP3 rp2 rp3 vss sky130_fd_pr__res_high_po_0p35 l=5.995
+XRP4 rp3 rp4 vss sky130_fd_pr__res_high_po_0p35 l=5.995
+XRP5 rp4 rp5 vss sky130_fd_pr__res_high_po_0p35 l=5.995
+XRP6 rp5 px vss sky130_fd_pr__res_high_po_0p35 l=5.995
 
 * vocm and vcmi ladder, 18 units, 10 uA
 XRL1 vdd rl1 vss sky130_fd_pr__res_high_po_0p35 l=9 $ 10 kOhm unit

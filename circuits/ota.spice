@@ -1,70 +1,34 @@
 * Folded cascode OTA
 .subckt ota inp inn outp outn vocm cmfb vbp vbpc vbn vbnc p1 p2 p1b p2b vdd vss
 
-* Tail, 8 units
-Xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source, tail of 8 Iu
-Xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source, tail of 8 Iu
-Xtail3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source, tail of 8 Iu
-Xtail4 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source, tail of 8 Iu
-Xtail5 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source, tail of 8 Iu
-Xtail6 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source, tail of 8 Iu
-Xtail7 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source, tail of 8 Iu
-Xtail8 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source, tail of 8 Iu
+* Tail
+* Each unit is one finger, W=60 L=2 for PMOS and W=24 L=2 for NMOS. Three times the
+* first cut's W/L keeps the units and cascodes in saturation at slow MOS with low
+* resistors, and six times its area cuts their share of the offset.
+Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=480 nf=8 ad=69.6 as=87 pd=483.5 ps=604.3 $ 8 Iu
 
 * Input pair
 Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ wide and long for gm near weak inversion and low gds
 Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ matches Xinp
 
 * Sinks, 4 units on vbn and 3 on cmfb per side
-Xsinkp1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink on the bias
-Xsinkp2 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink on the bias
-Xsinkp3 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink on the bias
-Xsinkp4 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink on the bias
-Xsinkp5 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink steered by the CMFB
-Xsinkp6 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink steered by the CMFB
-Xsinkp7 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink steered by the CMFB
-Xsinkn1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink on the bias
-Xsinkn2 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink on the bias
-Xsinkn3 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink on the bias
-Xsinkn4 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink on the bias
-Xsinkn5 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink steered by the CMFB
-Xsinkn6 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink steered by the CMFB
-Xsinkn7 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink steered by the CMFB
+* The steered sinks keep L=1 at the unit's W/L, so the CMFB node stays near the
+* sense capacitors' size.
+Xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=96 nf=4 ad=13.92 as=20.88 pd=97.74 ps=146.6 $ 4 Iu
+Xsteerp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 3 Iu
+Xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=96 nf=4 ad=13.92 as=20.88 pd=97.74 ps=146.6 $ 4 Iu
+Xsteern foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 3 Iu
 
-* NMOS cascodes, 6 units per side
+* NMOS cascodes
 * The cascodes run at half the unit current density, which lowers their saturation voltage.
-Xncasp1 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasp2 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasp3 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasp4 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasp5 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasp6 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasn1 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasn2 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasn3 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasn4 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasn5 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasn6 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
+Xncasp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=72 nf=6 ad=10.44 as=13.92 pd=74.61 ps=99.48 $ 3 Iu
+Xncasn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=72 nf=6 ad=10.44 as=13.92 pd=74.61 ps=99.48 $ 3 Iu
 
-* PMOS cascodes, 6 units, and sources, 3 units per side
-Xpcasp1 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasp2 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasp3 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasp4 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasp5 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasp6 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xtopp1 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source
-Xtopp2 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source
-Xtopp3 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source
-Xpcasn1 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasn2 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasn3 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasn4 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasn5 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasn6 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xtopn1 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source
-Xtopn2 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source
-Xtopn3 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source
+* PMOS cascodes and sources
+Xpcasp outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=180 nf=6 ad=26.1 as=34.8 pd=182.6 ps=243.5 $ 3 Iu
+Xtopp topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=180 nf=3 ad=34.8 as=34.8 pd=241.8 ps=241.8 $ 3 Iu
+Xpcasn outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=180 nf=6 ad=26.1 as=34.8 pd=182.6 ps=243.5 $ 3 Iu
+Xtopn topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=180 nf=3 ad=34.8 as=34.8 pd=241.8 ps=241.8 $ 3 Iu
 
 * Common-mode sense capacitors
 Xsensep outp cmfb sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 $ 200 fF, about the sink gate load

@@ -1,34 +1,30 @@
 * Folded cascode OTA, quarter size for the second loop
 .subckt ota2 inp inn outp outn vocm cmfb vbp vbpc vbn vbnc p1 p2 p1b p2b vdd vss
 
-* Tail, two units
-Xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source, tail of 2 Iu
-Xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source, tail of 2 Iu
+* Tail
+* The units are those of the first loop's OTA.
+Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=120 nf=2 ad=17.4 as=34.8 pd=120.9 ps=241.8 $ 2 Iu
 
 * Input pair
 Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ wide and long for gm near weak inversion and low gds
 Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ matches Xinp
 
 * Sinks, one unit on vbn and one on cmfb per side
-Xsinkp1 foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink on the bias
-Xsinkp2 foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink steered by the CMFB
-Xsinkn1 foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink on the bias
-Xsinkn2 foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit sink steered by the CMFB
+Xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=24 nf=1 ad=6.96 as=6.96 pd=48.87 ps=48.87 $ Iu
+Xsteerp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ Iu, the unit's W/L
+Xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=24 nf=1 ad=6.96 as=6.96 pd=48.87 ps=48.87 $ Iu
+Xsteern foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ Iu, the unit's W/L
 
-* NMOS cascodes, two units per side
+* NMOS cascodes
 * The cascodes run at half the unit current density, which lowers their saturation voltage.
-Xncasp1 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasp2 outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasn1 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
-Xncasn2 outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit cascode at half density
+Xncasp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=2 ad=3.48 as=6.96 pd=24.87 ps=49.74 $ Iu
+Xncasn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=2 ad=3.48 as=6.96 pd=24.87 ps=49.74 $ Iu
 
-* PMOS cascodes, two units, and a source of one unit per side
-Xpcasp1 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasp2 outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xtopp1 topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source
-Xpcasn1 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xpcasn2 outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit cascode at half density
-Xtopn1 topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit source
+* PMOS cascodes and sources
+Xpcasp outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60 nf=2 ad=8.7 as=17.4 pd=60.87 ps=121.7 $ Iu
+Xtopp topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=60 nf=1 ad=17.4 as=17.4 pd=120.9 ps=120.9 $ Iu
+Xpcasn outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60 nf=2 ad=8.7 as=17.4 pd=60.87 ps=121.7 $ Iu
+Xtopn topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=60 nf=1 ad=17.4 as=17.4 pd=120.9 ps=120.9 $ Iu
 
 * Common-mode sense capacitors
 Xsensep outp cmfb sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 $ 200 fF, about the sink gate load
