@@ -43,7 +43,7 @@ Vsmall small_source 0 1.35
 Rsmall small_source small 10
 Vsmallout smallout_source 0 {1.35+probe}
 Rsmallout smallout_source smallout 10
-xsmall small smallout p1d p1db vdd 0 bootswitch_small
+xsmall small smallout p1d p1db vdd 0 bootswitch wmain=1 wboost=7 wcharge=1 wground=2 wshield=1 wdischarge=0.5 winput=1 wtop=1
 
 * hold: sample 1.35 V onto 2.5 pF, then swing the input over the whole range
 * p1d is high from 10 to 133 ns and from 254 to 377 ns, so the swing falls in the hold from 377 to 498 ns.

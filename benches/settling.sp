@@ -8,11 +8,12 @@ jescascadeadc first integrator settling after a full-scale DAC step
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
 
-* The CMFB needs about 20 cycles out of reset at the slow corners, so the DAC stays idle
-* for rest cycles. One cycle with d = +1 and no input then takes the output to -0.45 V,
-* where full-scale input and d = +1 hold it until d = -1 steps it to +0.45 V.
-.param period=244.140625n hold=4 rest=24
-.param first={(hold+rest)*period} step={(hold+rest+4)*period} after={(hold+rest+5)*period}
+* The CMFB settles within about 16 cycles of the operating point, so the DAC stays idle for
+* hold + rest cycles. One cycle with d = +1 and no input then takes the output to -0.45 V, where
+* full-scale input and d = +1 hold it until d = -1 steps it to +0.45 V in the last cycle.
+* The phase 2 of that step lasts stretch, so that the response settles fully within it.
+.param period=244.140625n hold=8 rest=8 stretch=1u
+.param first={(hold+rest)*period} step={(hold+rest+4)*period}
 
 * supply and references
 Vdd vdd 0 {vdd}
@@ -21,8 +22,10 @@ Rrefp refp_source vrefp 20
 Vrefn refn_source 0 0.45
 Rrefn refn_source vrefn 20
 
-* clock at 4.096 MHz, phase 1 first
-Vclk clk_source 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
+* clock at 4.096 MHz, phase 1 first, held low through the stretched phase 2 of the step
+* The pulse stops high after the cycles before the step, and the series source takes the clock low.
+Vclk clk_source clk_stretch pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period} {hold+rest+4})
+Vstretch clk_stretch 0 pwl(0 0 {step+period/2} 0 {step+period/2+1n} {-vdd} {step+period/2+stretch} {-vdd} {step+period/2+stretch+1n} 0)
 Rclk clk_source clk 50
 xclock clk p1 p1d p2 p2d p1b p1db p2b p2db vdd 0 clockgen
 
@@ -42,9 +45,9 @@ Vinn inn_source 0 pwl(0 0.9 {first+0.75*period} 0.9 {first+0.75*period+1n} 0.45)
 Rinn inn_source vinn 100
 
 * decision, changed in phase 1 as the comparator does, with both lines high while the DAC is idle
-Vdecision decision_source 0 pwl(0 {vdd} {step+0.25*period} {vdd} {step+0.25*period+1n} 0 {after+0.25*period} 0 {after+0.25*period+1n} {vdd})
+Vdecision decision_source 0 pwl(0 {vdd} {step+0.25*period} {vdd} {step+0.25*period+1n} 0)
 Rdecision decision_source decision 1k
-Vdecisionb decisionb_source 0 pwl(0 {vdd} {first+0.25*period} {vdd} {first+0.25*period+1n} 0 {step+0.25*period} 0 {step+0.25*period+1n} {vdd} {after+0.25*period} {vdd} {after+0.25*period+1n} 0)
+Vdecisionb decisionb_source 0 pwl(0 {vdd} {first+0.25*period} {vdd} {first+0.25*period+1n} 0 {step+0.25*period} 0 {step+0.25*period+1n} {vdd})
 Rdecisionb decisionb_source decisionb 1k
 
 * steer the DAC in phase 2, dpos = NOR(decisionb, p2db), dneg = NOR(decision, p2db)
@@ -90,15 +93,15 @@ Xsumcopy sumlevel vdd sumout 0 sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 a
 * DAC precharge switches at the references
 Vvrefplevel vrefplevel 0 1.35
 Vvrefpprobe vrefpout 0 1.34
-Xvrefpcopy vrefpout 0 vrefplevel vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvrefpcopy vrefpout 0 vrefplevel vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Vvrefnlevel vrefnlevel 0 0.46
 Vvrefnprobe vrefnout 0 0.45
-Xvrefncopy vrefnlevel vdd vrefnout 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvrefncopy vrefnlevel vdd vrefnout 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DAC switch at vcmi
 Vdaclevel daclevel 0 0.41
 Vdacprobe dacout 0 0.4
-Xdaccopy daclevel vdd dacout 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdaccopy daclevel vdd dacout 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Common-mode feedback transmission gate at vocm
 Vcmfblevel cmfblevel 0 {vdd/2+0.005}
@@ -111,7 +114,7 @@ Xcmfbcopyp cmfblevel 0 cmfbout vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 a
 
 .control
 save v(p1d) v(p2) v(rst) v(u1p) v(u1n) v(vdd) i(Vinputprobe) i(Vshareprobe) i(Vsumprobe) i(Vvrefpprobe) i(Vvrefnprobe) i(Vdacprobe) i(Vcmfbprobe)
-tran 0.1n 8.30078125u
+tran 0.1n 6.044921875u
 wrdata settling.dat v(p2) v(rst) v(u1p) v(u1n) v(vdd)
 wrdata switches.dat v(p1d) v(p2) v(vdd) i(Vinputprobe) i(Vshareprobe) i(Vsumprobe) i(Vvrefpprobe) i(Vvrefnprobe) i(Vdacprobe) i(Vcmfbprobe)
 .endc

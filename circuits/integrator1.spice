@@ -34,8 +34,8 @@ Xintegrateb7 sumb outn sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53 $ 0.625 pF uni
 Xintegrateb8 sumb outn sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53 $ 0.625 pF unit
 
 * DAC capacitors
-Xdac1 dac1p dac1n sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53 $ Cd = Cs/4, one unit
-Xdac2 dac2p dac2n sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53 $ Cd = Cs/4, one unit
+Xdac1 dac1p dac1n sky130_fd_pr__cap_mim_m3_1 W=17.38 L=17.38 $ Cs/4 less half the 21 fF plate stray
+Xdac2 dac2p dac2n sky130_fd_pr__cap_mim_m3_1 W=17.38 L=17.38 $ Cs/4 less half the 21 fF plate stray
 
 * Common-mode return capacitors
 Xreturna1 returna vss sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53 $ large against the plate strays
@@ -53,20 +53,20 @@ Xsuma topa p2 suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 p
 Xsumb topb p2 sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low resistance inside the integrating loop
 
 * Precharge the DAC
-Xrefp1 dac1p p1b vrefp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS passes vrefp with full gate drive
-Xrefn1 dac1n p1 vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS passes vrefn
-Xrefp2 dac2n p1b vrefp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS passes vrefp with full gate drive
-Xrefn2 dac2p p1 vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS passes vrefn
+Xrefp1 dac1p p1b vrefp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS passes vrefp, small junction on the plate
+Xrefn1 dac1n p1 vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS passes vrefn, small junction on the plate
+Xrefp2 dac2n p1b vrefp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PMOS passes vrefp, small junction on the plate
+Xrefn2 dac2p p1 vrefn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS passes vrefn, small junction on the plate
 
 * Connect the DAC straight or crossed
-Xdpos1p dac1p dpos suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ summing nodes sit at vcmi, NMOS is enough
-Xdpos1n dac1n dpos sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ summing nodes sit at vcmi, NMOS is enough
-Xdpos2n dac2n dpos suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ summing nodes sit at vcmi, NMOS is enough
-Xdpos2p dac2p dpos sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ summing nodes sit at vcmi, NMOS is enough
-Xdneg1p dac1p dneg sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ summing nodes sit at vcmi, NMOS is enough
-Xdneg1n dac1n dneg suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ summing nodes sit at vcmi, NMOS is enough
-Xdneg2n dac2n dneg sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ summing nodes sit at vcmi, NMOS is enough
-Xdneg2p dac2p dneg suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ summing nodes sit at vcmi, NMOS is enough
+Xdpos1p dac1p dpos suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS at vcmi, small junction on the plate
+Xdpos1n dac1n dpos sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS at vcmi, small junction on the plate
+Xdpos2n dac2n dpos suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS at vcmi, small junction on the plate
+Xdpos2p dac2p dpos sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS at vcmi, small junction on the plate
+Xdneg1p dac1p dneg sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS at vcmi, small junction on the plate
+Xdneg1n dac1n dneg suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS at vcmi, small junction on the plate
+Xdneg2n dac2n dneg sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS at vcmi, small junction on the plate
+Xdneg2p dac2p dneg suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS at vcmi, small junction on the plate
 
 * Return the summing-node common mode to vcmi
 * Only plate strays carry common-mode charge in phase 2, so a small capacitor
@@ -85,11 +85,13 @@ Xshortn outp rst outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as
 Xshortp outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for mid-supply outputs
 Xcleara suma rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
 Xclearb sumb rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
-* Tie cmfb to the shorted outputs rather than to vbn. The sinks then close a continuous
-* common-mode loop, which holds the outputs near vbn through reset, where a fixed gate on
-* cmfb would leave their level to the current mismatch and let them run to a rail.
-Xholdn cmfb rst outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
-Xholdp cmfb rstb outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
+* Define cmfb at the operating point only
+* The switched-capacitor CMFB runs through reset and holds the outputs at vocm, as it does in operation.
+* Its node has no DC path, so a diode-connected PMOS in weak inversion ties it to the shorted outputs:
+* it fixes the operating point, and in reset it leaks no more than 3 nA against the switched capacitors' 200 nS.
+Xholdn hold rst cmfb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
+Xholdp hold rstb cmfb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
+Xbleed hold outp outp outp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate and well on source, 1 pA to 3 nA
 
 * Estimated wire loads
 Cwire_bottoma bottoma vss 25f

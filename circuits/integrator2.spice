@@ -48,13 +48,13 @@ Xreturnb1 returnb vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against t
 Xreturnb2 returnb vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against the plate strays
 
 * Sample the input
-Xinputa vinp bottoma p1d p1db vdd vss bootswitch
-Xinputb vinn bottomb p1d p1db vdd vss bootswitch
+Xinputa vinp bottoma p1d p1db vdd vss bootswitch wmain=1 wboost=7 wcharge=1 wground=2 wshield=1 wdischarge=0.5 winput=1 wtop=1 $ sized for 0.5 pF
+Xinputb vinn bottomb p1d p1db vdd vss bootswitch wmain=1 wboost=7 wcharge=1 wground=2 wshield=1 wdischarge=0.5 winput=1 wtop=1 $ sized for 0.5 pF
 Xvcmia topa p1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small against the sampling time constant at vcmi
 Xvcmib topb p1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small against the sampling time constant at vcmi
 
 * Integrate
-Xshare bottoma bottomb p2d p2db vdd vss bootswitch
+Xshare bottoma bottomb p2d p2db vdd vss bootswitch wmain=1 wboost=7 wcharge=1 wground=2 wshield=1 wdischarge=0.5 winput=1 wtop=1 $ sized for 0.5 pF
 Xsuma topa p2 suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low resistance inside the integrating loop
 Xsumb topb p2 sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low resistance inside the integrating loop
 
@@ -91,11 +91,13 @@ Xshortn outp rst outn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as
 Xshortp outp rstb outn vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold for mid-supply outputs
 Xcleara suma rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
 Xclearb sumb rst vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
-* Tie cmfb to the shorted outputs rather than to vbn. The sinks then close a continuous
-* common-mode loop, which holds the outputs near vbn through reset, where a fixed gate on
-* cmfb would leave their level to the current mismatch and let them run to a rail.
-Xholdn cmfb rst outp vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
-Xholdp cmfb rstb outp vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
+* Define cmfb at the operating point only
+* The switched-capacitor CMFB runs through reset and holds the outputs at vocm, as it does in operation.
+* Its node has no DC path, so a diode-connected PMOS in weak inversion ties it to the shorted outputs:
+* it fixes the operating point, and in reset it leaks no more than 3 nA against the switched capacitors' 200 nS.
+Xholdn hold rst cmfb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
+Xholdp hold rstb cmfb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
+Xbleed hold outp outp outp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate and well on source, 1 pA to 3 nA
 
 * Estimated wire loads
 Cwire_bottoma bottoma vss 10f

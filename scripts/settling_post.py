@@ -19,6 +19,10 @@ PROBE_VOLTS = 0.01
 PHASE = {"input": "p1d", "share": "p2"}
 TOLERANCE = 2e-4
 MARGIN = 1e-9
+# The step phase is stretched so that the response can settle fully within it.
+STRETCH = 600e-9
+FINAL_SPAN = 50e-9
+LEAST_STEP = 0.45
 
 
 def phases2(columns, vdd):
@@ -40,20 +44,31 @@ def phases2(columns, vdd):
 
 
 def settle_time(time, output, start, end, tolerance=TOLERANCE):
-    """Time from start until the output stays within tolerance of its value at the end of the phase."""
-    final = numpy.interp(end - MARGIN, time, output)
-    inside = (time >= start) & (time <= end - MARGIN)
+    """Time from start until the output stays within tolerance of the level it reaches at the end of a long phase.
+
+    The final level is the mean of the last FINAL_SPAN of the phase. A response still moving by more
+    than half the tolerance over the last quarter of the phase has not settled and is refused.
+    """
+    stop = end - MARGIN
+    if stop - start < STRETCH:
+        raise ValueError(f"the step phase lasts {1e9 * (end - start):.0f} ns, it must be stretched to {1e9 * STRETCH:.0f} ns or more")
+    inside = (time >= start) & (time <= stop)
     if inside.sum() < 10:
         raise ValueError("too few points in the step phase")
-    stretch_time = time[inside]
-    error = numpy.abs(output[inside] - final)
+    stretch_time, stretch_output = time[inside], output[inside]
+    tail = stretch_time >= stop - FINAL_SPAN
+    final = float(numpy.mean(stretch_output[tail]))
     limit = tolerance * abs(final)
+    if limit == 0:
+        raise ValueError("the output settles to zero, so no relative tolerance applies")
+    quarter = stretch_output[stretch_time >= stop - (stop - start) / 4]
+    if quarter.max() - quarter.min() > limit / 2:
+        raise ValueError(f"the output still moves by {1e6 * (quarter.max() - quarter.min()):.0f} uV in the last quarter of the step phase")
+    if abs(final - numpy.interp(start, time, output)) < LEAST_STEP:
+        raise ValueError("the step phase holds no full-scale step")
+    error = numpy.abs(stretch_output - final)
     outside = numpy.nonzero(error > limit)[0]
-    if outside.size == 0:
-        return 0.0
     last = outside[-1]
-    if last + 1 >= stretch_time.size:
-        return end - MARGIN - start
     # interpolate the instant the error falls through the limit
     before, after = error[last], error[last + 1]
     share = (before - limit) / (before - after)
@@ -67,11 +82,12 @@ def step_settling_ns(path):
     outp, outn = columns["outp"][1], numpy.interp(time, *columns["outn"])
     output = outp - outn
     pairs = phases2(columns, vdd)
-    steps = [abs(numpy.interp(end - MARGIN, time, output) - numpy.interp(start, time, output)) for start, end in pairs]
-    start, end = pairs[int(numpy.argmax(steps))]
+    start, end = max(pairs, key=lambda pair: pair[1] - pair[0])
+
     # judge the levels that the outputs settle to, not the kick at the start of a phase
-    settled = numpy.array([instant for start, end in pairs for instant in (start - MARGIN, end - MARGIN)])
+    settled = numpy.array([instant for first, last in pairs for instant in (first - MARGIN, last - MARGIN)])
     rail_guard({"outp": numpy.interp(settled, time, outp), "outn": numpy.interp(settled, time, outn)}, vdd)
+    print(f"step phase from {1e9 * start:.1f} ns, {1e9 * (end - start):.0f} ns long", file=sys.stderr)
     return 1e9 * settle_time(time, output, start, end)
 
 

@@ -14,24 +14,31 @@ PERIOD = 244e-9
 STEP = 0.05e-9
 
 
-def write_steps(path, steps, vdd=1.8, common=0.9, hold=2):
-    """Write settling.dat: reset, then one exponential step (start, end, tau) in phase 2 of each cycle."""
-    cycles = hold + len(steps) + 1
-    time = numpy.arange(0, cycles * PERIOD, STEP)
-    cycle = numpy.floor(time / PERIOD).astype(int)
-    within = time - cycle * PERIOD
-    p2 = numpy.where((within > PERIOD / 2) & (within < PERIOD - 1e-9), vdd, 0.0)
+def write_steps(path, steps, vdd=1.8, common=0.9, hold=2, stretch=1e-6, stretched=None):
+    """Write settling.dat: reset, then one exponential step (start, end, tau) in phase 2 of each cycle.
+
+    Phase 2 of the step numbered stretched (the last one unless given) lasts stretch instead of half a period.
+    """
+    stretched = len(steps) - 1 if stretched is None else stretched
+    lengths = [PERIOD] * (hold + len(steps) + 1)
+    lengths[hold + stretched] = PERIOD / 2 + stretch + 1e-9
+    edges = numpy.concatenate([[0.0], numpy.cumsum(lengths)])
+    time = numpy.arange(0, edges[-1], STEP)
+    cycle = numpy.searchsorted(edges, time, side="right") - 1
+    begin = edges[cycle] + PERIOD / 2
+    p2 = numpy.where((time > begin) & (time < edges[cycle + 1] - 1e-9), vdd, 0.0)
     rst = numpy.where(time < (hold - 0.25) * PERIOD, vdd, 0.0)
     output = numpy.zeros_like(time)
     level = 0.0
-    for index, (start, end, tau) in enumerate(steps):
+    for index, (first, last, tau) in enumerate(steps):
         number = hold + index
-        begin = number * PERIOD + PERIOD / 2
-        output[(time >= number * PERIOD) & (time < begin)] = start
-        phase = (time >= begin) & (time < (number + 1) * PERIOD)
-        output[phase] = end - (end - start) * numpy.exp(-(time[phase] - begin) / tau)
-        level = end
-    output[time >= (hold + len(steps)) * PERIOD] = level
+        here = cycle == number
+        before = here & (time < begin)
+        output[before] = first
+        phase = here & (time >= begin)
+        output[phase] = last - (last - first) * numpy.exp(-(time[phase] - begin[phase]) / tau)
+        level = last
+    output[cycle >= hold + len(steps)] = level
     columns = [p2, rst, common + output / 2, common - output / 2, numpy.full_like(time, vdd)]
     numpy.savetxt(path, numpy.column_stack([numpy.column_stack([time, column]) for column in columns]))
 
@@ -73,14 +80,48 @@ def test_exponential_step(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_largest_step_is_taken(tmp_path, capsys, order):
-    print("small slow step and large fast step, order", order)
-    steps = [(-0.1, 0.1, 12e-9), (0.1, -0.8, 6e-9)] if order == 0 else [(0.1, 0.9, 6e-9), (0.9, 0.7, 12e-9)]
-    write_steps(tmp_path / "settling.dat", steps)
+def test_stretched_step_is_taken(tmp_path, capsys, order):
+    print("fast step in a normal phase and slow step in the stretched one, order", order)
+    fast, slow = (0.45, -0.45, 4e-9), (-0.45, 0.45, 10e-9)
+    steps = [fast, slow] if order == 0 else [slow, fast]
+    write_steps(tmp_path / "settling.dat", steps, stretched=1 - order)
     write_switches(tmp_path / "switches.dat", RESISTANCES)
     assert settling_post.main([str(tmp_path)]) == 0
-    large = steps[1] if order == 0 else steps[0]
-    assert figures(capsys)["settle_ns"] == pytest.approx(expected_ns(*large), abs=0.5)
+    assert figures(capsys)["settle_ns"] == pytest.approx(expected_ns(*slow), abs=0.5)
+
+
+def test_settling_after_the_phase_fails(tmp_path, capsys):
+    print("step with a 20 ns time constant, which settles after half a fast-mode period")
+    write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 20e-9)])
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 0
+    settle = figures(capsys)["settle_ns"]
+    assert settle == pytest.approx(expected_ns(-0.45, 0.45, 20e-9), abs=1.0)
+    assert settle > 122.07
+
+
+def test_unsettled_step_is_refused(tmp_path, capsys):
+    print("step with a 300 ns time constant, still moving at the end of the stretched phase")
+    write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 300e-9)])
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 1
+    assert figures(capsys) == {}
+
+
+def test_unstretched_phase_is_refused(tmp_path, capsys):
+    print("every phase 2 half a period long")
+    write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 8e-9)], stretch=PERIOD / 2 - 1e-9)
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 1
+    assert figures(capsys) == {}
+
+
+def test_missing_step_is_refused(tmp_path, capsys):
+    print("stretched phase with a 0.1 V step only")
+    write_steps(tmp_path / "settling.dat", [(0.35, 0.45, 8e-9)])
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 1
+    assert figures(capsys) == {}
 
 
 def test_rail_prints_nothing(tmp_path, capsys):
