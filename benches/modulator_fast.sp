@@ -19,28 +19,28 @@ jescascadeadc modulator, fast mode, -0.3 of full scale
 * check that every OTA branch carries current at t = 0
 op
 let branch = vector(22)
-let branch[0] = abs(@m.xdut.xint1.xamp.xtail1.msky130_fd_pr__pfet_01v8[id])
+let branch[0] = abs(@m.xdut.xint1.xamp.xtail.msky130_fd_pr__pfet_01v8[id])
 let branch[1] = abs(@m.xdut.xint1.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[id])
 let branch[2] = abs(@m.xdut.xint1.xamp.xinn.msky130_fd_pr__pfet_01v8_lvt[id])
-let branch[3] = abs(@m.xdut.xint1.xamp.xsinkp1.msky130_fd_pr__nfet_01v8[id])
-let branch[4] = abs(@m.xdut.xint1.xamp.xsinkn1.msky130_fd_pr__nfet_01v8[id])
-let branch[5] = abs(@m.xdut.xint1.xamp.xncasp1.msky130_fd_pr__nfet_01v8[id])
-let branch[6] = abs(@m.xdut.xint1.xamp.xncasn1.msky130_fd_pr__nfet_01v8[id])
-let branch[7] = abs(@m.xdut.xint1.xamp.xpcasp1.msky130_fd_pr__pfet_01v8[id])
-let branch[8] = abs(@m.xdut.xint1.xamp.xpcasn1.msky130_fd_pr__pfet_01v8[id])
-let branch[9] = abs(@m.xdut.xint1.xamp.xtopp1.msky130_fd_pr__pfet_01v8[id])
-let branch[10] = abs(@m.xdut.xint1.xamp.xtopn1.msky130_fd_pr__pfet_01v8[id])
-let branch[11] = abs(@m.xdut.xint2.xamp.xtail1.msky130_fd_pr__pfet_01v8[id])
+let branch[3] = abs(@m.xdut.xint1.xamp.xsinkp.msky130_fd_pr__nfet_01v8[id])
+let branch[4] = abs(@m.xdut.xint1.xamp.xsinkn.msky130_fd_pr__nfet_01v8[id])
+let branch[5] = abs(@m.xdut.xint1.xamp.xncasp.msky130_fd_pr__nfet_01v8[id])
+let branch[6] = abs(@m.xdut.xint1.xamp.xncasn.msky130_fd_pr__nfet_01v8[id])
+let branch[7] = abs(@m.xdut.xint1.xamp.xpcasp.msky130_fd_pr__pfet_01v8[id])
+let branch[8] = abs(@m.xdut.xint1.xamp.xpcasn.msky130_fd_pr__pfet_01v8[id])
+let branch[9] = abs(@m.xdut.xint1.xamp.xtopp.msky130_fd_pr__pfet_01v8[id])
+let branch[10] = abs(@m.xdut.xint1.xamp.xtopn.msky130_fd_pr__pfet_01v8[id])
+let branch[11] = abs(@m.xdut.xint2.xamp.xtail.msky130_fd_pr__pfet_01v8[id])
 let branch[12] = abs(@m.xdut.xint2.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[id])
 let branch[13] = abs(@m.xdut.xint2.xamp.xinn.msky130_fd_pr__pfet_01v8_lvt[id])
-let branch[14] = abs(@m.xdut.xint2.xamp.xsinkp1.msky130_fd_pr__nfet_01v8[id])
-let branch[15] = abs(@m.xdut.xint2.xamp.xsinkn1.msky130_fd_pr__nfet_01v8[id])
-let branch[16] = abs(@m.xdut.xint2.xamp.xncasp1.msky130_fd_pr__nfet_01v8[id])
-let branch[17] = abs(@m.xdut.xint2.xamp.xncasn1.msky130_fd_pr__nfet_01v8[id])
-let branch[18] = abs(@m.xdut.xint2.xamp.xpcasp1.msky130_fd_pr__pfet_01v8[id])
-let branch[19] = abs(@m.xdut.xint2.xamp.xpcasn1.msky130_fd_pr__pfet_01v8[id])
-let branch[20] = abs(@m.xdut.xint2.xamp.xtopp1.msky130_fd_pr__pfet_01v8[id])
-let branch[21] = abs(@m.xdut.xint2.xamp.xtopn1.msky130_fd_pr__pfet_01v8[id])
+let branch[14] = abs(@m.xdut.xint2.xamp.xsinkp.msky130_fd_pr__nfet_01v8[id])
+let branch[15] = abs(@m.xdut.xint2.xamp.xsinkn.msky130_fd_pr__nfet_01v8[id])
+let branch[16] = abs(@m.xdut.xint2.xamp.xncasp.msky130_fd_pr__nfet_01v8[id])
+let branch[17] = abs(@m.xdut.xint2.xamp.xncasn.msky130_fd_pr__nfet_01v8[id])
+let branch[18] = abs(@m.xdut.xint2.xamp.xpcasp.msky130_fd_pr__pfet_01v8[id])
+let branch[19] = abs(@m.xdut.xint2.xamp.xpcasn.msky130_fd_pr__pfet_01v8[id])
+let branch[20] = abs(@m.xdut.xint2.xamp.xtopp.msky130_fd_pr__pfet_01v8[id])
+let branch[21] = abs(@m.xdut.xint2.xamp.xtopn.msky130_fd_pr__pfet_01v8[id])
 let branch_min_ua = vecmin(branch)*1e6
 echo "branch_min_ua = $&branch_min_ua"
 if branch_min_ua < 0.5
