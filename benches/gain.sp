@@ -59,20 +59,20 @@ cwire_u1p u1p 0 20f
 cwire_u1n u1n 0 20f
 
 * Gear integration, to keep trapezoidal ringing at the switch edges out of the readings
-.options method=gear
+.options method=gear klu
 
 .control
 save v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vdd)
 
 * precise mode, 1.024 MHz
-tran 4n 98.6328125u
+tran 20n 98.6328125u
 wrdata gain_precise.dat v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vdd)
 
 * fast mode, 4.096 MHz
 alterparam period=244.140625n
 alterparam speedlevel=1
 reset
-tran 2n 24.658203125u
+tran 5n 24.658203125u
 wrdata gain_fast.dat v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vdd)
 .endc
 
