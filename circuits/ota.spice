@@ -5,18 +5,18 @@
 * Each unit is one finger, W=60 L=2 for PMOS and W=24 L=2 for NMOS. Three times the
 * first cut's W/L keeps the units and cascodes in saturation at slow MOS with low
 * resistors, and six times its area cuts their share of the offset.
-Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=480 nf=8 ad=69.6 as=87 pd=483.5 ps=604.3 $ 8 Iu
+Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=720 nf=12 ad=104.4 as=121.8 pd=725.2 ps=846.1 $ 12 Iu, gm for fast-mode settling at ss
 
 * Input pair
 Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ wide and long for gm near weak inversion and low gds
 Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ matches Xinp
 
-* Sinks, 4 units on vbn and 3 on cmfb per side
+* Sinks, 6 units on vbn and 3 on cmfb per side
 * The steered sinks keep L=1 at the unit's W/L, so the CMFB node stays near the
 * sense capacitors' size.
-Xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=96 nf=4 ad=13.92 as=20.88 pd=97.74 ps=146.6 $ 4 Iu
+Xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=144 nf=6 ad=20.88 as=27.84 pd=146.6 ps=195.5 $ 6 Iu, half the tail and the cascode's 3 Iu
 Xsteerp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 3 Iu
-Xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=96 nf=4 ad=13.92 as=20.88 pd=97.74 ps=146.6 $ 4 Iu
+Xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=144 nf=6 ad=20.88 as=27.84 pd=146.6 ps=195.5 $ 6 Iu, half the tail and the cascode's 3 Iu
 Xsteern foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 3 Iu
 
 * NMOS cascodes
