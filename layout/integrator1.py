@@ -1,0 +1,504 @@
+"""integrator1 layout"""
+
+import sys
+
+import klayout.db as db
+
+# Device sizes: total W, L and fingers, as in the schematics
+MOS = {
+    "tail": (80, 1, 8),
+    "input": (120, 1, 24),
+    "sink_bias": (16, 1, 4),
+    "sink_cmfb": (12, 1, 3),
+    "ncas": (24, 0.5, 6),
+    "pcas": (60, 0.5, 6),
+    "source": (30, 1, 3),
+    "cmfb_n": (1, 0.15, 1),
+    "cmfb_p": (1, 0.35, 1),
+    "vcmi": (5, 0.15, 1),
+    "sum": (5, 0.15, 1),
+    "refp": (4, 0.15, 1),
+    "refn": (2, 0.15, 1),
+    "dac": (4, 0.15, 1),
+    "return": (1, 0.15, 1),
+    "reset_p": (1, 0.15, 1),
+    "reset_n": (0.5, 0.15, 1),
+    "short_n": (2, 0.15, 1),
+    "short_p": (2, 0.35, 1),
+    "clear": (1, 0.15, 1),
+    "hold_n": (1, 0.15, 1),
+    "hold_p": (1, 0.35, 1),
+    "boot_main": (4, 0.15, 1),
+    "boot_charge": (2, 0.15, 1),
+    "boot_ground": (4, 0.15, 1),
+    "boot_shield": (2, 0.15, 1),
+    "boot_discharge": (1, 0.15, 1),
+    "boot_input": (2, 0.15, 1),
+    "boot_top": (2, 0.15, 1),
+    "boot_release": (0.5, 0.15, 1),
+    "boot_start": (0.5, 0.15, 1),
+    "boot_follow": (0.5, 0.15, 1),
+}
+
+# MIM sizes, W and L
+MIM = {
+    "unit": (17.53, 17.53),
+    "boost": (10, 10),
+    "sense": (9.85, 9.85),
+    "switched": (6.92, 6.92),
+}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "lvtn": (125, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "met2_label": (69, 5),
+}
+
+# Channel and trunk pitches
+TRACK = 0.8
+TRUNK = 1.0
+SLOT = 0.9
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("integrator1")
+layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def rect(name, x0, y0, x1, y1):
+    top.shapes(layer[name]).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+def square(name, x, y, size):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def contacts(cut, x, y0, y1, size, pitch):
+    count = max(1, int((y1 - y0 - size) / pitch) + 1)
+    start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+    for index in range(count):
+        square(cut, x, start + index * pitch, size)
+    return start - size / 2, start + (count - 1) * pitch + size / 2
+
+
+# MOSFET of nf fingers, gate contact on the left, source and drain straps upward
+def mosfet(x, y, size, drain, gate, source):
+    width, length, fingers = size
+    finger = width / fingers
+    pitch = length + 0.4
+    left = x + 1.0
+    right = left + fingers * pitch + 0.4
+    rect("diff", left, y, right, y + finger)
+    pins = []
+    for column in range(fingers + 1):
+        center = left + 0.2 + column * pitch
+        low, high = contacts("licon", center, y + 0.04, y + finger - 0.04, 0.17, 0.5)
+        contacts("mcon", center, y + 0.04, y + finger - 0.04, 0.17, 0.5)
+        rect("li", center - 0.115, low - 0.08, center + 0.115, high + 0.08)
+        pins.append((center, low - 0.06, source if column % 2 == 0 else drain))
+    bar = y + finger + 0.3
+    for index in range(fingers):
+        gate_left = left + 0.4 + index * pitch
+        rect("poly", gate_left, y - 0.13, gate_left + length, bar + 0.33)
+    rect("poly", x + 0.22, bar, left + fingers * pitch, bar + 0.33)
+    square("licon", x + 0.385, bar + 0.165, 0.17)
+    square("npc", x + 0.385, bar + 0.165, 0.37)
+    square("li", x + 0.385, bar + 0.165, 0.33)
+    square("mcon", x + 0.385, bar + 0.165, 0.17)
+    pins.append((x + 0.385, bar, gate))
+    return right, pins
+
+
+# Group of devices sharing one implant, well and body tap
+def group(x, y, kind, body, lvt, devices, row_width):
+    pins = []
+    start = x
+    for name, size, drain, gate, source in devices:
+        x, device_pins = mosfet(x, y, MOS[size] if isinstance(size, str) else size, drain, gate, source)
+        pins += device_pins
+        x += 0.4
+    end = x - 0.4
+    tap_low = y + row_width + 1.3
+    tap_high = tap_low + 0.5
+    boundary = tap_low - 0.25
+    device_implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    rect(device_implant, start, y - 0.3, end + 0.3, boundary)
+    rect(tap_implant, start, boundary, end + 1.4, tap_high + 0.3)
+    rect("tap", start + 0.2, tap_low, end + 1.0, tap_high)
+    rect("li", start + 0.2, tap_low + 0.085, end + 1.0, tap_high - 0.085)
+    count = int((end + 0.6 - start - 0.5) / 0.5)
+    for index in range(count):
+        square("licon", start + 0.5 + index * 0.5, tap_low + 0.25, 0.17)
+    square("mcon", end + 0.6, tap_low + 0.25, 0.17)
+    pins.append((end + 0.6, tap_low + 0.1, body))
+    if kind == "p":
+        rect("nwell", start - 0.5, y - 0.6, end + 1.9, tap_high + 0.5)
+    if lvt:
+        rect("lvtn", start, y - 0.5, end + 0.3, y + row_width + 0.9)
+    return end + 1.4, pins, tap_high
+
+
+# MIM with both plate straps rising from its top edge
+def mim(x, y, size, plate, bottom):
+    width, length = size
+    rect("met3", x, y, x + width + 1, y + length + 1)
+    rect("capm", x + 0.5, y + 0.5, x + width + 0.5, y + length + 0.5)
+    rect("met4", x + 0.5, y + 0.5, x + width + 0.5, y + length + 0.5)
+    via_grid(x + 0.5, y + 0.5, width, length)
+    rect("met3", x + 0.3, y + length + 1, x + 1.1, y + length + 2.0)
+    square("via2", x + 0.7, y + length + 1.6, 0.2)
+    rect("met2", x + 0.4, y + length + 1.3, x + 1.0, y + length + 2.6)
+    square("via1", x + 0.7, y + length + 2.3, 0.15)
+    right = x + width + 0.1
+    rect("met4", right - 0.4, y + length, right + 0.4, y + length + 3.0)
+    square("via3", right, y + length + 2.6, 0.2)
+    rect("met3", right - 0.3, y + length + 2.3, right + 0.3, y + length + 3.4)
+    square("via2", right, y + length + 3.1, 0.2)
+    rect("met2", right - 0.3, y + length + 2.9, right + 0.3, y + length + 3.9)
+    square("via1", right, y + length + 3.6, 0.15)
+    pins = [(x + 0.7, y + length + 2.1, bottom), (right, y + length + 3.4, plate)]
+    return x + width + 1, pins
+
+
+def via_grid(x, y, width, length):
+    columns = int((width - 1.0) / 1.0) + 1
+    rows = int((length - 1.0) / 1.0) + 1
+    for column in range(columns):
+        for row in range(rows):
+            square("via3", x + 0.6 + column * 1.0, y + 0.6 + row * 1.0, 0.2)
+
+
+def half(size):
+    width, length, fingers = MOS[size]
+    return (width / 2, length, fingers // 2)
+
+
+def finger_width(size):
+    width, _, fingers = MOS[size] if isinstance(size, str) else size
+    return width / fingers
+
+
+# Netlist of the drawn rows, as in the schematics
+def bootswitch_n(name, inp, out, clk, clkb):
+    gate, topp, bottom, middle, control = (f"{name}_{net}" for net in ("gate", "top", "bottom", "middle", "control"))
+    return [
+        (f"{name}_main", "boot_main", out, gate, inp),
+        (f"{name}_ground", "boot_ground", bottom, clkb, "vss"),
+        (f"{name}_shield", "boot_shield", gate, "vdd", middle),
+        (f"{name}_discharge", "boot_discharge", middle, clkb, "vss"),
+        (f"{name}_input", "boot_input", inp, gate, bottom),
+        (f"{name}_start", "boot_start", control, clk, bottom),
+        (f"{name}_follow", "boot_follow", control, gate, bottom),
+    ]
+
+
+def bootswitch_top(name):
+    gate, topp, control = (f"{name}_{net}" for net in ("gate", "top", "control"))
+    return [
+        (f"{name}_charge", "boot_charge", "vdd", gate, topp),
+        (f"{name}_top", "boot_top", gate, control, topp),
+    ]
+
+
+SWITCHES = [("inputa", "vinp", "bottoma", "p1d", "p1db"),
+            ("inputb", "vinn", "bottomb", "p1d", "p1db"),
+            ("share", "bottoma", "bottomb", "p2d", "p2db")]
+
+quad_top = [("inp_a", half("input"), "amp_foldn", "sumb", "amp_tail"),
+            ("inn_a", half("input"), "amp_foldp", "suma", "amp_tail")]
+quad_bottom = [("inn_b", half("input"), "amp_foldp", "suma", "amp_tail"),
+               ("inp_b", half("input"), "amp_foldn", "sumb", "amp_tail")]
+
+pmos_vdd = [
+    ("tail", "tail", "amp_tail", "vbp", "vdd"),
+    ("topp", "source", "amp_topp", "vbp", "vdd"),
+    ("pcasp", "pcas", "outp", "vbpc", "amp_topp"),
+    ("pcasn", "pcas", "outn", "vbpc", "amp_topn"),
+    ("topn", "source", "amp_topn", "vbp", "vdd"),
+    ("refp1", "refp", "dac1p", "p1b", "vrefp"),
+    ("refp2", "refp", "dac2n", "p1b", "vrefp"),
+    ("resetp", "reset_p", "rstb", "rst", "vdd"),
+]
+
+pmos_lvt = [
+    ("shortp", "short_p", "outp", "rstb", "outn"),
+    ("holdp", "hold_p", "cmfb", "rstb", "outp"),
+]
+for side in ("p", "n"):
+    pmos_lvt += [
+        (f"pvocm{side}", "cmfb_p", f"amp_charge{side}", "p2b", "vocm"),
+        (f"pvbn{side}", "cmfb_p", f"amp_discharge{side}", "p2b", "vbn"),
+        (f"pout{side}", "cmfb_p", f"amp_charge{side}", "p1b", f"out{side}"),
+        (f"pcmfb{side}", "cmfb_p", f"amp_discharge{side}", "p1b", "cmfb"),
+    ]
+
+pmos_release = [(f"{name}_release", "boot_release", f"{name}_control", clk, "vdd")
+                for name, _, _, clk, _ in SWITCHES]
+
+nmos_main = [
+    ("sinkp_bias", "sink_bias", "amp_foldp", "vbn", "vss"),
+    ("sinkp_cmfb", "sink_cmfb", "amp_foldp", "cmfb", "vss"),
+    ("ncasp", "ncas", "outp", "vbnc", "amp_foldp"),
+    ("ncasn", "ncas", "outn", "vbnc", "amp_foldn"),
+    ("sinkn_cmfb", "sink_cmfb", "amp_foldn", "cmfb", "vss"),
+    ("sinkn_bias", "sink_bias", "amp_foldn", "vbn", "vss"),
+    ("vcmia", "vcmi", "topa", "p1", "vcmi"),
+    ("vcmib", "vcmi", "topb", "p1", "vcmi"),
+    ("suma", "sum", "topa", "p2", "suma"),
+    ("sumb", "sum", "topb", "p2", "sumb"),
+    ("refn1", "refn", "dac1n", "p1", "vrefn"),
+    ("refn2", "refn", "dac2p", "p1", "vrefn"),
+    ("dpos1p", "dac", "dac1p", "dpos", "suma"),
+    ("dneg1p", "dac", "dac1p", "dneg", "sumb"),
+    ("dpos1n", "dac", "dac1n", "dpos", "sumb"),
+    ("dneg1n", "dac", "dac1n", "dneg", "suma"),
+    ("dpos2n", "dac", "dac2n", "dpos", "suma"),
+    ("dneg2n", "dac", "dac2n", "dneg", "sumb"),
+    ("dpos2p", "dac", "dac2p", "dpos", "sumb"),
+    ("dneg2p", "dac", "dac2p", "dneg", "suma"),
+]
+
+nmos_lvt = [
+    ("shortn", "short_n", "outp", "rst", "outn"),
+    ("holdn", "hold_n", "cmfb", "rst", "outp"),
+]
+for side in ("p", "n"):
+    nmos_lvt += [
+        (f"nvocm{side}", "cmfb_n", f"amp_charge{side}", "p2", "vocm"),
+        (f"nvbn{side}", "cmfb_n", f"amp_discharge{side}", "p2", "vbn"),
+        (f"nout{side}", "cmfb_n", f"amp_charge{side}", "p1", f"out{side}"),
+        (f"ncmfb{side}", "cmfb_n", f"amp_discharge{side}", "p1", "cmfb"),
+    ]
+
+nmos_small = [
+    ("returnvcmia", "return", "returna", "p1", "vcmi"),
+    ("returnvcmib", "return", "returnb", "p1", "vcmi"),
+    ("returnsuma", "return", "returna", "p2", "suma"),
+    ("returnsumb", "return", "returnb", "p2", "sumb"),
+    ("resetn", "reset_n", "rstb", "rst", "vss"),
+    ("cleara", "clear", "suma", "rst", "vcmi"),
+    ("clearb", "clear", "sumb", "rst", "vcmi"),
+]
+for switch in SWITCHES:
+    nmos_small += bootswitch_n(*switch)
+
+mims = [(f"{name}_boost", "boost", f"{name}_top", f"{name}_bottom") for name, *_ in SWITCHES]
+mims += [("sensep", "sense", "outp", "cmfb"), ("sensen", "sense", "outn", "cmfb"),
+         ("switchedp", "switched", "amp_chargep", "amp_dischargep"),
+         ("switchedn", "switched", "amp_chargen", "amp_dischargen")]
+
+# Rows from the bottom: kind, body, low threshold, devices
+ROWS = [
+    [("n", "vss", False, nmos_small), ("n", "vss", True, nmos_lvt)],
+    [("n", "vss", False, nmos_main)],
+    [("p", "amp_tail", True, quad_bottom), ("p", "vdd", True, pmos_lvt), ("p", "vdd", False, pmos_release)]
+    + [("p", f"{name}_top", False, bootswitch_top(name)) for name, *_ in SWITCHES],
+    [("p", "amp_tail", True, quad_top), ("p", "vdd", False, pmos_vdd)],
+]
+
+# Array of MIM units: columns left to right, rows bottom to top, plate and bottom nets
+UNITS = {
+    "A": ("suma", "outp"), "B": ("sumb", "outn"), "S": ("topa", "bottoma"), "T": ("topb", "bottomb"),
+    "a": ("sumb", "outn"), "b": ("suma", "outp"), "s": ("topb", "bottomb"), "t": ("topa", "bottoma"),
+    "1": ("dac1p", "dac1n"), "2": ("dac2p", "dac2n"), "r": ("returna", "vss"), "q": ("returnb", "vss"),
+}
+# Left half by rows from the bottom, the right half is the left one turned by 180 degrees with a and b swapped
+LEFT_HALF = ["SBA", "TAB", "BAT", "ABS"]
+CENTRE = "r12q"
+
+
+def array_plan():
+    plan = {}
+    for row, text in enumerate(LEFT_HALF):
+        for column, letter in enumerate(text):
+            plan[(column, row)] = letter
+            plan[(6 - column, 3 - row)] = letter.swapcase()
+    for row, letter in enumerate(CENTRE):
+        plan[(3, row)] = letter
+    return plan
+
+
+# Which gap each plate goes to: 0 is the left gap of the column, 1 the right one
+def plate_sides(column, letter):
+    if column < 3 or letter in "1r":
+        return 0, 1
+    return 1, 0
+
+
+pins_by_channel = []
+channel_tracks = []
+y = 0.0
+
+# Draw the MIM row
+x = 0.0
+mim_pins = []
+for name, size, plate, bottom in mims:
+    x, pins = mim(x, y, MIM[size], plate, bottom)
+    mim_pins += pins
+    x += 3.0
+y += max(MIM[size][1] for _, size, _, _ in mims) + 4.5
+pins_by_channel.append(mim_pins)
+channel_tracks.append(y)
+
+
+def channel_height(pins):
+    return 0.5 + len({net for _, _, net in pins}) * TRACK + 0.5
+
+
+y += channel_height(mim_pins) + 1.5
+
+# Draw the transistor rows
+for row in ROWS:
+    row_width = max(finger_width(size) for _, _, _, devices in row for _, size, *_ in devices)
+    x = 0.0
+    row_pins = []
+    for kind, body, lvt, devices in row:
+        x, pins, tap_high = group(x, y, kind, body, lvt, devices, row_width)
+        row_pins += pins
+        x += 3.0
+    base = tap_high + 0.8
+    pins_by_channel.append(row_pins)
+    channel_tracks.append(base)
+    y = base + channel_height(row_pins) + 1.5
+
+# Draw the capacitor array
+plan = array_plan()
+unit_width, unit_length = MIM["unit"]
+plate_width = unit_width + 1.0
+requests = {gap: [] for gap in range(8)}
+for (column, row), letter in plan.items():
+    plate, bottom = UNITS[letter]
+    top_side, bottom_side = plate_sides(column, letter)
+    requests[column + top_side].append(("met4", 1 - top_side, row, plate, (column, row)))
+    requests[column + bottom_side].append(("met3", 1 - bottom_side, row, bottom, (column, row)))
+
+gap_width = {gap: 2.4 + (len(items) - 1) * SLOT if items else 2.4 for gap, items in requests.items()}
+column_x = {-1: 0.0}
+for column in range(8):
+    column_x[column] = column_x[column - 1] + plate_width + gap_width[column]
+array_bottom = y + 2.5
+row_y = {row: array_bottom + 2.0 + (row + 1) * (unit_length + 2.0) for row in range(-1, 5)}
+
+# Place the slots of each gap from its two sides, lowest row nearest its unit
+array_trunks = []
+for gap, items in requests.items():
+    left_edge = column_x[gap - 1] + plate_width
+    right_edge = column_x[gap]
+    for side in (0, 1):
+        chosen = sorted((item for item in items if item[1] == side), key=lambda item: item[2])
+        for index, (metal, _, row, net, unit) in enumerate(chosen):
+            slot = left_edge + 1.2 + index * SLOT if side == 0 else right_edge - 1.2 - index * SLOT
+            base = row_y[row]
+            tab = base + 3.0 if metal == "met3" else base + unit_length - 2.0
+            unit_x = column_x[unit[0]]
+            if side == 0:
+                start = unit_x + plate_width if metal == "met3" else unit_x + plate_width - 0.5
+                rect(metal, start, tab - 0.3, slot + 0.2, tab + 0.3)
+            else:
+                start = unit_x if metal == "met3" else unit_x + 0.5
+                rect(metal, slot - 0.2, tab - 0.3, start, tab + 0.3)
+            rect(metal, slot - 0.2, array_bottom, slot + 0.2, tab + 0.3)
+            if metal == "met4":
+                square("via3", slot, array_bottom + 0.2, 0.2)
+            array_trunks.append((slot, net))
+
+# Draw every unit, the dummies with their plates shorted
+for column in range(-1, 8):
+    for row in range(-1, 5):
+        unit_x, unit_y = column_x[column], row_y[row]
+        rect("met3", unit_x, unit_y, unit_x + plate_width, unit_y + unit_length + 1.0)
+        rect("capm", unit_x + 0.5, unit_y + 0.5, unit_x + 0.5 + unit_width, unit_y + 0.5 + unit_length)
+        rect("met4", unit_x + 0.5, unit_y + 0.5, unit_x + 0.5 + unit_width, unit_y + 0.5 + unit_length)
+        via_grid(unit_x + 0.5, unit_y + 0.5, unit_width, unit_length)
+        if (column, row) in plan:
+            continue
+        rect("met4", unit_x + 0.05, unit_y + 2.0, unit_x + 0.5, unit_y + 3.0)
+        square("via3", unit_x + 0.25, unit_y + 2.5, 0.2)
+
+# Tie the dummy ring together and to vss
+ring_left, ring_right = column_x[-1], column_x[7] + plate_width
+for column in (-1, 7):
+    for row in range(-1, 4):
+        unit_x = column_x[column]
+        rect("met3", unit_x, row_y[row] + unit_length, unit_x + plate_width, row_y[row + 1] + 0.5)
+for column in range(-1, 7):
+    rect("met3", column_x[column] + plate_width - 0.5, row_y[4] + 8.0, column_x[column + 1] + 0.5, row_y[4] + 10.0)
+bar = row_y[-1] - 1.2
+for column in range(-1, 8):
+    unit_x = column_x[column]
+    rect("met3", unit_x + 2.0, bar - 0.4, unit_x + 4.0, row_y[-1] + 0.5)
+    square("via2", unit_x + 3.0, bar, 0.2)
+rect("met2", ring_left + 2.0, bar - 0.3, ring_right, bar + 0.3)
+for slot, net in array_trunks:
+    if net == "vss":
+        square("via2", slot, bar, 0.2)
+
+# Allocate trunks of nets that span channels
+trunks = [(slot, net, array_bottom + 0.5) for slot, net in array_trunks]
+used = [slot for slot, _ in array_trunks]
+mim_x = [x for x, _, _ in mim_pins]
+net_channels = {}
+for index, pins in enumerate(pins_by_channel):
+    for pin_x, _, net in pins:
+        net_channels.setdefault(net, set()).add(index)
+array_nets = {net for _, net in array_trunks}
+layout_right = column_x[7] + plate_width
+for net, channels in sorted(net_channels.items()):
+    if net in array_nets or len(channels) < 2:
+        continue
+    xs = [pin_x for index in channels for pin_x, _, pin_net in pins_by_channel[index] if pin_net == net]
+    centre = sum(xs) / len(xs)
+    candidates = [2.0 + step * TRUNK for step in range(int((layout_right - 4.0) / TRUNK))]
+    candidates = [c for c in candidates if all(abs(c - u) > TRUNK for u in used)
+                  and (0 not in channels or all(abs(c - m) > 1.5 for m in mim_x))]
+    slot = min(candidates, key=lambda c: abs(c - centre))
+    used.append(slot)
+    trunks.append((slot, net, None))
+
+# Lay the channel tracks, straps and vias
+track_y = {}
+for index, pins in enumerate(pins_by_channel):
+    nets = []
+    for _, _, net in sorted(pins):
+        if net not in nets:
+            nets.append(net)
+    for order, net in enumerate(nets):
+        track_y[(index, net)] = channel_tracks[index] + 0.5 + order * TRACK
+    for pin_x, pin_y, net in pins:
+        level = track_y[(index, net)]
+        rect("met1", pin_x - 0.16, pin_y, pin_x + 0.16, level + 0.2)
+        square("via1", pin_x, level, 0.15)
+
+for (index, net), level in track_y.items():
+    xs = [pin_x for pin_x, _, pin_net in pins_by_channel[index] if pin_net == net]
+    xs += [slot for slot, trunk_net, _ in trunks if trunk_net == net]
+    rect("met2", min(xs) - 0.3, level - 0.15, max(xs) + 0.3, level + 0.15)
+
+for slot, net, upper in trunks:
+    levels = [level for (index, track_net), level in track_y.items() if track_net == net]
+    if not levels:
+        continue
+    low = min(levels) - 0.25
+    high = upper if upper is not None else max(levels) + 0.25
+    rect("met3", slot - 0.2, low, slot + 0.2, high)
+    for level in levels:
+        square("via2", slot, level, 0.2)
+
+# Label the ports on their tracks
+PORTS = ("vinp vinn outp outn vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d "
+         "p1b p1db p2b p2db dpos dneg rst vdd vss").split()
+for port in PORTS:
+    index, level = min((index, level) for (index, net), level in track_y.items() if net == port)
+    xs = [pin_x for pin_x, _, pin_net in pins_by_channel[index] if pin_net == port]
+    xs += [slot for slot, trunk_net, _ in trunks if trunk_net == port]
+    top.shapes(layer["met2_label"]).insert(db.Text(port, db.Trans(db.Point(nm(min(xs)), nm(level)))))
+
+box = top.bbox()
+print(f"integrator1: {box.width() / 1000:.1f} um x {box.height() / 1000:.1f} um")
+layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/integrator1.gds")
