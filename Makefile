@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim test unit
+.PHONY: sim test unit core
 
 # Whole modulator on transistors at one corner, through the decimator RTL
 sim:
@@ -21,3 +21,11 @@ test: unit
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# Drawn core: the layout script, then its sign-off run
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+core:
+	mkdir -p build/gds
+	HOME=$${HOME:-/tmp} $(KLAYOUT_PYTHON) layout/integrator1.py build/gds/integrator1.gds
+	signoff run signoff/integrator1.toml $(CORE_FLAGS)
