@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim test unit crossings
+.PHONY: sim test unit core crossings
 
 # Whole modulator on transistors at one corner, through the decimator RTL
 sim:
@@ -29,3 +29,11 @@ crossings:
 	@mkdir -p build
 	@status=0; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
 	  --out build/crossings > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; exit $$status
+
+# Drawn core: the layout script, then its sign-off run
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+core:
+	mkdir -p build/gds
+	HOME=$${HOME:-/tmp} $(KLAYOUT_PYTHON) layout/integrator1.py build/gds/integrator1.gds
+	signoff run signoff/integrator1.toml $(CORE_FLAGS)
