@@ -6,20 +6,20 @@ import klayout.db as db
 
 # Device sizes: total W, L and fingers, as in the schematics
 MOS = {
-    "tail": (80, 1, 8),
+    "tail": (720, 2, 12),
     "input": (120, 1, 24),
-    "sink_bias": (16, 1, 4),
-    "sink_cmfb": (12, 1, 3),
-    "ncas": (24, 0.5, 6),
-    "pcas": (60, 0.5, 6),
-    "source": (30, 1, 3),
+    "sink_bias": (144, 2, 6),
+    "sink_cmfb": (36, 1, 3),
+    "ncas": (72, 0.5, 6),
+    "pcas": (180, 0.5, 6),
+    "source": (180, 2, 3),
     "cmfb_n": (1, 0.15, 1),
     "cmfb_p": (1, 0.35, 1),
     "vcmi": (5, 0.15, 1),
     "sum": (5, 0.15, 1),
-    "refp": (4, 0.15, 1),
-    "refn": (2, 0.15, 1),
-    "dac": (4, 0.15, 1),
+    "refp": (2, 0.15, 1),
+    "refn": (1, 0.15, 1),
+    "dac": (2, 0.15, 1),
     "return": (1, 0.15, 1),
     "reset_p": (1, 0.15, 1),
     "reset_n": (0.5, 0.15, 1),
@@ -28,6 +28,7 @@ MOS = {
     "clear": (1, 0.15, 1),
     "hold_n": (1, 0.15, 1),
     "hold_p": (1, 0.35, 1),
+    "bleed": (1, 0.35, 1),
     "boot_main": (4, 0.15, 1),
     "boot_charge": (2, 0.15, 1),
     "boot_ground": (4, 0.15, 1),
@@ -38,11 +39,14 @@ MOS = {
     "boot_release": (0.5, 0.15, 1),
     "boot_start": (0.5, 0.15, 1),
     "boot_follow": (0.5, 0.15, 1),
+    "boot_late_p": (0.42, 0.5, 1),
+    "boot_late_n": (0.5, 0.15, 1),
 }
 
 # MIM sizes, W and L
 MIM = {
     "unit": (17.53, 17.53),
+    "dac": (17.38, 17.38),
     "boost": (10, 10),
     "sense": (9.85, 9.85),
     "switched": (6.92, 6.92),
@@ -60,6 +64,9 @@ LAYERS = {
 TRACK = 0.8
 TRUNK = 1.0
 SLOT = 0.9
+
+# Rows with fingers taller than this get a body tap strip beside every device
+TALL = 10
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -119,7 +126,11 @@ def mosfet(x, y, size, drain, gate, source):
 def group(x, y, kind, body, lvt, devices, row_width):
     pins = []
     start = x
+    strips = []
     for name, size, drain, gate, source in devices:
+        if row_width > TALL:
+            strips.append(x)
+            x += 1.1
         x, device_pins = mosfet(x, y, MOS[size] if isinstance(size, str) else size, drain, gate, source)
         pins += device_pins
         x += 0.4
@@ -128,7 +139,18 @@ def group(x, y, kind, body, lvt, devices, row_width):
     tap_high = tap_low + 0.5
     boundary = tap_low - 0.25
     device_implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
-    rect(device_implant, start, y - 0.3, end + 0.3, boundary)
+    if strips:
+        strips.append(x)
+        end = x + 0.4
+        for left, right in zip(strips, strips[1:]):
+            rect(device_implant, left + 0.95, y - 0.3, right + 0.15, boundary)
+        for left in strips:
+            rect(tap_implant, left + 0.15, y - 0.3, left + 0.95, boundary)
+            rect("tap", left + 0.3, y, left + 0.8, tap_low)
+            low, _ = contacts("licon", left + 0.55, y + 0.1, tap_low - 0.3, 0.17, 0.5)
+            rect("li", left + 0.385, low - 0.08, left + 0.715, tap_low + 0.2)
+    else:
+        rect(device_implant, start, y - 0.3, end + 0.3, boundary)
     rect(tap_implant, start, boundary, end + 1.4, tap_high + 0.3)
     rect("tap", start + 0.2, tap_low, end + 1.0, tap_high)
     rect("li", start + 0.2, tap_low + 0.085, end + 1.0, tap_high - 0.085)
@@ -186,10 +208,11 @@ def finger_width(size):
 
 # Netlist of the drawn rows, as in the schematics
 def bootswitch_n(name, inp, out, clk, clkb):
-    gate, topp, bottom, middle, control = (f"{name}_{net}" for net in ("gate", "top", "bottom", "middle", "control"))
+    gate, bottom, middle, control, late = (f"{name}_{net}" for net in ("gate", "bottom", "middle", "control", "late"))
     return [
         (f"{name}_main", "boot_main", out, gate, inp),
-        (f"{name}_ground", "boot_ground", bottom, clkb, "vss"),
+        (f"{name}_ground", "boot_ground", bottom, late, "vss"),
+        (f"{name}_late_n", "boot_late_n", late, clk, "vss"),
         (f"{name}_shield", "boot_shield", gate, "vdd", middle),
         (f"{name}_discharge", "boot_discharge", middle, clkb, "vss"),
         (f"{name}_input", "boot_input", inp, gate, bottom),
@@ -216,7 +239,8 @@ quad_bottom = [("inn_b", half("input"), "amp_foldp", "suma", "amp_tail"),
                ("inp_b", half("input"), "amp_foldn", "sumb", "amp_tail")]
 
 pmos_vdd = [
-    ("tail", "tail", "amp_tail", "vbp", "vdd"),
+    ("tail_a", half("tail"), "amp_tail", "vbp", "vdd"),
+    ("tail_b", half("tail"), "amp_tail", "vbp", "vdd"),
     ("topp", "source", "amp_topp", "vbp", "vdd"),
     ("pcasp", "pcas", "outp", "vbpc", "amp_topp"),
     ("pcasn", "pcas", "outn", "vbpc", "amp_topn"),
@@ -228,7 +252,7 @@ pmos_vdd = [
 
 pmos_lvt = [
     ("shortp", "short_p", "outp", "rstb", "outn"),
-    ("holdp", "hold_p", "cmfb", "rstb", "outp"),
+    ("holdp", "hold_p", "hold", "rstb", "cmfb"),
 ]
 for side in ("p", "n"):
     pmos_lvt += [
@@ -238,15 +262,19 @@ for side in ("p", "n"):
         (f"pcmfb{side}", "cmfb_p", f"amp_discharge{side}", "p1b", "cmfb"),
     ]
 
-pmos_release = [(f"{name}_release", "boot_release", f"{name}_control", clk, "vdd")
-                for name, _, _, clk, _ in SWITCHES]
+pmos_release = []
+for name, _, _, clk, _ in SWITCHES:
+    pmos_release += [(f"{name}_release", "boot_release", f"{name}_control", clk, "vdd"),
+                     (f"{name}_late_p", "boot_late_p", f"{name}_late", clk, "vdd")]
+
+pmos_bleed = [("bleed", "bleed", "hold", "outp", "outp")]
 
 nmos_main = [
     ("sinkp_bias", "sink_bias", "amp_foldp", "vbn", "vss"),
-    ("sinkp_cmfb", "sink_cmfb", "amp_foldp", "cmfb", "vss"),
+    ("steerp", "sink_cmfb", "amp_foldp", "cmfb", "vss"),
     ("ncasp", "ncas", "outp", "vbnc", "amp_foldp"),
     ("ncasn", "ncas", "outn", "vbnc", "amp_foldn"),
-    ("sinkn_cmfb", "sink_cmfb", "amp_foldn", "cmfb", "vss"),
+    ("steern", "sink_cmfb", "amp_foldn", "cmfb", "vss"),
     ("sinkn_bias", "sink_bias", "amp_foldn", "vbn", "vss"),
     ("vcmia", "vcmi", "topa", "p1", "vcmi"),
     ("vcmib", "vcmi", "topb", "p1", "vcmi"),
@@ -266,7 +294,7 @@ nmos_main = [
 
 nmos_lvt = [
     ("shortn", "short_n", "outp", "rst", "outn"),
-    ("holdn", "hold_n", "cmfb", "rst", "outp"),
+    ("holdn", "hold_n", "hold", "rst", "cmfb"),
 ]
 for side in ("p", "n"):
     nmos_lvt += [
@@ -297,7 +325,8 @@ mims += [("sensep", "sense", "outp", "cmfb"), ("sensen", "sense", "outn", "cmfb"
 ROWS = [
     [("n", "vss", False, nmos_small), ("n", "vss", True, nmos_lvt)],
     [("n", "vss", False, nmos_main)],
-    [("p", "amp_tail", True, quad_bottom), ("p", "vdd", True, pmos_lvt), ("p", "vdd", False, pmos_release)]
+    [("p", "amp_tail", True, quad_bottom), ("p", "vdd", True, pmos_lvt), ("p", "outp", True, pmos_bleed),
+     ("p", "vdd", False, pmos_release)]
     + [("p", f"{name}_top", False, bootswitch_top(name)) for name, *_ in SWITCHES],
     [("p", "amp_tail", True, quad_top), ("p", "vdd", False, pmos_vdd)],
 ]
@@ -371,6 +400,12 @@ for row in ROWS:
 plan = array_plan()
 unit_width, unit_length = MIM["unit"]
 plate_width = unit_width + 1.0
+
+
+# Inset of a unit's top plate inside its pad, nonzero for the smaller DAC units
+def inset(letter):
+    return (unit_width - MIM["dac"][0]) / 2 if letter in ("1", "2") else 0.0
+
 requests = {gap: [] for gap in range(8)}
 for (column, row), letter in plan.items():
     plate, bottom = UNITS[letter]
@@ -397,11 +432,12 @@ for gap, items in requests.items():
             base = row_y[row]
             tab = base + 3.0 if metal == "met3" else base + unit_length - 2.0
             unit_x = column_x[unit[0]]
+            trim = inset(plan[unit])
             if side == 0:
-                start = unit_x + plate_width if metal == "met3" else unit_x + plate_width - 0.5
+                start = unit_x + plate_width if metal == "met3" else unit_x + plate_width - 0.5 - trim
                 rect(metal, start, tab - 0.3, slot + 0.2, tab + 0.3)
             else:
-                start = unit_x if metal == "met3" else unit_x + 0.5
+                start = unit_x if metal == "met3" else unit_x + 0.5 + trim
                 rect(metal, slot - 0.2, tab - 0.3, start, tab + 0.3)
             rect(metal, slot - 0.2, array_bottom, slot + 0.2, tab + 0.3)
             if metal == "met4":
@@ -413,9 +449,12 @@ for column in range(-1, 8):
     for row in range(-1, 5):
         unit_x, unit_y = column_x[column], row_y[row]
         rect("met3", unit_x, unit_y, unit_x + plate_width, unit_y + unit_length + 1.0)
-        rect("capm", unit_x + 0.5, unit_y + 0.5, unit_x + 0.5 + unit_width, unit_y + 0.5 + unit_length)
-        rect("met4", unit_x + 0.5, unit_y + 0.5, unit_x + 0.5 + unit_width, unit_y + 0.5 + unit_length)
-        via_grid(unit_x + 0.5, unit_y + 0.5, unit_width, unit_length)
+        trim = inset(plan.get((column, row), ""))
+        left, low = unit_x + 0.5 + trim, unit_y + 0.5 + trim
+        width, length = unit_width - 2 * trim, unit_length - 2 * trim
+        rect("capm", left, low, left + width, low + length)
+        rect("met4", left, low, left + width, low + length)
+        via_grid(left, low, width, length)
         if (column, row) in plan:
             continue
         rect("met4", unit_x + 0.05, unit_y + 2.0, unit_x + 0.5, unit_y + 3.0)
