@@ -501,12 +501,17 @@ for net, channels in sorted(net_channels.items()):
     trunks.append((slot, net, None))
 
 # Lay the channel tracks, straps and vias
+# The summing nodes take the lowest tracks of each channel and the DAC plates the
+# highest, so every plate is far from both summing nodes and couples to them alike.
+FIRST = ["suma", "sumb"]
+LAST = ["dac1p", "dac1n", "dac2p", "dac2n"]
 track_y = {}
 for index, pins in enumerate(pins_by_channel):
     nets = []
     for _, _, net in sorted(pins):
         if net not in nets:
             nets.append(net)
+    nets.sort(key=lambda net: FIRST.index(net) - len(FIRST) if net in FIRST else LAST.index(net) + 1 if net in LAST else 0)
     for order, net in enumerate(nets):
         track_y[(index, net)] = channel_tracks[index] + 0.5 + order * TRACK
     for pin_x, pin_y, net in pins:
