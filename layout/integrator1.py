@@ -519,13 +519,38 @@ for index, pins in enumerate(pins_by_channel):
         rect("met1", pin_x - 0.16, pin_y, pin_x + 0.16, level + 0.2)
         square("via1", pin_x, level, 0.15)
 
+# Pick the channels each trunk reaches
+# An array net goes down through the transistor rows on one trunk only, the one nearest
+# its pins, and its other trunks stop at the highest channel. Long parallel trunks
+# otherwise load the summing nodes and outputs with several hundred fF each.
+served = {}
+for slot, net, upper in trunks:
+    channels = sorted(index for index, track_net in track_y if track_net == net)
+    served[(slot, net)] = channels
+for net in array_nets:
+    channels = sorted(index for index, track_net in track_y if track_net == net)
+    if not channels:
+        continue
+    xs = [pin_x for index in channels for pin_x, _, pin_net in pins_by_channel[index] if pin_net == net]
+    centre = sum(xs) / len(xs)
+    slots = [slot for slot, trunk_net in array_trunks if trunk_net == net]
+    main = min(slots, key=lambda slot: abs(slot - centre))
+    for slot in slots:
+        if slot != main:
+            served[(slot, net)] = channels[-1:]
+
+
+def reached(index, net):
+    return [slot for slot, trunk_net, _ in trunks if trunk_net == net and index in served[(slot, net)]]
+
+
 for (index, net), level in track_y.items():
     xs = [pin_x for pin_x, _, pin_net in pins_by_channel[index] if pin_net == net]
-    xs += [slot for slot, trunk_net, _ in trunks if trunk_net == net]
+    xs += reached(index, net)
     rect("met2", min(xs) - 0.3, level - 0.15, max(xs) + 0.3, level + 0.15)
 
 for slot, net, upper in trunks:
-    levels = [level for (index, track_net), level in track_y.items() if track_net == net]
+    levels = [track_y[(index, net)] for index in served[(slot, net)]]
     if not levels:
         continue
     low = min(levels) - 0.25
@@ -540,7 +565,7 @@ PORTS = ("vinp vinn outp outn vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 
 for port in PORTS:
     index, level = min((index, level) for (index, net), level in track_y.items() if net == port)
     xs = [pin_x for pin_x, _, pin_net in pins_by_channel[index] if pin_net == port]
-    xs += [slot for slot, trunk_net, _ in trunks if trunk_net == port]
+    xs += reached(index, port)
     top.shapes(layer["met2_label"]).insert(db.Text(port, db.Trans(db.Point(nm(min(xs)), nm(level)))))
 
 box = top.bbox()
