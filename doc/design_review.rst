@@ -124,3 +124,77 @@ Findings of the second review
      - Row ``integrator_offset`` (bench ``offset``, three samples at every corner). One
        sample gives +0.53 %, so the row stands in ``signoff/pending`` and the input pair and
        sinks must grow.
+
+Review of the first cut
+-----------------------
+
+The first cut's circuits, benches and scripts were read for faults that the benches would
+not catch, and its ``.ci/run`` was repeated on a clean clone of another 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - B1
+     - Each 450-cycle precise run took more than 36 CPU-minutes on the second machine (15.5
+       on the first), so the runs hit their limit and CI failed there. Block benches took 3
+       to 10 CPU-minutes.
+     - Blocks landing
+     - Parallel units of both OTAs and the bias merged into multi-finger devices. Looser
+       solver tolerances were measured and rejected, because trtol=20 moved the decimated
+       word by 0.32 % of full scale. The gain bench takes coarser steps (figures moved by
+       under 0.01 dB). Still open: a precise run takes about 11 CPU-minutes against the
+       6-minute goal, and loop, gain and offset runs exceed 2 CPU-minutes.
+     - CPU of each bench and of the whole CI, with the CPU model, in the README.
+   * - B2
+     - The settling script took its final value 1 ns before p2 fell, so no figure could
+       exceed about 115 ns and a response still moving passed.
+     - A check that cannot fail
+     - The step cycle's phase 2 is stretched to 1 us, the final value is the mean of its last
+       50 ns, and a response still moving in the last quarter is refused. The corrected
+       figure missed at ss and ss_cold, and OTA1's tail was raised from 8 to 12 units.
+     - ``settling`` row at every corner. Unit tests with responses that settle after the
+       normal phase end (``tests/test_settling_post.py``).
+   * - B3
+     - DAC plate strays made the DAC gain 2.1 % of reading larger than the input gain, and
+       the sinks dominated the mismatch offset.
+     - Blocks modulator_dc on real parts
+     - Smaller precharge and steering switches and a DAC unit sized for half its plate
+       stray. Units at three times the W/L and six times the area. The random offset still
+       reaches -0.508 % in one sample.
+     - ``modulator_dc`` at every corner. ``integrator_offset`` stays in
+       ``signoff/pending``.
+   * - B4
+     - OTA gain 44.0 / 36.7 dB at ss, and worse at ss MOS with low resistors, hot, at 1.62 V.
+     - Blocks two binding rows
+     - Units at three times the W/L, wider cascodes, cascode-bias resistors at 0.55 of their
+       length, carried into the bias replicas and the start-up bench's loads.
+     - ``ota_gain_precise`` and ``ota_gain_fast`` at every corner, and the gain bench at the
+       crossings (``doc/crossings.md``).
+   * - B5
+     - The summing-node common mode stepped 72 mV to 177 mV at the release of reset.
+     - Own row missed
+     - The switched-capacitor CMFB runs through reset, so the outputs sit at vocm and the
+       summing nodes at vcmi. A weak bleed defines the CMFB node at the operating point.
+     - ``summing_cm`` at every corner.
+   * - B6
+     - integrator2 sampled u1 through the full-size switch, the small one was unused, and
+       the sampling device conducted from u1 for about 0.5 ns at each p1d fall.
+     - Eats settling margin
+     - One parameterised bootstrapped switch, small in integrator2. Its ground device is
+       driven a gate delay after the gate discharge, which cut the u1 dip at ss_cold from
+       139 mV to 7 mV. The shield device now sees 2.11 V at ss_cold, which stays open.
+     - Scratch settling run at ss_cold with u1 and the device current saved (recorded in
+       ``doc/failures.md``). ``bootswitch_check`` prints the stress.
+   * - B7
+     - Unequal coupling from the swinging DAC plates to suma and sumb adds a decision-free
+       charge, 0.13 % of full scale for 3 fF, seen only after extraction.
+     - Risk to modulator_dc after layout
+     - suma and sumb run symmetrically about the DAC units in the capacitor array, and no
+       summing-node track crosses a DAC unit.
+     - Extracted coupling of each DAC plate to both summing nodes, recorded in the README.

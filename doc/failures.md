@@ -20,15 +20,23 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 
 ## OTA and integrators
 
-- The untrimmed offset of integrator1 with transistor mismatch reaches +0.53 % of full scale in one of three signoff mismatch samples at every corner, and plain ngspice runs on the kit's mismatch library gave -1.44 % to +0.22 % over five seeds (sigma near 0.6 %). The input pair and the sinks are too small for the 1 % untrimmed budget. Open.
-- The summing-node common mode of integrator1 rises to about 133 mV above vcmi in the first cycles after the release of reset and decays with a time constant of about 10 cycles to 30 mV to 35 mV. The reset loop holds the outputs near vbn, and the step to vocm when the CMFB takes over couples through Ci. In the whole modulator the peak is 72 mV to 177 mV over the corners. Open.
-
+- The untrimmed offset of integrator1 with transistor mismatch misses the +-0.5 % share in one of three signoff mismatch samples (offset bench). The run without mismatch gives -0.0002 % of full scale at tt, so the miss is the random part. Open, after these attempts:
+  1. First cut (unit sinks W=4 L=1, sources W=10 L=1): +0.51 % to +0.53 % in one sample at every corner.
+  2. Units at W=24 L=2 (NMOS) and W=60 L=2 (PMOS), three times the first cut's W/L and six times its area: -0.546 % to -0.283 % at tt, sigma 0.14 %.
+  3. The same units with the tail raised to 12 units and the bias sinks to 6 units a side: -0.508 % to -0.210 % at tt, sigma 0.16 %.
+  The input pair (pfet_01v8_lvt, W=120 L=1) is the next share to cut, but a larger pair adds gate capacitance at the summing nodes and costs fast-mode settling, which has 2 ns of margin at ss_cold.
+- The summing-node common mode of integrator1 rose to 72 mV to 177 mV above vcmi after the release of reset, because reset held the outputs at the level of the CMFB diode loop (0.67 V) and not at vocm, and the CMFB then moved them through Ci. Fixed by letting the switched-capacitor CMFB run through reset. A weak low-threshold PMOS bleed, in series with the reset gate, gives the CMFB node its DC path at the operating point. The shift is now 32 mV to 34 mV at tt and ff, the steady level that the plate strays leave.
+- A first bleed of pfet_01v8 W=0.42 L=4 with its body on vdd leaked about 1 pA, no more than the junctions, and the operating point put the outputs at 0.05 V. The bleed is now a low-threshold device with its well on its source, which leaks 1 pA to 3 nA over the corners.
+- The DAC gain was 2.12 % of reading above the input gain (-0.64 % of full scale at +0.3 FS, tt), from about 26 fF of switch junctions and wiring on each DAC plate. Halving the precharge and steering switches cut it to 1.66 %, and a DAC unit of W=L=17.38 (Cs/4 less half the plate stray) brought it to -0.03 % in a scratch run at tt. The whole modulator then gave -0.003 % of full scale at tt. The extracted strays have not replaced the estimate yet.
+- The bootstrapped switch grounded its boost capacitor while the gate was still high at each p1d fall, so about 26 fC flowed from u1 through the sampling device (u1p dipped 125 mV and u1n 139 mV at ss_cold, scratch settling run). An inverter from clk now drives the ground device a gate delay later, which cuts the dip to 7 mV. The shield device then sees 2.11 V at ss_cold (bootswitch_check), above the 1.98 V supply, where it saw 2.00 V before. Open.
+- With the final value taken from a phase 2 stretched to 1 us, settling gave 131.7 ns at ss and 140.9 ns at ss_cold against 122.07 ns. The old measure, which took its final value 1 ns before the end of a normal phase 2, could not read much above 115 ns and passed a response still moving. The linear settling time constant was 11.6 ns at ss. The tail of OTA1 went from 8 to 12 units (sinks from 4 to 6 on vbn), which gave 110.7 ns at ss and 119.9 ns at ss_cold.
 - The first open-loop check gave 20 dB. The scratch deck held p1b low, so the CMFB transmission gates tied both outputs to vocm. Every complement is now driven opposite to its phase.
 - A W=20 L=0.5 input pair gave 60 dB at tt and 55.7 dB at ss in fast mode. Its output conductance and the sinks load the folding node. The pair is now W=120 L=1 (0.86 mS at 80 uA).
-- The gain at ss (100 C, 1.62 V) falls to 44.0 dB in precise mode and 36.7 dB in fast mode at +-0.7 V, against 68 dB and 63 dB at the centre of the range. At +-0.7 V an operating-point listing shows the NMOS cascode of the low output with 0.076 V and the PMOS cascode of the high output with 0.079 V, both in triode. At ss the bias leaves 0.39 V across the unit sinks and sources instead of 0.30 V, and in fast mode the units themselves need 0.23 V (NMOS) and 0.26 V (PMOS) of the 0.46 V left on each side. Open, after these attempts:
+- The gain at ss (100 C, 1.62 V) falls to 44.0 dB in precise mode and 36.7 dB in fast mode at +-0.7 V, against 68 dB and 63 dB at the centre of the range. At +-0.7 V an operating-point listing shows the NMOS cascode of the low output with 0.076 V and the PMOS cascode of the high output with 0.079 V, both in triode. At ss the bias leaves 0.39 V across the unit sinks and sources instead of 0.30 V, and in fast mode the units themselves need 0.23 V (NMOS) and 0.26 V (PMOS) of the 0.46 V left on each side. Fixed after these attempts:
   1. Cascode current densities from one to three times the unit density, and low- and high-threshold cascodes. The edge did not move.
   2. Every unit device doubled in width at the same current (NMOS W=8 L=1, PMOS W=20 L=1, cascodes likewise) in both OTAs and the bias replicas, with the vbnc and vbpc resistors cut to 0.7 of their length. In a copy of the tree the gain bench gave 67.4 / 63.1 dB at tt, 62.6 / 54.6 at ss, 68.6 / 64.8 at ff and 66.3 / 62.6 at ss_cold (precise / fast), the loop bench 79.9 degrees or more and the settling bench 112.8 ns or less at every corner. It was not adopted yet, because it redefines the unit devices on vbp and vbn, so the start-up bench's probe and loads must follow, and the whole-modulator and offset rows have not been run on it.
   3. The unit definitions kept, the vbnc and vbpc resistors halved, and the OTA making its own half-density gate voltages from the shared bias (2 Iu more in each OTA). The gain bench gave 66.9 / 61.8 dB at tt, 64.0 / 55.9 at ss, 67.7 / 62.9 at ff and 65.7 / 61.3 at ss_cold in a copy of the tree. The loop, settling and start-up benches have not been run on it, and ota2 was not changed.
+  4. Adopted: every unit at three times the first cut's W/L (W=60 L=2 PMOS, W=24 L=2 NMOS), merged into multi-finger devices, cascodes W=12 and W=30 a unit at L=0.5, and the vbnc and vbpc resistors at 0.55 of their length. The gain bench gave 67.9 / 64.8 dB at tt, 65.7 / 60.5 at ss and 64.6 / 56.0 at ss MOS with low resistors and capacitors at 100 C and 1.62 V (precise / fast), the worst crossing, where the constant-gm current is 1.5 times its tt value. Doubling the widths alone with the resistors at 0.6 left an estimate of 52.7 dB fast there.
 - With the CMFB node tied to vbn in reset, the output common mode ran to 0.34 V at ss and 1.59 V at tt. The gate voltage that balances the OTA differs from vbn by 2 mV to 20 mV over the corners, and nothing else restores the output common mode. Fixed by the continuous loop described above.
 - The CMFB took more than 20 cycles to recover after reset with 50 fF switched capacitors against 200 fF sense capacitors. The switched capacitors are now 100 fF, and the block benches wait 24 cycles after reset before they measure.
 - Trapezoidal integration put about 10 uA of false current through open bootstrapped switches. The benches use Gear integration.
