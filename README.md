@@ -17,24 +17,26 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
 
 ## Results
 
-Every figure below comes from the `signoff run` inside one `.ci/run` on a clean clone, made on 2026-12-23 with the circuits, benches and scripts of this revision, on the schematic netlists (no block is drawn yet). The rows marked own are the project's own, from the second review of the plan. Rows that are not met stand in `signoff/pending`.
+Every figure below comes from the `signoff run` inside one `.ci/run` on a clean clone, made on 2026-12-23 with the circuits, benches and scripts of this revision, on the schematic netlists (integrator1 is drawn, but its extracted netlist does not replace the schematic yet). Rows marked own are the project's own. Rows that are not met stand in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | ss_cold | Unit | Status |
-|---|---|---|---|---|---|---|---|
-| modulator_dc: precise mode, +0.3 FS, first complete word | error within 1 | -0.628 | -0.576 | -0.699 | -0.559 | % of FS | met |
-| modulator_fast_dc: fast mode, -0.3 FS, first complete word | error within 1 | 0.640 | | | | % of FS | met |
-| power_fast: analog supply, fast mode | at most 2.4 | 0.761 | | | | mW | met |
-| ota_gain_precise: least gain over +-0.7 V | at least 60 | 66.8 | 44.0 | 69.3 | 66.6 | dB | missed at ss |
-| ota_gain_fast: least gain over +-0.7 V | at least 54 | 59.8 | 36.7 | 64.9 | 60.7 | dB | missed at ss |
-| settling: 0.02 % after a full-scale DAC step, fast mode | at most 122.07 | 100.8 | 110.7 | 82.1 | 112.7 | ns | met |
-| phase_margin_precise: both OTAs, both phases | at least 60 | 83.4 | 83.9 | 82.9 | 85.7 | deg | met |
-| phase_margin_fast: both OTAs, both phases | at least 60 | 82.5 | 83.7 | 81.4 | 84.1 | deg | met |
-| bias_startup: after a 10 us supply ramp | at most 20 | 9.45 | 9.39 | 9.50 | 10.3 | us | met |
-| summing_cm (own): summing-node common mode from vcmi | at most 50 | 134 | 95 | 177 | 72 | mV | missed |
-| clock_gap (own): least non-overlap gap | at least 2 | 3.82 | 5.67 | 2.57 | 5.40 | ns | met |
-| integrator_offset (own): integrator1 offset, 3 mismatch samples | within 0.5 | -0.16 to 0.52 | -0.16 to 0.53 | -0.16 to 0.51 | -0.17 to 0.53 | % of FS | missed by one sample |
+| Row | Limit | Worst | Where | Unit | Status |
+|---|---|---|---|---|---|
+| modulator_dc: precise mode, +0.3 FS, first complete word | within 1 | 0.082 (least -0.057) | ss_cold | % of FS | met |
+| modulator_fast_dc: fast mode, -0.3 FS | within 1 | 0.005 | tt | % of FS | met |
+| power_fast: analog supply, fast mode | at most 2.4 | 0.896 | tt | mW | met |
+| ota_gain_precise: least gain over +-0.7 V | at least 60 | 66.2 | ss | dB | met |
+| ota_gain_fast: least gain over +-0.7 V | at least 54 | 61.2 | ss | dB | met |
+| settling: 0.02 % after a full-scale DAC step, fast mode | at most 122.07 | 119.9 | ss_cold | ns | met |
+| phase_margin_precise | at least 60 | 72.5 | ff | deg | met |
+| phase_margin_fast | at least 60 | 73.4 | ff | deg | met |
+| bias_startup | at most 20 | 10.65 | ss_cold | us | met |
+| summing_cm (own) | at most 50 | 34.8 | ff | mV | met |
+| clock_gap (own) | at least 2 | 2.57 | ff | ns | met |
+| integrator_offset (own), 3 mismatch samples | within 0.5 | -0.514 | ss sample 1 | % of FS | missed |
 
-In precise mode at tt the first complete word (sample 385 after the release of reset, cycle 417 of 450) decimates to 0.2937 of full scale for an input of 0.3000, an error of -0.63 % of full scale. The error is mostly a gain error of about 2 % of reading, from the parasitics of the DAC plates. The SNDR, dynamic-range and THD rows and the agreement row need the model, and the logic rows need the decimator bench and the flow, none of which is built yet.
+The whole `.ci/run` took 16 min 11 s of wall time and 121 CPU-minutes on 8 cores (AMD EPYC). Single runs on the same machine: one 450-cycle precise run about 640 CPU-s, fast run about 605 CPU-s, gain about 180 s, loop up to 287 s, settling about 122 s, offset about 80 s a sample, startup, clockgen, comparator and bootswitch benches under 20 s each. Each bench's `minutes` is at least four times its measured run. On a 2-core machine two or three times slower the run would exceed CI's 120 minutes, which stays open.
+
+The integrator1 layout (`make core`, `layout/integrator1.py`, picture `doc/integrator1_layout.png` made by `layout/plot.py`) has zero DRC errors in KLayout and Magic and matches its schematic with the estimated wire loads left out, but its extracted settling is 133.0 ns at ss and 143.1 ns at ss_cold against 122.07 ns.
 
 ## Getting started
 
@@ -47,7 +49,6 @@ You need the tools of this machine: ngspice 45, Icarus Verilog, Python 3 with nu
 
 `signoff` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells and faults not met or not built yet, with the measured figure and the reason for each. `.ci/run` installs the Python packages, runs `make test` and fails on `SIGNOFF FAIL`.
 
-One 450-cycle precise-mode transistor run at tt took 940 s of CPU at one thread (ngspice with KLU, measured inside `.ci/run` while seven other runs shared the eight cores). The whole `.ci/run` took about 24 minutes of wall time on 8 cores, of which the spec check took 1378 s. On a 2-core machine expect about four times the wall time.
 
 ## Pins
 
