@@ -28,7 +28,8 @@ CROSSING_BENCHES := gain loop settling startup offset clockgen_timing comparator
 crossings:
 	@mkdir -p build
 	@status=0; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
-	  --out build/crossings > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; exit $$status
+	  --out build/crossings > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; \
+	$(PYTHON) scripts/crossings_report.py build/crossings || status=1; exit $$status
 
 # Drawn core: the layout script, then its sign-off run
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

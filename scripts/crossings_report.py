@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Crossing-corner report"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = [ROOT / "signoff/jescascadeadc.limits.toml", ROOT / "signoff/jescascadeadc.toml"]
+CROSSINGS = ROOT / "crossings/crossings.toml"
+
+
+def limits():
+    """Rows with their figure and bounds, from the locked file and the project's own rows."""
+    rows = {}
+    for path in CONFIGS:
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            rows[spec["name"]] = spec
+    return rows
+
+
+def verdict(spec, value):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and value < low:
+        return "missed"
+    if high is not None and value > high:
+        return "missed"
+    return "met"
+
+
+def bound(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{low} to {high}"
+    return f"at least {low}" if low is not None else f"at most {high}"
+
+
+def main(argv):
+    folder = Path(argv[1]) if len(argv) > 1 else ROOT / "build/crossings"
+    log = folder.parent / "crossings.log"
+    values = folder / "spec/values.csv"
+    if not values.exists():
+        print(f"no figures: {values} is missing", file=sys.stderr)
+        return 1
+    rows = limits()
+    corners = tomllib.loads(CROSSINGS.read_text())["corner"]
+
+    # Collect the figures of every row at every crossing corner
+    table = {}
+    with values.open() as handle:
+        for record in csv.DictReader(handle):
+            table.setdefault(record["row"], []).append(record)
+
+    # Collect the runs that gave no figure
+    missing = []
+    if log.exists():
+        missing = [line.strip() for line in log.read_text().splitlines()
+                   if "no figure" in line or "timed out" in line or "crash" in line.lower()]
+
+    print("Writing doc/crossings.md", file=sys.stderr)
+    out = ["# Crossing corners", "",
+           "The four corners of the specification pair slow transistors with high resistors and capacitors "
+           "and fast ones with low. The crossing corners below take each block's shortest benches to the "
+           "pairings that those corners leave out. They are run by `make crossings`, outside CI, with the "
+           "configuration `crossings/crossings.toml`. The netlist column says whether a figure "
+           "comes from the schematic or from the extracted layout.", "",
+           "| Corner | MOS | Supply | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
+    for corner in corners:
+        passives = f"{corner.get('res', 'typical')} R, {corner.get('cap', 'typical')} C"
+        out.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | {passives} |")
+    out += ["", "## Results", "",
+            "Every figure that the run printed is listed, with its verdict against the row's limit.", "",
+            "| Row | Limit | Where | Value | Unit | Netlist | Verdict |", "|---|---|---|---|---|---|---|"]
+    for name in sorted(table):
+        spec = rows.get(name, {})
+        for record in table[name]:
+            value = float(record["value"])
+            judged = verdict(spec, value) if spec else "no limit"
+            out.append(f"| {name} | {bound(spec) if spec else ''} | {record['where']} | {value:.4g} | "
+                       f"{record['unit']} | {record['netlist']} | {judged} |")
+    out += ["", "## Runs without a figure", ""]
+    out += [f"- {line}" for line in missing] or ["None: every bench printed its figures at every crossing corner."]
+    out += ["", "This file is written by `scripts/crossings_report.py` from the run's `build/crossings/spec/values.csv`.", ""]
+    (ROOT / "doc/crossings.md").write_text("\n".join(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
