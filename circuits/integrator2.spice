@@ -48,13 +48,13 @@ Xreturnb1 returnb vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against t
 Xreturnb2 returnb vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against the plate strays
 
 * Sample the input
-Xinputa vinp bottoma p1d p1db vdd vss bootswitch wmain=1 wboost=7 wcharge=1 wground=2 wshield=1 wdischarge=0.5 winput=1 wtop=1 $ sized for 0.5 pF
-Xinputb vinn bottomb p1d p1db vdd vss bootswitch wmain=1 wboost=7 wcharge=1 wground=2 wshield=1 wdischarge=0.5 winput=1 wtop=1 $ sized for 0.5 pF
+Xinputa vinp bottoma p1d p1db vdd vss bootswitch wmain=1 wboost=7 wcharge=1 wground=1 wshield=0.5 wdischarge=0.75 winput=1 wtop=0.5 $ sized for 0.5 pF
+Xinputb vinn bottomb p1d p1db vdd vss bootswitch wmain=1 wboost=7 wcharge=1 wground=1 wshield=0.5 wdischarge=0.75 winput=1 wtop=0.5 $ sized for 0.5 pF
 Xvcmia topa p1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small against the sampling time constant at vcmi
 Xvcmib topb p1 vcmi vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small against the sampling time constant at vcmi
 
 * Integrate
-Xshare bottoma bottomb p2d p2db vdd vss bootswitch wmain=1 wboost=7 wcharge=1 wground=2 wshield=1 wdischarge=0.5 winput=1 wtop=1 $ sized for 0.5 pF
+Xshare bottoma bottomb p2d p2db vdd vss bootswitch wmain=1 wboost=7 wcharge=1 wground=1 wshield=0.5 wdischarge=0.75 winput=1 wtop=0.5 $ sized for 0.5 pF
 Xsuma topa p2 suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low resistance inside the integrating loop
 Xsumb topb p2 sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low resistance inside the integrating loop
 
