@@ -43,7 +43,7 @@ Vsmall small_source 0 1.35
 Rsmall small_source small 10
 Vsmallout smallout_source 0 {1.35+probe}
 Rsmallout smallout_source smallout 10
-xsmall small smallout p1d p1db vdd 0 bootswitch wmain=1 wboost=7 wcharge=1 wground=2 wshield=1 wdischarge=0.5 winput=1 wtop=1
+xsmall small smallout p1d p1db vdd 0 bootswitch wmain=1 wboost=7 wcharge=1 wground=1 wshield=0.5 wdischarge=0.75 winput=1 wtop=0.5
 
 * hold: sample 1.35 V onto 2.5 pF, then swing the input over the whole range
 * p1d is high from 10 to 133 ns and from 254 to 377 ns, so the swing falls in the hold from 377 to 498 ns.
@@ -53,14 +53,19 @@ xhold swing held p1d p1db vdd 0 bootswitch
 XCheld held 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 .control
-save v(vdd) v(p1d) v(low) v(lowout) v(mid) v(midout) v(high) v(highout) v(small) v(smallout) v(held)
-+ i(Vlowout) i(Vmidout) i(Vhighout) i(Vsmallout) v(xhigh.gate) v(xhigh.top) v(xhigh.control) v(xhigh.middle) v(xlow.gate)
+save v(vdd) v(p1d) v(p1db) v(low) v(lowout) v(mid) v(midout) v(high) v(highout) v(small) v(smallout) v(swing) v(held)
++ i(Vlowout) i(Vmidout) i(Vhighout) i(Vsmallout)
++ v(xlow.gate) v(xlow.top) v(xlow.bottom) v(xlow.control) v(xlow.upper) v(xlow.middle) v(xlow.late)
++ v(xmid.gate) v(xmid.top) v(xmid.bottom) v(xmid.control) v(xmid.upper) v(xmid.middle) v(xmid.late)
++ v(xhigh.gate) v(xhigh.top) v(xhigh.bottom) v(xhigh.control) v(xhigh.upper) v(xhigh.middle) v(xhigh.late)
++ v(xsmall.gate) v(xsmall.top) v(xsmall.bottom) v(xsmall.control) v(xsmall.upper) v(xsmall.middle) v(xsmall.late)
++ v(xhold.gate) v(xhold.top) v(xhold.bottom) v(xhold.control) v(xhold.upper) v(xhold.middle) v(xhold.late)
 tran 20p 500n
 
 * average over the middle of the second p1d pulse
 let from = 300n
 let to = 360n
-foreach name ilow imid ihigh ismall dlow dmid dhigh dsmall drive heldstart heldmax heldmin topmax gatemax offlow offhigh
+foreach name ilow imid ihigh ismall dlow dmid dhigh dsmall drive heldstart heldmax heldmin offlow offhigh
   let $name = -1
 end
 let vlow = v(lowout) - v(low)
@@ -83,12 +88,6 @@ meas tran heldstart find v(held) at=382n
 meas tran heldmax max v(held) from=382n to=495n
 meas tran heldmin min v(held) from=382n to=495n
 
-* widest swing across the boosted devices
-let topcontrol = v(xhigh.top) - v(xhigh.control)
-let gatemiddle = v(xhigh.gate) - v(xhigh.middle)
-meas tran topmax max topcontrol from=100n to=495n
-meas tran gatemax max gatemiddle from=100n to=495n
-
 * turn-off from p1d falling to the gate dropping below the input
 let half = v(vdd)[0]/2
 let belowlow = v(xlow.gate) - v(low)
@@ -96,8 +95,70 @@ let belowhigh = v(xhigh.gate) - v(high)
 meas tran offlow trig v(p1d) val=$&half fall=1 td=300n targ belowlow val=0 fall=1 td=300n
 meas tran offhigh trig v(p1d) val=$&half fall=1 td=300n targ belowhigh val=0 fall=1 td=300n
 
+* widest voltage across any two terminals of any device, over every switch
+* A variable name would swallow the dot of an inner net, so the net names are held in variables of their own.
+set gatenet = .gate
+set topnet = .top
+set bottomnet = .bottom
+set controlnet = .control
+set uppernet = .upper
+set middlenet = .middle
+set latenet = .late
+let window = (time ge 100n) & (time le 495n)
+let supply = v(vdd)
+let ground = 0*v(vdd)
+let clock = v(p1d)
+let clockb = v(p1db)
+let device_max = -1
+let switch_index = 0
+foreach switch xlow xmid xhigh xsmall xhold
+  let input = v(low)
+  let output = v(lowout)
+  if switch_index = 1
+    let input = v(mid)
+    let output = v(midout)
+  end
+  if switch_index = 2
+    let input = v(high)
+    let output = v(highout)
+  end
+  if switch_index = 3
+    let input = v(small)
+    let output = v(smallout)
+  end
+  if switch_index = 4
+    let input = v(swing)
+    let output = v(held)
+  end
+  let gate = v($switch$gatenet)
+  let top = v($switch$topnet)
+  let bottom = v($switch$bottomnet)
+  let control = v($switch$controlnet)
+  let upper = v($switch$uppernet)
+  let middle = v($switch$middlenet)
+  let late = v($switch$latenet)
+  let switch_max = -1
+  set switch_pair = none
+  foreach pair input-gate gate-output input-output supply-gate gate-top supply-top bottom-late late-ground bottom-ground late-clock clock-supply late-supply clock-ground gate-upper top-upper upper-supply supply-middle upper-middle middle-clockb clockb-ground middle-ground gate-bottom input-bottom gate-control control-top control-clock control-supply clock-bottom control-bottom
+    let across = vecmax(abs($pair)*window)
+    if across > switch_max
+      let switch_max = across
+      set switch_pair = $pair
+    end
+  end
+  echo "widest: $switch $switch_pair $&switch_max V"
+  if switch_max > device_max
+    let device_max = switch_max
+  end
+  let switch_index = switch_index + 1
+end
+
 let failed = 0
-foreach name ilow imid ihigh ismall dlow dmid dhigh dsmall drive heldstart heldmax heldmin topmax gatemax offlow offhigh
+if device_max < 0
+  echo "device_max failed"
+  let failed = failed + 1
+end
+foreach name ilow imid ihigh ismall dlow dmid dhigh dsmall drive heldstart heldmax heldmin offlow offhigh
   if $name = -1
     echo "$name failed"
     let failed = failed + 1
@@ -112,10 +173,6 @@ if failed = 0
     let ron_high_ohm = -dhigh/ihigh
     let ron_small_high_ohm = -dsmall/ismall
     let hold_change_uv = (heldmax - heldmin)*1e6
-    let stress = topmax
-    if gatemax > stress
-      let stress = gatemax
-    end
     let turnoff = offlow
     if offhigh > turnoff
       let turnoff = offhigh
@@ -128,8 +185,8 @@ if failed = 0
     echo "gate_drive_high_v = $&drive"
     echo "held_v = $&heldstart"
     echo "hold_change_uv = $&hold_change_uv"
-    echo "stress_max_v = $&stress"
     echo "turnoff_ns = $&turnoff_ns"
+    echo "device_max_v = $&device_max"
   end
 end
 .endc
