@@ -31,11 +31,12 @@ MOS = {
     "bleed": (1, 0.35, 1),
     "boot_main": (4, 0.15, 1),
     "boot_charge": (2, 0.15, 1),
-    "boot_ground": (4, 0.15, 1),
-    "boot_shield": (2, 0.15, 1),
-    "boot_discharge": (1, 0.15, 1),
+    "boot_ground": (2, 0.15, 1),
+    "boot_cascode": (1, 0.15, 1),
+    "boot_shield": (1, 0.15, 1),
+    "boot_discharge": (1.5, 0.15, 1),
     "boot_input": (2, 0.15, 1),
-    "boot_top": (2, 0.15, 1),
+    "boot_top": (0.5, 0.4, 1),
     "boot_release": (0.5, 0.15, 1),
     "boot_start": (0.5, 0.15, 1),
     "boot_follow": (0.5, 0.15, 1),
@@ -208,12 +209,14 @@ def finger_width(size):
 
 # Netlist of the drawn rows, as in the schematics
 def bootswitch_n(name, inp, out, clk, clkb):
-    gate, bottom, middle, control, late = (f"{name}_{net}" for net in ("gate", "bottom", "middle", "control", "late"))
+    gate, topp, bottom, upper, middle, control, late = (
+        f"{name}_{net}" for net in ("gate", "top", "bottom", "upper", "middle", "control", "late"))
     return [
         (f"{name}_main", "boot_main", out, gate, inp),
         (f"{name}_ground", "boot_ground", bottom, late, "vss"),
         (f"{name}_late_n", "boot_late_n", late, clk, "vss"),
-        (f"{name}_shield", "boot_shield", gate, "vdd", middle),
+        (f"{name}_cascode", "boot_cascode", gate, topp, upper),
+        (f"{name}_shield", "boot_shield", upper, "vdd", middle),
         (f"{name}_discharge", "boot_discharge", middle, clkb, "vss"),
         (f"{name}_input", "boot_input", inp, gate, bottom),
         (f"{name}_start", "boot_start", control, clk, bottom),
