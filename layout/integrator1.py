@@ -245,8 +245,6 @@ pmos_vdd = [
     ("pcasp", "pcas", "outp", "vbpc", "amp_topp"),
     ("pcasn", "pcas", "outn", "vbpc", "amp_topn"),
     ("topn", "source", "amp_topn", "vbp", "vdd"),
-    ("refp1", "refp", "dac1p", "p1b", "vrefp"),
-    ("refp2", "refp", "dac2n", "p1b", "vrefp"),
     ("resetp", "reset_p", "rstb", "rst", "vdd"),
 ]
 
@@ -276,6 +274,10 @@ nmos_main = [
     ("ncasn", "ncas", "outn", "vbnc", "amp_foldn"),
     ("steern", "sink_cmfb", "amp_foldn", "cmfb", "vss"),
     ("sinkn_bias", "sink_bias", "amp_foldn", "vbn", "vss"),
+]
+
+# Switches on the summing nodes and DAC plates, in the row under the array
+nmos_switch = [
     ("vcmia", "vcmi", "topa", "p1", "vcmi"),
     ("vcmib", "vcmi", "topb", "p1", "vcmi"),
     ("suma", "sum", "topa", "p2", "suma"),
@@ -304,31 +306,38 @@ for side in ("p", "n"):
         (f"ncmfb{side}", "cmfb_n", f"amp_discharge{side}", "p1", "cmfb"),
     ]
 
-nmos_small = [
+nmos_switch += [
     ("returnvcmia", "return", "returna", "p1", "vcmi"),
     ("returnvcmib", "return", "returnb", "p1", "vcmi"),
     ("returnsuma", "return", "returna", "p2", "suma"),
     ("returnsumb", "return", "returnb", "p2", "sumb"),
-    ("resetn", "reset_n", "rstb", "rst", "vss"),
     ("cleara", "clear", "suma", "rst", "vcmi"),
     ("clearb", "clear", "sumb", "rst", "vcmi"),
 ]
+pmos_switch = [
+    ("refp1", "refp", "dac1p", "p1b", "vrefp"),
+    ("refp2", "refp", "dac2n", "p1b", "vrefp"),
+]
+
+nmos_small = [("resetn", "reset_n", "rstb", "rst", "vss")]
 for switch in SWITCHES:
     nmos_small += bootswitch_n(*switch)
 
-mims = [(f"{name}_boost", "boost", f"{name}_top", f"{name}_bottom") for name, *_ in SWITCHES]
-mims += [("sensep", "sense", "outp", "cmfb"), ("sensen", "sense", "outn", "cmfb"),
-         ("switchedp", "switched", "amp_chargep", "amp_dischargep"),
-         ("switchedn", "switched", "amp_chargen", "amp_dischargen")]
+boost_mims = [(f"{name}_boost", "boost", f"{name}_top", f"{name}_bottom") for name, *_ in SWITCHES]
+cmfb_mims = [("sensep", "sense", "outp", "cmfb"), ("sensen", "sense", "outn", "cmfb"),
+             ("switchedp", "switched", "amp_chargep", "amp_dischargep"),
+             ("switchedn", "switched", "amp_chargen", "amp_dischargen")]
 
 # Rows from the bottom: kind, body, low threshold, devices
+# Capacitors sit at the ends of the rows that hold their devices.
 ROWS = [
-    [("n", "vss", False, nmos_small), ("n", "vss", True, nmos_lvt)],
-    [("n", "vss", False, nmos_main)],
+    [("n", "vss", False, nmos_main), ("n", "vss", True, nmos_lvt), ("mim", None, False, boost_mims)],
     [("p", "amp_tail", True, quad_bottom), ("p", "vdd", True, pmos_lvt), ("p", "outp", True, pmos_bleed),
      ("p", "vdd", False, pmos_release)]
-    + [("p", f"{name}_top", False, bootswitch_top(name)) for name, *_ in SWITCHES],
-    [("p", "amp_tail", True, quad_top), ("p", "vdd", False, pmos_vdd)],
+    + [("p", f"{name}_top", False, bootswitch_top(name)) for name, *_ in SWITCHES]
+    + [("n", "vss", False, nmos_small)],
+    [("p", "amp_tail", True, quad_top), ("p", "vdd", False, pmos_vdd), ("mim", None, False, cmfb_mims)],
+    [("n", "vss", False, nmos_switch), ("p", "vdd", False, pmos_switch)],
 ]
 
 # Array of MIM units: columns left to right, rows bottom to top, plate and bottom nets
@@ -362,42 +371,74 @@ def plate_sides(column, letter):
 
 pins_by_channel = []
 channel_tracks = []
+row_mims = []
 y = 0.0
 
-# Draw the MIM row
-x = 0.0
-mim_pins = []
-for name, size, plate, bottom in mims:
-    x, pins = mim(x, y, MIM[size], plate, bottom)
-    mim_pins += pins
-    x += 3.0
-y += max(MIM[size][1] for _, size, _, _ in mims) + 4.5
-pins_by_channel.append(mim_pins)
-channel_tracks.append(y)
+# Nets whose coupling to each other slows the differential settling
+PARTNER = {"suma": "sumb", "sumb": "suma", "outp": "outn", "outn": "outp", "topa": "topb", "topb": "topa"}
 
 
-def channel_height(pins):
-    return 0.5 + len({net for _, _, net in pins}) * TRACK + 0.5
+# Track order of a channel, None for an empty track
+# Each summing node sits beside its own output, whose coupling only adds to Ci, and two
+# empty tracks keep the a side from the b side. The DAC plates take the highest tracks,
+# far from both summing nodes, so that they couple to them alike.
+FIRST = ["suma", "outp", "topa"]
+SECOND = ["topb", "outn", "sumb"]
+LAST = ["dac1p", "dac1n", "dac2p", "dac2n"]
 
 
-y += channel_height(mim_pins) + 1.5
+def channel_order(pins, extra=()):
+    nets = []
+    for _, _, net in sorted(pins):
+        if net not in nets:
+            nets.append(net)
+    nets += [net for net in extra if net not in nets]
+    first = [net for net in FIRST if net in nets]
+    second = [net for net in SECOND if net in nets]
+    last = [net for net in LAST if net in nets]
+    middle = [net for net in nets if net not in first + second + last]
+    blanks = [None, None] if first and second else []
+    return first + blanks + second + middle + last
+
+
+def channel_height(order):
+    return 0.5 + len(order) * TRACK + 0.5
+
+
+plan = array_plan()
+array_nets = {net for letter in plan.values() for net in UNITS[letter]}
+channel_orders = []
 
 # Draw the transistor rows
 for row in ROWS:
-    row_width = max(finger_width(size) for _, _, _, devices in row for _, size, *_ in devices)
+    row_width = max(finger_width(size) for kind, _, _, devices in row if kind != "mim" for _, size, *_ in devices)
     x = 0.0
     row_pins = []
     for kind, body, lvt, devices in row:
+        if kind == "mim":
+            continue
         x, pins, tap_high = group(x, y, kind, body, lvt, devices, row_width)
         row_pins += pins
         x += 3.0
+    # capacitors just under the row's channel
+    for kind, _, _, devices in row:
+        if kind != "mim":
+            continue
+        for name, size, plate, bottom in devices:
+            left = x
+            x, pins = mim(x, tap_high - MIM[size][1] - 4.0, MIM[size], plate, bottom)
+            row_pins += pins
+            row_mims.append((left - 1.5, x + 1.5))
+            x += 3.0
     base = tap_high + 0.8
     pins_by_channel.append(row_pins)
     channel_tracks.append(base)
-    y = base + channel_height(row_pins) + 1.5
+    # the channel under the array collects every array net
+    extra = sorted(array_nets) if row is ROWS[-1] else ()
+    channel_orders.append(channel_order(row_pins, extra))
+    y = base + channel_height(channel_orders[-1]) + 1.5
 
 # Draw the capacitor array
-plan = array_plan()
 unit_width, unit_length = MIM["unit"]
 plate_width = unit_width + 1.0
 
@@ -413,7 +454,31 @@ for (column, row), letter in plan.items():
     requests[column + top_side].append(("met4", 1 - top_side, row, plate, (column, row)))
     requests[column + bottom_side].append(("met3", 1 - bottom_side, row, bottom, (column, row)))
 
-gap_width = {gap: 2.4 + (len(items) - 1) * SLOT if items else 2.4 for gap, items in requests.items()}
+
+
+# Slot positions of each side of a gap, lowest row nearest its unit
+# A slot is left empty between the trunks of partner nets, which would otherwise
+# run side by side for up to four unit rows.
+def gap_slots(items):
+    sides = []
+    for side in (0, 1):
+        chosen = sorted((item for item in items if item[1] == side), key=lambda item: item[2])
+        placed, position = [], 0
+        for index, item in enumerate(chosen):
+            if index and PARTNER.get(chosen[index - 1][3]) == item[3]:
+                position += 1
+            placed.append((position, item))
+            position += 1
+        sides.append(placed)
+    if not sides[0] or not sides[1]:
+        count = sum(len(placed) and placed[-1][0] + 1 for placed in sides)
+        return sides, 2.4 + max(count - 1, 0) * SLOT
+    meet = PARTNER.get(sides[0][-1][1][3]) == sides[1][-1][1][3]
+    return sides, 2.4 + (sides[0][-1][0] + sides[1][-1][0] + 1 + meet) * SLOT
+
+
+gap_layout = {gap: gap_slots(items) for gap, items in requests.items()}
+gap_width = {gap: width for gap, (_, width) in gap_layout.items()}
 column_x = {-1: 0.0}
 for column in range(8):
     column_x[column] = column_x[column - 1] + plate_width + gap_width[column]
@@ -425,9 +490,8 @@ array_trunks = []
 for gap, items in requests.items():
     left_edge = column_x[gap - 1] + plate_width
     right_edge = column_x[gap]
-    for side in (0, 1):
-        chosen = sorted((item for item in items if item[1] == side), key=lambda item: item[2])
-        for index, (metal, _, row, net, unit) in enumerate(chosen):
+    for side, placed in enumerate(gap_layout[gap][0]):
+        for index, (metal, _, row, net, unit) in placed:
             slot = left_edge + 1.2 + index * SLOT if side == 0 else right_edge - 1.2 - index * SLOT
             base = row_y[row]
             tab = base + 3.0 if metal == "met3" else base + unit_length - 2.0
@@ -479,65 +543,68 @@ for slot, net in array_trunks:
         square("via2", slot, bar, 0.2)
 
 # Allocate trunks of nets that span channels
+# Every array trunk stops in the channel under the array, and an array net that also
+# has pins lower down gets one trunk of its own through the rows. Partner nets keep
+# their trunks PARTNER_GAP apart.
+PARTNER_GAP = 4.0
+SIDE = {"suma": "a", "outp": "a", "topa": "a", "sumb": "b", "outn": "b", "topb": "b"}
+DAC = {"dac1p", "dac1n", "dac2p", "dac2n"}
+
+
+def spacing(net, other):
+    if PARTNER.get(net) == other:
+        return PARTNER_GAP
+    if net in SIDE and SIDE.get(other) == SIDE[net]:
+        return TRUNK
+    if net in SIDE or other in SIDE or net in DAC or other in DAC:
+        return 3.0
+    return TRUNK
+
+top_channel = len(pins_by_channel) - 1
 trunks = [(slot, net, array_bottom + 0.5) for slot, net in array_trunks]
 used = [slot for slot, _ in array_trunks]
-mim_x = [x for x, _, _ in mim_pins]
 net_channels = {}
 for index, pins in enumerate(pins_by_channel):
     for pin_x, _, net in pins:
         net_channels.setdefault(net, set()).add(index)
-array_nets = {net for _, net in array_trunks}
+for net in array_nets:
+    net_channels.setdefault(net, set()).add(top_channel)
 layout_right = column_x[7] + plate_width
 for net, channels in sorted(net_channels.items()):
-    if net in array_nets or len(channels) < 2:
+    if len(channels) < 2:
         continue
     xs = [pin_x for index in channels for pin_x, _, pin_net in pins_by_channel[index] if pin_net == net]
     centre = sum(xs) / len(xs)
     candidates = [2.0 + step * TRUNK for step in range(int((layout_right - 4.0) / TRUNK))]
     candidates = [c for c in candidates if all(abs(c - u) > TRUNK for u in used)
-                  and (0 not in channels or all(abs(c - m) > 1.5 for m in mim_x))]
+                  and all(abs(c - u) >= spacing(net, other) for u, other, upper in trunks if upper is None)
+                  and all(not left <= c <= right for left, right in row_mims)]
     slot = min(candidates, key=lambda c: abs(c - centre))
     used.append(slot)
     trunks.append((slot, net, None))
 
 # Lay the channel tracks, straps and vias
-# The summing nodes take the lowest tracks of each channel and the DAC plates the
-# highest, so every plate is far from both summing nodes and couples to them alike.
-FIRST = ["suma", "sumb"]
-LAST = ["dac1p", "dac1n", "dac2p", "dac2n"]
 track_y = {}
 for index, pins in enumerate(pins_by_channel):
-    nets = []
-    for _, _, net in sorted(pins):
-        if net not in nets:
-            nets.append(net)
-    nets.sort(key=lambda net: FIRST.index(net) - len(FIRST) if net in FIRST else LAST.index(net) + 1 if net in LAST else 0)
-    for order, net in enumerate(nets):
-        track_y[(index, net)] = channel_tracks[index] + 0.5 + order * TRACK
+    for order, net in enumerate(channel_orders[index]):
+        if net is not None:
+            track_y[(index, net)] = channel_tracks[index] + 0.5 + order * TRACK
+    # Every summing-node strap rises to the higher of the two summing-node tracks, so a
+    # DAC strap beside it couples to suma and sumb over the same length.
+    summing = [track_y[(index, net)] for net in ("suma", "sumb") if (index, net) in track_y]
     for pin_x, pin_y, net in pins:
         level = track_y[(index, net)]
-        rect("met1", pin_x - 0.16, pin_y, pin_x + 0.16, level + 0.2)
+        strap = max(summing) if net in ("suma", "sumb") else level
+        rect("met1", pin_x - 0.16, pin_y, pin_x + 0.16, strap + 0.2)
         square("via1", pin_x, level, 0.15)
 
 # Pick the channels each trunk reaches
-# An array net goes down through the transistor rows on one trunk only, the one nearest
-# its pins, and its other trunks stop at the highest channel. Long parallel trunks
-# otherwise load the summing nodes and outputs with several hundred fF each.
 served = {}
 for slot, net, upper in trunks:
-    channels = sorted(index for index, track_net in track_y if track_net == net)
-    served[(slot, net)] = channels
-for net in array_nets:
-    channels = sorted(index for index, track_net in track_y if track_net == net)
-    if not channels:
-        continue
-    xs = [pin_x for index in channels for pin_x, _, pin_net in pins_by_channel[index] if pin_net == net]
-    centre = sum(xs) / len(xs)
-    slots = [slot for slot, trunk_net in array_trunks if trunk_net == net]
-    main = min(slots, key=lambda slot: abs(slot - centre))
-    for slot in slots:
-        if slot != main:
-            served[(slot, net)] = channels[-1:]
+    if upper is None:
+        served[(slot, net)] = sorted(index for index, track_net in track_y if track_net == net)
+    else:
+        served[(slot, net)] = [top_channel]
 
 
 def reached(index, net):
