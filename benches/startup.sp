@@ -4,10 +4,10 @@ Bias start-up from a supply ramp
 
 * Bias nets loaded as one first-loop OTA loads them, twice over below
 .subckt otaload vbp vbpc vbn vbnc vdd vss
-XP vss vbp vdd vdd sky130_fd_pr__pfet_01v8 w=840 l=2 nf=14 ad=121.8 as=139.2 pd=846.1 ps=966.9
-XN vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=192 l=2 nf=8 ad=27.84 as=34.8 pd=195.5 ps=244.3
-XPC vss vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=12 ad=52.2 as=60.9 pd=365.2 ps=426.1
-XNC vdd vbnc vss vss sky130_fd_pr__nfet_01v8 w=144 l=0.5 nf=12 ad=20.88 as=24.36 pd=146.1 ps=170.4
+XP vss vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1680 l=2 nf=28 ad=243.6 as=261 pd=1692.18 ps=1813.05
+XN vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=528 l=2 nf=22 ad=76.56 as=83.52 pd=537.57 ps=586.44
+XPC vss vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.5 nf=24 ad=104.4 as=113.1 pd=730.44 ps=791.31
+XNC vdd vbnc vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=24 ad=41.76 as=45.24 pd=298.44 ps=323.31
 .ends otaload
 
 * Supply ramp, 0 to vdd in 10 us

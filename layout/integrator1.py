@@ -6,13 +6,13 @@ import klayout.db as db
 
 # Device sizes: total W, L and fingers, as in the schematics
 MOS = {
-    "tail": (720, 2, 12),
+    "tail": (960, 2, 16),
     "input": (120, 1, 24),
-    "sink_bias": (144, 2, 6),
+    "sink_bias": (264, 2, 11),
     "sink_cmfb": (36, 1, 3),
-    "ncas": (72, 0.5, 6),
-    "pcas": (180, 0.5, 6),
-    "source": (180, 2, 3),
+    "ncas": (144, 0.5, 12),
+    "pcas": (360, 0.5, 12),
+    "source": (360, 2, 6),
     "cmfb_n": (1, 0.15, 1),
     "cmfb_p": (1, 0.35, 1),
     "vcmi": (5, 0.15, 1),
