@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim test unit core crossings
+.PHONY: sim test unit gds core crossings
 
 # Whole modulator on transistors at one corner, through the decimator RTL
 sim:
@@ -14,9 +14,11 @@ sim:
 	@case "$(CORNER)" in tt|ss|ff|ss_cold) ;; *) echo "CORNER is tt, ss, ff or ss_cold"; exit 2;; esac
 	signoff sim $(CONFIG) modulator_$(MODE) --corner $(CORNER)
 
-# Unit tests of the measuring scripts, then the whole sign-off run and its open items
-test: unit
+# Unit tests of the measuring scripts, the drawn core, then both sign-off runs and the open items
+# Both runs go ahead whatever the first gives, and either failure fails the target.
+test: unit gds
 	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
+	signoff run signoff/integrator1.toml -j $(JOBS) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 unit:
@@ -33,7 +35,9 @@ crossings:
 # Drawn core: the layout script, then its sign-off run
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-core:
+gds:
 	mkdir -p build/gds
 	HOME=$${HOME:-/tmp} $(KLAYOUT_PYTHON) layout/integrator1.py build/gds/integrator1.gds
+
+core: gds
 	signoff run signoff/integrator1.toml $(CORE_FLAGS)

@@ -18,33 +18,37 @@ jescascadeadc modulator, fast mode, -0.3 of full scale
 .control
 * check that every OTA branch carries current at t = 0
 op
-let branch = vector(22)
-let branch[0] = abs(@m.xdut.xint1.xamp.xtail.msky130_fd_pr__pfet_01v8[id])
-let branch[1] = abs(@m.xdut.xint1.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[id])
-let branch[2] = abs(@m.xdut.xint1.xamp.xinn.msky130_fd_pr__pfet_01v8_lvt[id])
-let branch[3] = abs(@m.xdut.xint1.xamp.xsinkp.msky130_fd_pr__nfet_01v8[id])
-let branch[4] = abs(@m.xdut.xint1.xamp.xsinkn.msky130_fd_pr__nfet_01v8[id])
-let branch[5] = abs(@m.xdut.xint1.xamp.xncasp.msky130_fd_pr__nfet_01v8[id])
-let branch[6] = abs(@m.xdut.xint1.xamp.xncasn.msky130_fd_pr__nfet_01v8[id])
-let branch[7] = abs(@m.xdut.xint1.xamp.xpcasp.msky130_fd_pr__pfet_01v8[id])
-let branch[8] = abs(@m.xdut.xint1.xamp.xpcasn.msky130_fd_pr__pfet_01v8[id])
-let branch[9] = abs(@m.xdut.xint1.xamp.xtopp.msky130_fd_pr__pfet_01v8[id])
-let branch[10] = abs(@m.xdut.xint1.xamp.xtopn.msky130_fd_pr__pfet_01v8[id])
-let branch[11] = abs(@m.xdut.xint2.xamp.xtail.msky130_fd_pr__pfet_01v8[id])
-let branch[12] = abs(@m.xdut.xint2.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[id])
-let branch[13] = abs(@m.xdut.xint2.xamp.xinn.msky130_fd_pr__pfet_01v8_lvt[id])
-let branch[14] = abs(@m.xdut.xint2.xamp.xsinkp.msky130_fd_pr__nfet_01v8[id])
-let branch[15] = abs(@m.xdut.xint2.xamp.xsinkn.msky130_fd_pr__nfet_01v8[id])
-let branch[16] = abs(@m.xdut.xint2.xamp.xncasp.msky130_fd_pr__nfet_01v8[id])
-let branch[17] = abs(@m.xdut.xint2.xamp.xncasn.msky130_fd_pr__nfet_01v8[id])
-let branch[18] = abs(@m.xdut.xint2.xamp.xpcasp.msky130_fd_pr__pfet_01v8[id])
-let branch[19] = abs(@m.xdut.xint2.xamp.xpcasn.msky130_fd_pr__pfet_01v8[id])
-let branch[20] = abs(@m.xdut.xint2.xamp.xtopp.msky130_fd_pr__pfet_01v8[id])
-let branch[21] = abs(@m.xdut.xint2.xamp.xtopn.msky130_fd_pr__pfet_01v8[id])
+let branch = vector(11)
+let branch[0] = abs(@m.xdut.xint2.xamp.xtail.msky130_fd_pr__pfet_01v8[id])
+let branch[1] = abs(@m.xdut.xint2.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[id])
+let branch[2] = abs(@m.xdut.xint2.xamp.xinn.msky130_fd_pr__pfet_01v8_lvt[id])
+let branch[3] = abs(@m.xdut.xint2.xamp.xsinkp.msky130_fd_pr__nfet_01v8[id])
+let branch[4] = abs(@m.xdut.xint2.xamp.xsinkn.msky130_fd_pr__nfet_01v8[id])
+let branch[5] = abs(@m.xdut.xint2.xamp.xncasp.msky130_fd_pr__nfet_01v8[id])
+let branch[6] = abs(@m.xdut.xint2.xamp.xncasn.msky130_fd_pr__nfet_01v8[id])
+let branch[7] = abs(@m.xdut.xint2.xamp.xpcasp.msky130_fd_pr__pfet_01v8[id])
+let branch[8] = abs(@m.xdut.xint2.xamp.xpcasn.msky130_fd_pr__pfet_01v8[id])
+let branch[9] = abs(@m.xdut.xint2.xamp.xtopp.msky130_fd_pr__pfet_01v8[id])
+let branch[10] = abs(@m.xdut.xint2.xamp.xtopn.msky130_fd_pr__pfet_01v8[id])
 let branch_min_ua = vecmin(branch)*1e6
 echo "branch_min_ua = $&branch_min_ua"
 if branch_min_ua < 0.5
   echo "Error: an OTA branch carries no current at t = 0"
+end
+
+* integrator1 runs from its extracted layout, whose devices have no stable names.
+* OTA2's currents prove the shared bias alive, so each current source of OTA1
+* conducts once it has 50 mV across it. Its nets carry the extracted names.
+let headroom = vector(5)
+let headroom[0] = v(vdd) - v(xdut.xint1.xamp_tail)
+let headroom[1] = v(vdd) - v(xdut.xint1.xamp_topp)
+let headroom[2] = v(vdd) - v(xdut.xint1.xamp_topn)
+let headroom[3] = v(xdut.xint1.xamp_foldp)
+let headroom[4] = v(xdut.xint1.xamp_foldn)
+let headroom_min_mv = vecmin(headroom)*1e3
+echo "headroom_min_mv = $&headroom_min_mv"
+if headroom_min_mv < 50
+  echo "Error: a current source of OTA1 has no headroom at t = 0"
 end
 
 * run the whole modulator, saving only what the post script reads

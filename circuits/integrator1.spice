@@ -93,16 +93,4 @@ Xholdn hold rst cmfb vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 ad=0.29 as=
 Xholdp hold rstb cmfb vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, reset lasts many cycles
 Xbleed hold outp outp outp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate and well on source, 1 pA to 3 nA
 
-* Estimated wire loads
-Cwire_bottoma bottoma vss 25f
-Cwire_bottomb bottomb vss 25f
-Cwire_dac1p dac1p vss 15f
-Cwire_dac1n dac1n vss 15f
-Cwire_dac2p dac2p vss 15f
-Cwire_dac2n dac2n vss 15f
-Cwire_suma suma vss 20f
-Cwire_sumb sumb vss 20f
-Cwire_outp outp vss 20f
-Cwire_outn outn vss 20f
-
 .ends integrator1
