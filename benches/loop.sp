@@ -191,12 +191,17 @@ Rsp8 op8 m8 1e15
 Rsn8 on8 m8 1e15
 Vh8 m8 c8 dc 0
 
+* Gear integration settles the clocked CMFB transient with half the Newton iterations of
+* the trapezoidal rule, and KLU cuts the time of each operating point.
+.options method=gear klu
+
 .control
 set num_threads=1
 
 * Settle every CMFB with the clocks running
 save v(op1) v(on1) v(c1) v(op2) v(on2) v(c2) v(op3) v(on3) v(c3) v(op4) v(on4) v(c4) v(op5) v(on5) v(c5) v(op6) v(on6) v(c6) v(op7) v(on7) v(c7) v(op8) v(on8) v(c8)
-tran 5n 5.967031u
+set nostepsizelimit
+tran 5n 3.037344u
 let last = length(time) - 1
 
 * Hold each CMFB at its settled offset from the output common mode
