@@ -9,9 +9,9 @@ jescascadeadc OTA gain from a clocked integrator walk
 .include ../circuits/integrator2.spice
 
 * The input stays at zero for rest cycles while the CMFB settles out of reset. The output then
-* walks to -0.85 V in a few large steps and climbs to +0.85 V in steps of 25 mV.
+* walks to -0.85 V in three large steps and climbs to about +0.87 V in steps of 48 mV.
 .param period=976.5625n speedlevel=0
-.param hold=4 rest=24 walk=5 xwalk=-0.34 xramp=0.05
+.param hold=4 rest=8 walk=3 xwalk=-0.57 xramp=0.096
 .param start={(hold+rest-1+0.75)*period} climb={(hold+rest+walk-1+0.75)*period}
 
 * supply and references
@@ -65,14 +65,25 @@ cwire_u1n u1n 0 20f
 save v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vdd)
 
 * precise mode, 1.024 MHz
-tran 20n 98.6328125u
+* Reset and rest run with the step limited by accuracy alone. The walk and climb, which give
+* the readings, run under the 20 ns (precise) or 5 ns (fast) limit.
+set nostepsizelimit
+stop when time = 11.474609375u
+tran 20n 50.78125u
+unset nostepsizelimit
+resume
 wrdata gain_precise.dat v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vdd)
 
 * fast mode, 4.096 MHz
 alterparam period=244.140625n
 alterparam speedlevel=1
 reset
-tran 5n 24.658203125u
+delete all
+set nostepsizelimit
+stop when time = 2.86865234375u
+tran 5n 12.6953125u
+unset nostepsizelimit
+resume
 wrdata gain_fast.dat v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vdd)
 .endc
 
