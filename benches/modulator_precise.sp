@@ -11,7 +11,7 @@ jescascadeadc modulator, precise mode, +0.3 of full scale
 .include ../circuits/comparator.spice
 .include modulator_body.sp
 
-.param fclk=1.024e6 period={1/fclk} cycles=450 hold=32 xin=0.3 speedlevel=0
+.param fclk=1.024e6 period={1/fclk} cycles=420 hold=32 xin=0.3 speedlevel=0
 
 .options method=gear klu
 
@@ -47,11 +47,11 @@ if branch_min_ua < 0.5
   echo "Error: an OTA branch carries no current at t = 0"
 end
 
-* run the whole modulator, saving only what the post script reads
-save v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) i(vdd) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
-tran 61.03515625n 439.453125u
-meas tran supply_current avg i(vdd) from=0 to=439.453125u
-echo "$&supply_current" > supply.txt
+* Run the whole modulator, saving only what the post script reads. The first complete word
+* ends 385 samples after the release (sample 417), so the run stops three cycles later.
+save v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
+set nostepsizelimit
+tran 61.03515625n 410.15625u
 linearize v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
 wrdata modulator.dat v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
 .endc

@@ -36,7 +36,7 @@ def main():
     deck.write_text(compose(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
 
     # Run the transistor-level modulator
-    print(f"running 450 precise-mode cycles at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
+    print(f"running 420 precise-mode cycles at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = folder / "ngspice.log"
     log.write_text(done.stdout + done.stderr)

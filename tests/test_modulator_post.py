@@ -75,6 +75,14 @@ def test_no_word_within_the_run_is_refused(tmp_path):
         modulator_post.figures(tmp_path, VDD)
 
 
+def test_run_of_the_decks_length_holds_the_first_word(tmp_path):
+    write_run(tmp_path, 0.3, cycles=420)
+    assert modulator_post.figures(tmp_path, VDD)["decimated_fs"] == pytest.approx(0.3, abs=2e-3)
+    write_run(tmp_path, 0.3, cycles=416)
+    with pytest.raises(modulator_post.WindowError):
+        modulator_post.figures(tmp_path, VDD)
+
+
 def test_reset_never_released_is_refused():
     with pytest.raises(modulator_post.WindowError):
         modulator_post.release_index(numpy.ones(10, dtype=int))
