@@ -110,11 +110,25 @@ Xcmfbcopyn cmfblevel vdd cmfbout 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1 nf=1 a
 Xcmfbcopyp cmfblevel 0 cmfbout vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Gear integration, because trapezoidal ringing shows up as false current in the switch probes
-.options method=gear
+.options method=gear klu
 
 .control
 save v(p1d) v(p2) v(rst) v(u1p) v(u1n) v(vdd) i(Vinputprobe) i(Vshareprobe) i(Vsumprobe) i(Vvrefpprobe) i(Vvrefnprobe) i(Vdacprobe) i(Vcmfbprobe)
+
+* Limit the step to 0.1 ns only from just before the stretched phase 2 until 300 ns into it.
+* Outside that window accuracy alone sets the step, which leaves the figure within 0.01 ns.
+set nostepsizelimit
+stop when time = 4995n
+stop when time = 5300n
 tran 0.1n 6.044921875u
+
+* step response
+unset nostepsizelimit
+resume
+
+* rest of the stretched phase
+set nostepsizelimit
+resume
 wrdata settling.dat v(p2) v(rst) v(u1p) v(u1n) v(vdd)
 wrdata switches.dat v(p1d) v(p2) v(vdd) i(Vinputprobe) i(Vshareprobe) i(Vsumprobe) i(Vvrefpprobe) i(Vvrefnprobe) i(Vdacprobe) i(Vcmfbprobe)
 .endc

@@ -46,7 +46,7 @@ def phases2(columns, vdd):
 def settle_time(time, output, start, end, tolerance=TOLERANCE):
     """Time from start until the output stays within tolerance of the level it reaches at the end of a long phase.
 
-    The final level is the mean of the last FINAL_SPAN of the phase. A response still moving by more
+    The final level is the time average over the last FINAL_SPAN of the phase. A response still moving by more
     than half the tolerance over the last quarter of the phase has not settled and is refused.
     """
     stop = end - MARGIN
@@ -56,8 +56,9 @@ def settle_time(time, output, start, end, tolerance=TOLERANCE):
     if inside.sum() < 10:
         raise ValueError("too few points in the step phase")
     stretch_time, stretch_output = time[inside], output[inside]
-    tail = stretch_time >= stop - FINAL_SPAN
-    final = float(numpy.mean(stretch_output[tail]))
+    # average over time, because the time points are not evenly spaced
+    grid = numpy.linspace(stop - FINAL_SPAN, stop, 501)
+    final = float(numpy.mean(numpy.interp(grid, stretch_time, stretch_output)))
     limit = tolerance * abs(final)
     if limit == 0:
         raise ValueError("the output settles to zero, so no relative tolerance applies")
