@@ -6,17 +6,17 @@ CORNER  ?= tt
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim test unit gds core crossings
+.PHONY: sim test unit gds extracted core crossings
 
 # Whole modulator on transistors at one corner, through the decimator RTL
-sim:
+sim: extracted
 	@case "$(MODE)" in precise|fast) ;; *) echo "MODE is precise or fast"; exit 2;; esac
 	@case "$(CORNER)" in tt|ss|ff|ss_cold) ;; *) echo "CORNER is tt, ss, ff or ss_cold"; exit 2;; esac
 	signoff sim $(CONFIG) modulator_$(MODE) --corner $(CORNER)
 
 # Unit tests of the measuring scripts, the drawn core, then both sign-off runs and the open items
 # Both runs go ahead whatever the first gives, and either failure fails the target.
-test: unit gds
+test: unit extracted
 	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	signoff run signoff/integrator1.toml -j $(JOBS) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
@@ -27,7 +27,7 @@ unit:
 # Shortest bench of each block at the crossing corners, outside CI
 CROSSING_CORNERS := slow_cold,fast_hot,slow_low_rc,fast_high_rc
 CROSSING_BENCHES := gain loop settling startup offset clockgen_timing comparator_timing bootswitch_check
-crossings:
+crossings: extracted
 	@mkdir -p build
 	@status=0; signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) \
 	  --out build/crossings > build/crossings.log 2>&1 || status=$$?; cat build/crossings.log; \
@@ -40,5 +40,10 @@ gds:
 	mkdir -p build/gds
 	HOME=$${HOME:-/tmp} $(KLAYOUT_PYTHON) layout/integrator1.py build/gds/integrator1.gds
 
-core: gds
+# Magic's extraction of the core, with its parallel fingers merged for the benches' run time
+extracted: gds
+	signoff extract signoff/integrator1.toml integrator1
+	$(PYTHON) scripts/merge_parallel.py build/extracted/integrator1.spice build/extracted/integrator1.merged.spice
+
+core: extracted
 	signoff run signoff/integrator1.toml $(CORE_FLAGS)
