@@ -67,10 +67,13 @@ cwire_u1p u1p 0 20f
 cwire_u1n u1n 0 20f
 
 * Gear integration, to keep trapezoidal ringing at the switch edges out of the readings
-.options method=gear
+.options method=gear klu
 
 .control
 save v(p1) v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vcmi) v(dpos) v(dneg) v(vdd)
+
+* The readings are levels held at phase ends, so accuracy alone sets the time step.
+set nostepsizelimit
 tran 4n 36.1328125u
 wrdata offset.dat v(p1) v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vcmi) v(dpos) v(dneg) v(vdd)
 .endc
