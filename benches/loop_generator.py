@@ -8,8 +8,8 @@ OUT = sys.argv[2] if len(sys.argv) > 2 else str(Path(__file__).resolve().parent 
 
 PERIOD = 1 / 4.096e6
 DELAY = 10e-9
-# After 12 cycles each CMFB offset is still about 30 mV from its 24-cycle value, which moved the
-# phase margins by 0.025 degree in a schematic run of this deck at ff.
+# After 12 cycles each CMFB offset is still about 30 mV from its 24-cycle value at ff. With Gear
+# integration this moved the phase margins by 0.025 degree at ff and 0.07 degree at tt (schematic).
 CYCLES = 12
 TSTOP = CYCLES * PERIOD + DELAY + 0.4 * PERIOD
 

@@ -116,7 +116,8 @@ Xcmfbcopyp cmfblevel 0 cmfbout vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 a
 save v(p1d) v(p2) v(rst) v(u1p) v(u1n) v(vdd) i(Vinputprobe) i(Vshareprobe) i(Vsumprobe) i(Vvrefpprobe) i(Vvrefnprobe) i(Vdacprobe) i(Vcmfbprobe)
 
 * Limit the step to 0.1 ns only from just before the stretched phase 2 until 300 ns into it.
-* Outside that window accuracy alone sets the step, which leaves the figure within 0.01 ns.
+* Outside that window accuracy alone sets the step, which moved the figure by less than
+* 0.01 ns in schematic runs at tt and ss_cold.
 set nostepsizelimit
 stop when time = 4995n
 stop when time = 5300n
