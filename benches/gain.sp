@@ -66,7 +66,8 @@ save v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(vdd)
 
 * precise mode, 1.024 MHz
 * Reset and rest run with the step limited by accuracy alone. The walk and climb, which give
-* the readings, run under the 20 ns (precise) or 5 ns (fast) limit.
+* the readings, run under the 20 ns (precise) or 5 ns (fast) limit, because without it the
+* fast-mode gain moved by 0.28 dB in a schematic run at ff.
 set nostepsizelimit
 stop when time = 11.474609375u
 tran 20n 50.78125u
