@@ -18,6 +18,14 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
   3. itl4=30, newtrunc and a step limit of 244 ns left the point count and the run time unchanged (the rejected points fail the truncation test, not convergence).
 - A run with trtol=3.5 (about half the default) gave 0.29369 of full scale, 0.003 % of full scale from the default, so the default tolerances are converged and stay. The run time can only come down with fewer devices.
 
+- The bench runs were cut without changing the circuits, each change kept only where every figure moved by less than 0.3 dB, 0.5 degree, 1 ns or 0.02 % of full scale (single `signoff sim` runs at tt and at the slowest corner, schematic):
+  1. The gain bench rests 8 cycles instead of 24 and climbs in 36 steps of about 48 mV instead of 68 of 25 mV, with the step limit only during the readings. Steps of 50 mV left only three points in some 0.1 V windows, because the integrator gain is slightly above 0.5. Letting accuracy alone set the step in the climb moved the fast gain by 0.28 dB and was rejected. 172 s to 196 s a run, down from 299 s to 494 s.
+  2. The loop bench's transient took ten Newton iterations a point with trapezoidal integration. With Gear and KLU, and 12 CMFB cycles instead of 24, it takes 128 s to 172 s (617 s at ff before), and the margins moved by under 0.08 degree.
+  3. The settling bench limits its step to 0.1 ns only across the step's window, and the final level is a time average, because a mean over unevenly spaced points is biased. A 0.5 ns limit everywhere moved the figure by 2.8 ns and was rejected. 43 s to 52 s, down from 201 s to 230 s.
+  4. The offset bench lets accuracy alone set its step and uses KLU: 73 s to 173 s a sample under load. Skipping 8 cycles instead of 16 raised sum_cm from 23.5 mV to 28.0 mV and was rejected.
+  5. The whole-modulator runs stop three cycles after the first complete word (420 cycles). A smooth clock in place of the pulse source took more iterations, so the source's breakpoints are not the cost. The precise word stayed bit-identical, and the run is only about 8 % shorter, because each cycle costs about 300 time points in its clock edges.
+- Magic extracts every finger of a multi-finger transistor as a device of its own (236 transistors for integrator1 against 97 in the schematic), which doubled the gain bench's run (484 s against 237 s at tt). The benches simulate Magic's extraction with the parallel fingers merged back into multi-finger devices (`scripts/merge_parallel.py`, every capacitor kept). At tt the gain bench gave 67.4491 / 63.6599 dB on Magic's netlist and 67.4494 / 63.6601 dB on the merged one.
+
 ## OTA and integrators
 
 - The untrimmed offset of integrator1 with transistor mismatch misses the +-0.5 % share in one of three signoff mismatch samples (offset bench). The run without mismatch gives -0.0002 % of full scale at tt, so the miss is the random part. Open, after these attempts:
