@@ -42,7 +42,7 @@ gds:
 
 # Magic's extraction of the core, with its parallel fingers merged for the benches' run time
 extracted: gds
-	signoff extract signoff/integrator1.toml integrator1
+	signoff extract signoff/integrator1.toml integrator1 -D merged=""
 	$(PYTHON) scripts/merge_parallel.py build/extracted/integrator1.spice build/extracted/integrator1.merged.spice
 
 core: extracted
