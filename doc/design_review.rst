@@ -147,9 +147,15 @@ not catch, and its ``.ci/run`` was repeated on a clean clone of another 8-core m
      - Blocks landing
      - Parallel units of both OTAs and the bias merged into multi-finger devices. Looser
        solver tolerances were measured and rejected, because trtol=20 moved the decimated
-       word by 0.32 % of full scale. The gain bench takes coarser steps (figures moved by
-       under 0.01 dB). Still open: a precise run takes about 11 CPU-minutes against the
-       6-minute goal, and loop, gain and offset runs exceed 2 CPU-minutes.
+       word by 0.32 % of full scale. The benches limit their time step only where a figure
+       needs it, the loop bench uses Gear and KLU, the gain bench takes steps of about 48 mV,
+       and the whole-modulator runs stop three cycles after the first complete word, each
+       figure moving by less than its stated bound. The benches simulate Magic's
+       extraction of integrator1 with its parallel fingers merged, which halves their run
+       against Magic's finger-by-finger netlist at equal figures. Still open: a precise run
+       takes about 14 to 17 CPU-minutes against the 6-minute goal (each cycle costs about
+       300 time points in its clock edges), and the gain, loop and offset runs exceed
+       2 CPU-minutes.
      - CPU of each bench and of the whole CI, with the CPU model, in the README.
    * - B2
      - The settling script took its final value 1 ns before p2 fell, so no figure could
@@ -165,8 +171,9 @@ not catch, and its ``.ci/run`` was repeated on a clean clone of another 8-core m
        the sinks dominated the mismatch offset.
      - Blocks modulator_dc on real parts
      - Smaller precharge and steering switches and a DAC unit sized for half its plate
-       stray. Units at three times the W/L and six times the area. The random offset still
-       reaches -0.508 % in one sample.
+       stray. Units at three times the W/L and six times the area. On the schematic one
+       offset sample reached -0.508 %; on the extracted integrator1 with OTA1 at 16 tail
+       units the three samples at tt gave -0.002 % to -0.173 %.
      - ``modulator_dc`` at every corner. ``integrator_offset`` stays in
        ``signoff/pending``.
    * - B4
@@ -188,7 +195,10 @@ not catch, and its ``.ci/run`` was repeated on a clean clone of another 8-core m
      - Eats settling margin
      - One parameterised bootstrapped switch, small in integrator2. Its ground device is
        driven a gate delay after the gate discharge, which cut the u1 dip at ss_cold from
-       139 mV to 7 mV. The shield device now sees 2.11 V at ss_cold, which stays open.
+       139 mV to 7 mV. The shield device then saw 2.11 V at ss_cold, and a cascode gated
+       by the top plate now shares that drop. The widest device voltage is 1.96 V or less at
+       tt, ss and ss_cold, and 2.12 V at ff from sub-nanosecond edge kicks beyond the
+       rails, which stays open in ``signoff/pending``.
      - Scratch settling run at ss_cold with u1 and the device current saved (recorded in
        ``doc/failures.md``). ``bootswitch_check`` prints the stress.
    * - B7
@@ -197,4 +207,5 @@ not catch, and its ``.ci/run`` was repeated on a clean clone of another 8-core m
      - Risk to modulator_dc after layout
      - suma and sumb run symmetrically about the DAC units in the capacitor array, and no
        summing-node track crosses a DAC unit.
-     - Extracted coupling of each DAC plate to both summing nodes, recorded in the README.
+     - Magic's extraction gives dac1p 2.39 / 2.23 fF and dac2n 1.79 / 2.01 fF to suma /
+       sumb. ``integrator_offset`` runs on the extracted integrator1 at every corner.

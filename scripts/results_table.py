@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Results table of a sign-off run"""
+
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIGS = [ROOT / "signoff/jescascadeadc.limits.toml", ROOT / "signoff/jescascadeadc.toml", ROOT / "signoff/integrator1.toml"]
+CORNERS = ["tt", "ss", "ff", "ss_cold"]
+
+
+def rows():
+    """Every row with its bounds, in the order of the configurations."""
+    found = {}
+    for path in CONFIGS:
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            found.setdefault(spec["name"], spec)
+    return found
+
+
+def bound(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{low} to {high}"
+    return f"at least {low}" if low is not None else f"at most {high}"
+
+
+def cell(values):
+    """One corner's figures, samples joined."""
+    return " / ".join(f"{value:.4g}" for value in values) if values else "not run"
+
+
+def main(argv):
+    folders = [Path(argument) for argument in argv[1:]] or [ROOT / "build/signoff/jescascadeadc", ROOT / "build/signoff/integrator1"]
+    table = {}
+    for folder in folders:
+        values = folder / "spec/values.csv"
+        if not values.exists():
+            print(f"no figures: {values} is missing", file=sys.stderr)
+            return 1
+        prefix = "" if folder.name == "jescascadeadc" else f"{folder.name} "
+        with values.open() as handle:
+            for record in csv.DictReader(handle):
+                corner = record["where"].split()[0]
+                entry = table.setdefault(prefix + record["row"], {"unit": record["unit"], "netlist": set(), "corners": {}})
+                entry["netlist"].add(record["netlist"])
+                entry["corners"].setdefault(corner, []).append(float(record["value"]))
+
+    # Print one line a row, corners as columns
+    specs = rows()
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | Unit | Netlist |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    for name, entry in table.items():
+        spec = specs.get(name.split()[-1], {})
+        corners = [cell(entry["corners"].get(corner, [])) for corner in CORNERS]
+        print(f"| {name} | {bound(spec) if spec else ''} | " + " | ".join(corners) +
+              f" | {entry['unit']} | {', '.join(sorted(entry['netlist']))} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -40,12 +40,12 @@ The integrator1 layout (`make core`, `layout/integrator1.py`, picture `doc/integ
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45, Icarus Verilog, Python 3 with numpy and pytest, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Two commands do everything:
+You need the tools of this machine: ngspice 45, Icarus Verilog, Python 3 with numpy and pytest, a Python with the klayout module (`$PYTHON_EXE`, for the layout script), Magic and netgen (which `signoff` runs for DRC, LVS and extraction), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make sim MODE=precise CORNER=tt` | Runs the whole modulator on transistors for 450 cycles at +0.3 of full scale, passes c1 and c2 through the decimator RTL in Icarus and prints the input, the decimated value and the error in % of full scale. `MODE=fast` runs 4.096 MHz with SPEED high at -0.3 of full scale and also prints the supply power. `CORNER` is tt, ss, ff or ss_cold. |
-| `make test` | Runs the unit tests of the measuring scripts, then `signoff run` on `signoff/jescascadeadc.toml`, then prints `signoff/pending`. |
+| `make sim MODE=precise CORNER=tt` | Draws and extracts integrator1, then runs the whole modulator on transistors for 420 cycles at +0.3 of full scale, passes c1 and c2 through the decimator RTL in Icarus and prints the input, the decimated value and the error in % of full scale. `MODE=fast` runs 4.096 MHz with SPEED high at -0.3 of full scale and also prints the supply power. `CORNER` is tt, ss, ff or ss_cold. |
+| `make test` | Runs the unit tests of the measuring scripts, draws integrator1 and extracts it, then runs `signoff run` on `signoff/jescascadeadc.toml` and on `signoff/integrator1.toml`, and prints `signoff/pending`. |
 
 `signoff` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells and faults not met or not built yet, with the measured figure and the reason for each. `.ci/run` installs the Python packages, runs `make test` and fails on `SIGNOFF FAIL`.
 
