@@ -17,26 +17,33 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
 
 ## Results
 
-Every figure below comes from the `signoff run` inside one `.ci/run` on a clean clone, made on 2026-12-23 with the circuits, benches and scripts of this revision, on the schematic netlists (integrator1 is drawn, but its extracted netlist does not replace the schematic yet). Rows marked own are the project's own. Rows that are not met stand in `signoff/pending`.
+The table below was printed by `scripts/results_table.py` from the `values.csv` files of the `signoff run`s inside one `.ci/run` on a clean clone of this revision (2026-12-23). Every bench simulates integrator1 from Magic's extraction of its drawn layout, with parallel fingers merged (`make extracted`), and the other blocks from their schematics. signoff's `values.csv` labels the main configuration's rows "schematic" although `build/signoff/jescascadeadc/netlists/integrator1.spice` is the extracted netlist, so the Netlist column below is corrected by hand. `integrator_offset` lists its three mismatch samples. Rows that are not met, and rows not built yet, stand in `signoff/pending`.
 
-| Row | Limit | Worst | Where | Unit | Status |
-|---|---|---|---|---|---|
-| modulator_dc: precise mode, +0.3 FS, first complete word | within 1 | 0.082 (least -0.057) | ss_cold | % of FS | met |
-| modulator_fast_dc: fast mode, -0.3 FS | within 1 | 0.005 | tt | % of FS | met |
-| power_fast: analog supply, fast mode | at most 2.4 | 0.896 | tt | mW | met |
-| ota_gain_precise: least gain over +-0.7 V | at least 60 | 66.2 | ss | dB | met |
-| ota_gain_fast: least gain over +-0.7 V | at least 54 | 61.2 | ss | dB | met |
-| settling: 0.02 % after a full-scale DAC step, fast mode | at most 122.07 | 119.9 | ss_cold | ns | met |
-| phase_margin_precise | at least 60 | 72.5 | ff | deg | met |
-| phase_margin_fast | at least 60 | 73.4 | ff | deg | met |
-| bias_startup | at most 20 | 10.65 | ss_cold | us | met |
-| summing_cm (own) | at most 50 | 34.8 | ff | mV | met |
-| clock_gap (own) | at least 2 | 2.57 | ff | ns | met |
-| integrator_offset (own), 3 mismatch samples | within 0.5 | -0.514 | ss sample 1 | % of FS | missed |
+| Row | Limit | tt | ss | ff | ss_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| modulator_dc | within 1.0 | -0.6497 | -0.5432 | -0.7777 | -0.5338 | % of full scale | extracted integrator1 |
+| modulator_fast_dc | within 1.0 | 0.9605 | | | | % of full scale | extracted integrator1 |
+| power_fast | at most 2.4 | 1.258 | | | | mW | extracted integrator1 |
+| ota_gain_precise | at least 60 | 67.45 | 64.99 | 68.02 | 66.55 | dB | extracted integrator1 |
+| ota_gain_fast | at least 54 | 63.66 | 59.07 | 64.4 | 63.21 | dB | extracted integrator1 |
+| settling | at most 122.07 | 77.17 | 98.26 | 61.41 | 98.15 | ns | extracted integrator1 |
+| phase_margin_precise | at least 60 | 72.91 | 73.87 | 71.92 | 73.45 | deg | schematic OTAs in the loop deck |
+| phase_margin_fast | at least 60 | 74.56 | 75.37 | 73.25 | 72.74 | deg | schematic OTAs in the loop deck |
+| bias_startup | at most 20 | 9.545 | 9.766 | 9.461 | 11.31 | us | schematic |
+| summing_cm (own) | at most 50 | 36.98 | 35.88 | 37.82 | 35.49 | mV | extracted integrator1 |
+| clock_gap (own) | at least 2 | 3.818 | 5.671 | 2.569 | 5.405 | ns | schematic |
+| integrator_offset (own) | -0.5 to 0.5 | -0.002 / -0.173 / -0.147 | -0.004 / -0.160 / -0.144 | 0.011 / -0.176 / -0.140 | -0.011 / -0.162 / -0.148 | % of full scale | extracted integrator1 |
+| integrator1 settling (`signoff/integrator1.toml`) | at most 122.07 | 77.17 | 98.26 | 61.41 | 98.15 | ns | extracted integrator1 |
 
-The whole `.ci/run` took 16 min 11 s of wall time and 121 CPU-minutes on 8 cores (AMD EPYC). Single runs on the same machine: one 450-cycle precise run about 640 CPU-s, fast run about 605 CPU-s, gain about 180 s, loop up to 287 s, settling about 122 s, offset about 80 s a sample, startup, clockgen, comparator and bootswitch benches under 20 s each. Each bench's `minutes` is at least four times its measured run. On a 2-core machine two or three times slower the run would exceed CI's 120 minutes, which stays open.
+Every row above is met. Two margins are thin. The DC error on the extracted core is -0.53 % to -0.78 % of full scale in precise mode and +0.96 % in fast mode, against -0.003 % on the schematic, because the extraction adds about 34 fF between each DAC unit's plates and 67 fF to 75 fF on each DAC plate, so the DAC unit must be resized (open in `signoff/pending`). The bootstrapped switch sees 2.12 V across one device at ff (open).
 
-The integrator1 layout (`make core`, `layout/integrator1.py`, picture `doc/integrator1_layout.png` made by `layout/plot.py`) has zero DRC errors in KLayout and Magic and matches its schematic with the estimated wire loads left out, but its extracted settling is 133.0 ns at ss and 143.1 ns at ss_cold against 122.07 ns.
+### Drawn core
+
+integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `signoff/integrator1.toml` (`make core`, also run by `make test`): zero DRC errors in KLayout and Magic, an LVS match, a capacitance-only extraction of 5206 fF of wiring, the settling row above, and the planted fault `tests/faults/quad_gates_swapped.patch` (the input quad's cross-connection swapped), which lvs catches. Its area is 83,113 um^2 (247.7 um x 335.6 um), about 2.8 times the plan's budget of 200 um x 150 um. Magic's extraction couples dac1p to suma and sumb with 2.39 fF and 2.23 fF and dac2n with 1.79 fF and 2.01 fF. The picture `doc/integrator1_layout.png` is made from the GDS by `layout/plot.py`.
+
+### Run time
+
+The whole `.ci/run` took 38 min 39 s of wall time and 187 CPU-minutes on 8 cores (AMD EPYC), while other simulations shared the machine. Single runs (`signoff sim`, same machine, CPU seconds, loaded): modulator_precise 1369 s to 1705 s a corner, modulator_fast about 1400 s, gain 172 s to 237 s, loop 128 s to 172 s, settling 43 s to 103 s, offset 73 s to 173 s a sample, startup, clockgen_timing and bootswitch_check about 20 s each. Each bench's `minutes` is at least four times its longest measured run (modulator_precise 120, modulator_fast 100, gain 16, loop 12, settling 7, offset 12, the rest 5). On a 2-core machine two or three times slower the run would exceed CI's 120 minutes, which stays open in `signoff/pending`.
 
 ## Getting started
 
