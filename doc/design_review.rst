@@ -153,9 +153,9 @@ not catch, and its ``.ci/run`` was repeated on a clean clone of another 8-core m
        figure moving by less than its stated bound. The benches simulate Magic's
        extraction of integrator1 with its parallel fingers merged, which halves their run
        against Magic's finger-by-finger netlist at equal figures. Still open: a precise run
-       takes about 14 to 17 CPU-minutes against the 6-minute goal (each cycle costs about
-       300 time points in its clock edges), and the gain, loop and offset runs exceed
-       2 CPU-minutes.
+       took 23 to 28 CPU-minutes on the extracted core in a loaded CI run against the
+       6-minute goal (each cycle costs about 300 time points in its clock edges), the gain,
+       loop and offset runs exceed 2 CPU-minutes, and the whole run took 187 CPU-minutes.
      - CPU of each bench and of the whole CI, with the CPU model, in the README.
    * - B2
      - The settling script took its final value 1 ns before p2 fell, so no figure could
@@ -173,7 +173,9 @@ not catch, and its ``.ci/run`` was repeated on a clean clone of another 8-core m
      - Smaller precharge and steering switches and a DAC unit sized for half its plate
        stray. Units at three times the W/L and six times the area. On the schematic one
        offset sample reached -0.508 %; on the extracted integrator1 with OTA1 at 16 tail
-       units the three samples at tt gave -0.002 % to -0.173 %.
+       units all twelve samples gave -0.176 % to +0.011 %. Still open: on the extracted
+       core the DAC gain is again above the input gain (modulator_dc -0.53 % to -0.78 %,
+       modulator_fast_dc +0.96 %), so the DAC unit must be resized from the extracted strays.
      - ``modulator_dc`` at every corner. ``integrator_offset`` stays in
        ``signoff/pending``.
    * - B4
