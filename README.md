@@ -43,7 +43,7 @@ integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `
 
 ### Run time
 
-The whole `.ci/run` took 38 min 39 s of wall time and 187 CPU-minutes on 8 cores (AMD EPYC), while other simulations shared the machine. Single runs (`signoff sim`, same machine, CPU seconds, loaded): modulator_precise 1369 s to 1705 s a corner, modulator_fast about 1400 s, gain 172 s to 237 s, loop 128 s to 172 s, settling 43 s to 103 s, offset 73 s to 173 s a sample, startup, clockgen_timing and bootswitch_check about 20 s each. Each bench's `minutes` is at least four times its longest measured run (modulator_precise 120, modulator_fast 100, gain 16, loop 12, settling 7, offset 12, the rest 5). On a 2-core machine two or three times slower the run would exceed CI's 120 minutes, which stays open in `signoff/pending`.
+The whole `.ci/run` of commit 0f77e08 took 25 min 17 s of wall time and 140 CPU-minutes on 8 cores (AMD EPYC) while other simulations shared the machine; an earlier run of the same circuits under heavier load took 38 min 39 s and 187 CPU-minutes with identical figures. Single runs (CPU seconds, loaded): modulator_precise 1027 s to 1290 s a corner in that CI run (1369 s to 1705 s in the earlier one), modulator_fast about 1400 s, gain 172 s to 237 s, loop 128 s to 172 s, settling 43 s to 103 s, offset 73 s to 173 s a sample, startup, clockgen_timing and bootswitch_check about 20 s each. Each bench's `minutes` is at least four times its longest measured run (modulator_precise 120, modulator_fast 100, gain 16, loop 12, settling 7, offset 12, the rest 5). On a 2-core machine two or three times slower the run would exceed CI's 120 minutes, which stays open in `signoff/pending`.
 
 ## Getting started
 
