@@ -6,18 +6,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = [ROOT / "signoff/jescascadeadc.limits.toml", ROOT / "signoff/jescascadeadc.toml"]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from results_table import ROOT, bound, rows as limits  # noqa: E402
+
 CROSSINGS = ROOT / "crossings/crossings.toml"
-
-
-def limits():
-    """Rows with their figure and bounds, from the locked file and the project's own rows."""
-    rows = {}
-    for path in CONFIGS:
-        for spec in tomllib.loads(path.read_text()).get("spec", []):
-            rows[spec["name"]] = spec
-    return rows
 
 
 def verdict(spec, value):
@@ -27,13 +19,6 @@ def verdict(spec, value):
     if high is not None and value > high:
         return "missed"
     return "met"
-
-
-def bound(spec):
-    low, high = spec.get("min"), spec.get("max")
-    if low is not None and high is not None:
-        return f"{low} to {high}"
-    return f"at least {low}" if low is not None else f"at most {high}"
 
 
 def main(argv):
