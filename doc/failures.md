@@ -38,6 +38,9 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - The DAC gain was 2.12 % of reading above the input gain (-0.64 % of full scale at +0.3 FS, tt), from about 26 fF of switch junctions and wiring on each DAC plate. Halving the precharge and steering switches cut it to 1.66 %, and a DAC unit of W=L=17.38 (Cs/4 less half the plate stray) brought it to -0.03 % in a scratch run at tt. The whole modulator then gave -0.003 % of full scale at tt. The extracted strays have not replaced the estimate yet.
 - On the extracted integrator1 the whole modulator gave -0.65 % of full scale at tt (-0.53 % to -0.78 % over the corners) in precise mode and +0.96 % in fast mode, against -0.003 % on the schematic (CI run of this revision). Magic's extraction puts about 34 fF between the plates of each DAC unit and 67 fF to 75 fF on each DAC plate, against the 21 fF plate estimate for which the DAC unit was sized, so the DAC gain is again above the input gain. The rows are met, but the DAC unit must be resized from the extracted strays and the input capacitors' own 113 fF of plate-to-plate fringe taken into the ratio. Open.
 - The extracted integrator1 first settled in 133.0 ns at ss and 143.1 ns at ss_cold, with 477 fF on suma and 521 fF on outp. The summing-node and output trunks were separated and the array nets collected under the array, and OTA1's tail went to 16 units with 6-unit output branches. The extracted settling is now 98.3 ns at ss and 98.2 ns at ss_cold (CI run of this revision).
+- Separating the summing-node tracks from each other left the sumb straps running longer beside the DAC straps, so dac1p and dac2n coupled 0.54 fF and 0.57 fF more to one summing node. Every summing-node strap now rises to the higher of the two summing tracks, which balances them within 0.22 fF.
+- Down trunks at 1 um pitch coupled returna to sumb with 7.8 fF. Other nets now keep 3 um from the summing, output and DAC nets, and partner trunks 4 um from each other.
+- MIM units placed inside a transistor row had their pins above the first channel track, which left met1 slivers that failed DRC. The units were moved 3 um lower.
 - The bootstrapped switch grounded its boost capacitor while the gate was still high at each p1d fall, so about 26 fC flowed from u1 through the sampling device (u1p dipped 125 mV and u1n 139 mV at ss_cold, scratch settling run). An inverter from clk now drives the ground device a gate delay later, which cuts the dip to 7 mV. The shield device then saw 2.11 V at ss_cold (bootswitch_check), above the 1.98 V rating, where it saw 2.00 V before. The delayed ground lets the discharge start while the gate and top plate are still boosted (2.81 V and 2.84 V 0.1 ns after p1d's half point at ss_cold), and the pull-down's middle node was already at 0.70 V. Fixed by a cascode device gated by the top plate above the shield, which shares the drop (the stack sees at most 1.48 V), with the shield and cascode at 1 um, the discharge at 1.5 um, the ground device at 2 um and Xtop at W=0.5 L=0.4. A low-threshold shield alone gave 2.0 V to 2.09 V, and cascode and shield at 2 um cost gate drive and turn-off time, so both were rejected. bootswitch_check now prints the widest voltage across any two terminals of any switch device (device_max_v): 1.963 V at tt, 1.888 V at ss, 1.830 V at ss_cold and 2.119 V at ff, schematic, single runs. At ff the excess comes from sub-nanosecond edge kicks beyond the rails at the 1.98 V supply (late undershoots to -0.14 V when the bottom plate falls, and the clock generator's own p1db reaches 1.993 V), so it stays open.
 - The check over every device also found the hold instance's main device at 2.22 V gate to output at turn-on (tt), from the 0.9 V step of the shared bottom plates through 100 ohm into 2.5 pF. The weaker Xtop (W=0.5 L=0.4) brings it to 1.96 V at tt, 1.83 V at ss_cold and 2.02 V at ff (open with the edge kicks above). The gate now reaches input + 1 V 1.78 ns after p1d rises at ss_cold (0.46 ns before), and settling moved from 119.9 ns to 120.1 ns there.
 - With the final value taken from a phase 2 stretched to 1 us, settling gave 131.7 ns at ss and 140.9 ns at ss_cold against 122.07 ns. The old measure, which took its final value 1 ns before the end of a normal phase 2, could not read much above 115 ns and passed a response still moving. The linear settling time constant was 11.6 ns at ss. The tail of OTA1 went from 8 to 12 units (sinks from 4 to 6 on vbn), which gave 110.7 ns at ss and 119.9 ns at ss_cold.
