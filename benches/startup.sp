@@ -4,10 +4,10 @@ Bias start-up from a supply ramp
 
 * Bias nets loaded as one first-loop OTA loads them, twice over below
 .subckt otaload vbp vbpc vbn vbnc vdd vss
-XP vss vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1680 l=2 nf=28 ad=243.6 as=261 pd=1692.18 ps=1813.05
-XN vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=528 l=2 nf=22 ad=76.56 as=83.52 pd=537.57 ps=586.44
-XPC vss vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=720 l=0.5 nf=24 ad=104.4 as=113.1 pd=730.44 ps=791.31
-XNC vdd vbnc vss vss sky130_fd_pr__nfet_01v8 w=288 l=0.5 nf=24 ad=41.76 as=45.24 pd=298.44 ps=323.31
+XP vss vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1560 l=2 nf=26 ad=226.2 as=243.6 pd=1571.31 ps=1692.18
+XN vdd vbn vss vss sky130_fd_pr__nfet_01v8 w=480 l=2 nf=20 ad=69.6 as=76.56 pd=488.7 ps=537.57
+XPC vss vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=20 ad=87 as=95.7 pd=608.7 ps=669.57
+XNC vdd vbnc vss vss sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=20 ad=34.8 as=38.28 pd=248.7 ps=273.57
 .ends otaload
 
 * Supply ramp, 0 to vdd in 10 us

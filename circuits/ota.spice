@@ -11,24 +11,24 @@ Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=960 nf=16 ad=139.2 as=156.6
 Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ wide and long for gm near weak inversion and low gds
 Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ matches Xinp
 
-* Sinks, 11 units on vbn and 3 on cmfb per side
+* Sinks, 10 units on vbn and 3 on cmfb per side
 * The steered sinks keep L=1 at the unit's W/L, so the CMFB node stays near the
 * sense capacitors' size.
-Xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=264 nf=11 ad=41.76 as=41.76 pd=293.22 ps=293.22 $ 11 Iu, with the 3 steered Iu half the tail and the cascode's 6 Iu
+Xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=240 nf=10 ad=34.8 as=41.76 pd=244.35 ps=293.22 $ 10 Iu, with the 3 steered Iu half the tail and the cascode's 5 Iu
 Xsteerp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 3 Iu
-Xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=264 nf=11 ad=41.76 as=41.76 pd=293.22 ps=293.22 $ 11 Iu, with the 3 steered Iu half the tail and the cascode's 6 Iu
+Xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=240 nf=10 ad=34.8 as=41.76 pd=244.35 ps=293.22 $ 10 Iu, with the 3 steered Iu half the tail and the cascode's 5 Iu
 Xsteern foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 3 Iu
 
 * NMOS cascodes
 * The cascodes run at half the unit current density, which lowers their saturation voltage.
-Xncasp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=144 nf=12 ad=20.88 as=24.36 pd=149.22 ps=174.09 $ 6 Iu
-Xncasn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=144 nf=12 ad=20.88 as=24.36 pd=149.22 ps=174.09 $ 6 Iu
+Xncasp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=10 ad=17.4 as=20.88 pd=124.35 ps=149.22 $ 5 Iu
+Xncasn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=10 ad=17.4 as=20.88 pd=124.35 ps=149.22 $ 5 Iu
 
 * PMOS cascodes and sources
-Xpcasp outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=12 ad=52.2 as=60.9 pd=365.22 ps=426.09 $ 6 Iu
-Xtopp topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=360 nf=6 ad=52.2 as=69.6 pd=362.61 ps=483.48 $ 6 Iu, the output's slewing current
-Xpcasn outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=360 nf=12 ad=52.2 as=60.9 pd=365.22 ps=426.09 $ 6 Iu
-Xtopn topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=360 nf=6 ad=52.2 as=69.6 pd=362.61 ps=483.48 $ 6 Iu, the output's slewing current
+Xpcasp outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu
+Xtopp topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=300 nf=5 ad=52.2 as=52.2 pd=362.61 ps=362.61 $ 5 Iu, the output's slewing current, and no more for gain at slow MOS with low resistors
+Xpcasn outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu
+Xtopn topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=300 nf=5 ad=52.2 as=52.2 pd=362.61 ps=362.61 $ 5 Iu, the output's slewing current, and no more for gain at slow MOS with low resistors
 
 * Common-mode sense capacitors
 Xsensep outp cmfb sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 $ 200 fF, about the sink gate load
