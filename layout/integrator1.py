@@ -455,7 +455,6 @@ for (column, row), letter in plan.items():
     requests[column + bottom_side].append(("met3", 1 - bottom_side, row, bottom, (column, row)))
 
 
-
 # Slot positions of each side of a gap, lowest row nearest its unit
 # A slot is left empty between the trunks of partner nets, which would otherwise
 # run side by side for up to four unit rows.
@@ -551,6 +550,7 @@ SIDE = {"suma": "a", "outp": "a", "topa": "a", "sumb": "b", "outn": "b", "topb":
 DAC = {"dac1p", "dac1n", "dac2p", "dac2n"}
 
 
+# Least distance between two trunks through the rows
 def spacing(net, other):
     if PARTNER.get(net) == other:
         return PARTNER_GAP
@@ -559,6 +559,7 @@ def spacing(net, other):
     if net in SIDE or other in SIDE or net in DAC or other in DAC:
         return 3.0
     return TRUNK
+
 
 top_channel = len(pins_by_channel) - 1
 trunks = [(slot, net, array_bottom + 0.5) for slot, net in array_trunks]
