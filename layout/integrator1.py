@@ -8,11 +8,11 @@ import klayout.db as db
 MOS = {
     "tail": (960, 2, 16),
     "input": (120, 1, 24),
-    "sink_bias": (264, 2, 11),
+    "sink_bias": (240, 2, 10),
     "sink_cmfb": (36, 1, 3),
-    "ncas": (144, 0.5, 12),
-    "pcas": (360, 0.5, 12),
-    "source": (360, 2, 6),
+    "ncas": (120, 0.5, 10),
+    "pcas": (300, 0.5, 10),
+    "source": (300, 2, 5),
     "cmfb_n": (1, 0.15, 1),
     "cmfb_p": (1, 0.35, 1),
     "vcmi": (5, 0.15, 1),
@@ -47,7 +47,7 @@ MOS = {
 # MIM sizes, W and L
 MIM = {
     "unit": (17.53, 17.53),
-    "dac": (17.38, 17.38),
+    "dac": (17.14, 17.14),
     "boost": (10, 10),
     "sense": (9.85, 9.85),
     "switched": (6.92, 6.92),
@@ -458,7 +458,6 @@ for (column, row), letter in plan.items():
     requests[column + bottom_side].append(("met3", 1 - bottom_side, row, bottom, (column, row)))
 
 
-
 # Slot positions of each side of a gap, lowest row nearest its unit
 # A slot is left empty between the trunks of partner nets, which would otherwise
 # run side by side for up to four unit rows.
@@ -554,6 +553,7 @@ SIDE = {"suma": "a", "outp": "a", "topa": "a", "sumb": "b", "outn": "b", "topb":
 DAC = {"dac1p", "dac1n", "dac2p", "dac2n"}
 
 
+# Least distance between two trunks through the rows
 def spacing(net, other):
     if PARTNER.get(net) == other:
         return PARTNER_GAP
@@ -562,6 +562,7 @@ def spacing(net, other):
     if net in SIDE or other in SIDE or net in DAC or other in DAC:
         return 3.0
     return TRUNK
+
 
 top_channel = len(pins_by_channel) - 1
 trunks = [(slot, net, array_bottom + 0.5) for slot, net in array_trunks]
