@@ -110,7 +110,7 @@ def first_complete(words, release):
 
 
 def figures(folder, vdd):
-    """Input, decimated value and error of the first complete word, all in units of full scale."""
+    """Input, decimated value and error (its size and its sign) of the first complete word, in units of full scale."""
     columns = dict(zip(SIGNALS, read_wrdata(Path(folder) / "modulator.dat", len(SIGNALS))))
     rail_guard({name: columns[name][1] for name in ("u1p", "u1n", "u2p", "u2n")}, vdd)
     edges, bits = bitstreams(columns, vdd)
@@ -120,8 +120,11 @@ def figures(folder, vdd):
     applied = numpy.mean(sample(*columns["vinp"], window) - sample(*columns["vinn"], window)) / FULL_SCALE
     decimated = value / WORD_SCALE
     print(f"first complete word at sample {index}, {index - release} after the release", flush=True)
-    return {"input_fs": applied, "decimated_fs": decimated, "error_pct_fs": 100 * (decimated - applied),
-            "sum_cm_shift_mv": summing_shift_mv(columns, vdd, edges[release - 1])}
+    # The row asks for the word within 1 % of full scale of the input, so its figure is the distance;
+    # the signed error is printed beside it for the docs.
+    signed = 100 * (decimated - applied)
+    return {"input_fs": applied, "decimated_fs": decimated, "error_pct_fs": abs(signed),
+            "signed_error_pct_fs": signed, "sum_cm_shift_mv": summing_shift_mv(columns, vdd, edges[release - 1])}
 
 
 def supply_power_mw(folder, vdd):

@@ -33,9 +33,12 @@ def ideal_bits(x, cycles=450, hold=32):
     return rst, c1, c2
 
 
-def write_run(folder, x, outputs=(0.6, 1.2), cycles=450, hold=32, period=1e-6, summing=(0.4, 0.4)):
-    """A modulator.dat as the deck writes it: each vector beside its time, sampled STEPS times a cycle."""
+def write_run(folder, x, outputs=(0.6, 1.2), cycles=450, hold=32, period=1e-6, summing=(0.4, 0.4), applied=None):
+    """A modulator.dat as the deck writes it: each vector beside its time, sampled STEPS times a cycle.
+
+    The bitstreams encode x; the input columns hold applied (x unless given), for a modulator in error."""
     rst, c1, c2 = ideal_bits(x, cycles, hold)
+    a = x if applied is None else applied
     time = numpy.arange(cycles * STEPS) * period / STEPS
     cycle = numpy.minimum((time / period).astype(int), cycles - 1)
     high = (time / period - cycle) < 0.5
@@ -44,7 +47,7 @@ def write_run(folder, x, outputs=(0.6, 1.2), cycles=450, hold=32, period=1e-6, s
     # The summing nodes sit at their common mode in phase 2 and move elsewhere in phase 1.
     level = lambda value: numpy.where(high, 0.7, value)  # noqa: E731
     columns = [VDD * high, stretch(c1), stretch(c2), stretch(rst),
-               numpy.full_like(time, 0.9 + 0.45 * x), numpy.full_like(time, 0.9 - 0.45 * x), u, u[::-1], u, u[::-1],
+               numpy.full_like(time, 0.9 + 0.45 * a), numpy.full_like(time, 0.9 - 0.45 * a), u, u[::-1], u, u[::-1],
                numpy.full_like(time, 0.4), level(summing[0] + 0.01), level(summing[0] - 0.01),
                level(summing[1] + 0.02), level(summing[1] - 0.02)]
     table = numpy.column_stack([part for column in columns for part in (time, column)])
@@ -58,6 +61,16 @@ def test_known_dc_input_decimates_to_itself(tmp_path, x):
     assert results["input_fs"] == pytest.approx(x, abs=1e-9)
     assert results["decimated_fs"] == pytest.approx(x, abs=2e-3)
     assert abs(results["error_pct_fs"]) < 0.2
+
+
+@pytest.mark.parametrize("applied, signed", [(0.33, -3.0), (0.27, 3.0)])
+def test_error_is_the_distance_whichever_its_sign(tmp_path, applied, signed):
+    # A word 3 % of full scale below its input must give 3, which fails the 1 % row.
+    write_run(tmp_path, 0.3, applied=applied)
+    results = modulator_post.figures(tmp_path, VDD)
+    assert results["signed_error_pct_fs"] == pytest.approx(signed, abs=0.2)
+    assert results["error_pct_fs"] == pytest.approx(abs(signed), abs=0.2)
+    assert results["error_pct_fs"] > 1.0
 
 
 def test_window_with_an_early_sample_is_refused():
