@@ -2,12 +2,14 @@
 """Crossing-corner report"""
 
 import csv
+import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import ROOT, bound, rows as limits  # noqa: E402
+from results_table import ROOT, bound, netlist, rows as limits  # noqa: E402
 
 CROSSINGS = ROOT / "crossings/crossings.toml"
 
@@ -55,7 +57,7 @@ def main(argv):
         passives = f"{corner.get('res', 'typical')} R, {corner.get('cap', 'typical')} C"
         out.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C | {passives} |")
     out += ["", "## Results", "",
-            "Every figure that the run printed is listed, with its verdict against the row's limit.", "",
+            "Every row's figure is listed, with its verdict against the row's limit.", "",
             "| Row | Limit | Where | Value | Unit | Netlist | Verdict |", "|---|---|---|---|---|---|---|"]
     for name in sorted(table):
         spec = rows.get(name, {})
@@ -63,10 +65,25 @@ def main(argv):
             value = float(record["value"])
             judged = verdict(spec, value) if spec else "no limit"
             out.append(f"| {name} | {bound(spec) if spec else ''} | {record['where']} | {value:.4g} | "
-                       f"{record['unit']} | {record['netlist']} | {judged} |")
+                       f"{record['unit']} | {netlist(spec, record['netlist'])} | {judged} |")
+    # Every figure as the benches printed it, rows or not
+    printed = []
+    if log.exists():
+        for line in log.read_text().splitlines():
+            match = re.match(r"^(\w+) (\w+)( mismatch)?: (\S+=.*)$", line)
+            if match:
+                figures = match[4].replace(", ", " ").replace("|", "/")
+                printed.append(f"| {match[1]} | {match[2]}{' (mismatch samples)' if match[3] else ''} | {figures} |")
+    out += ["", "## Every printed figure", "",
+            "The benches print more figures than the rows judge (for example the bootstrapped switch's widest "
+            "device voltage). Every line that the sweep printed is listed here as it stands in `build/crossings.log`.", "",
+            "| Bench | Corner | Figures |", "|---|---|---|"]
+    out += printed or ["| none | | the sweep's log held no figure |"]
     out += ["", "## Runs without a figure", ""]
     out += [f"- {line}" for line in missing] or ["None: every bench printed its figures at every crossing corner."]
-    out += ["", "This file is written by `scripts/crossings_report.py` from the run's `build/crossings/spec/values.csv`.", ""]
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    out += ["", f"This file is written by `scripts/crossings_report.py` from the run's `build/crossings/spec/values.csv`, "
+            f"right after the sweep, on revision {revision or 'unknown'}.", ""]
     (ROOT / "doc/crossings.md").write_text("\n".join(out))
     return 0
 

@@ -27,6 +27,18 @@ def bound(spec):
     return f"at least {low}" if low is not None else f"at most {high}"
 
 
+def netlist(spec, label):
+    """The netlist a figure came from.
+
+    signoff labels every row of the models configuration "schematic", but a bench whose deck
+    instantiates integrator1 simulates its extracted layout there."""
+    bench = spec.get("figure", "").split(".")[0]
+    deck = ROOT / "benches" / f"{bench}.sp"
+    if label == "schematic" and deck.exists() and "integrator1" in deck.read_text():
+        return "extracted integrator1"
+    return label
+
+
 def cell(values):
     """One corner's figures, samples joined."""
     return " / ".join(f"{value:.4g}" for value in values) if values else "not run"
@@ -34,6 +46,7 @@ def cell(values):
 
 def main(argv):
     folders = [Path(argument) for argument in argv[1:]] or [ROOT / "build/signoff/jescascadeadc", ROOT / "build/signoff/integrator1"]
+    specs = rows()
     table = {}
     for folder in folders:
         values = folder / "spec/values.csv"
@@ -45,11 +58,10 @@ def main(argv):
             for record in csv.DictReader(handle):
                 corner = record["where"].split()[0]
                 entry = table.setdefault(prefix + record["row"], {"unit": record["unit"], "netlist": set(), "corners": {}})
-                entry["netlist"].add(record["netlist"])
+                entry["netlist"].add(netlist(specs.get(record["row"], {}), record["netlist"]))
                 entry["corners"].setdefault(corner, []).append(float(record["value"]))
 
     # Print one line a row, corners as columns
-    specs = rows()
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Unit | Netlist |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for name, entry in table.items():
