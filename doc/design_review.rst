@@ -152,10 +152,12 @@ not catch, and its ``.ci/run`` was repeated on a clean clone of another 8-core m
        and the whole-modulator runs stop three cycles after the first complete word, each
        figure moving by less than its stated bound. The benches simulate Magic's
        extraction of integrator1 with its parallel fingers merged, which halves their run
-       against Magic's finger-by-finger netlist at equal figures. Still open: a precise run
-       took 23 to 28 CPU-minutes on the extracted core in a loaded CI run against the
-       6-minute goal (each cycle costs about 300 time points in its clock edges), the gain,
-       loop and offset runs exceed 2 CPU-minutes, and the whole run took 187 CPU-minutes.
+       against Magic's finger-by-finger netlist at equal figures. Device bypass made a run
+       three times slower and was rejected. Still open: a precise run takes 16 to 21
+       CPU-minutes on the extracted core against the 6-minute goal, because each cycle
+       costs about 300 time points in four bursts of gate transitions at its clock edges,
+       the gain and loop runs exceed 2 CPU-minutes at some corners, and the whole run took
+       136 CPU-minutes.
      - CPU of each bench and of the whole CI, with the CPU model, in the README.
    * - B2
      - The settling script took its final value 1 ns before p2 fell, so no figure could
@@ -170,14 +172,15 @@ not catch, and its ``.ci/run`` was repeated on a clean clone of another 8-core m
      - DAC plate strays made the DAC gain 2.1 % of reading larger than the input gain, and
        the sinks dominated the mismatch offset.
      - Blocks modulator_dc on real parts
-     - Smaller precharge and steering switches and a DAC unit sized for half its plate
-       stray. Units at three times the W/L and six times the area. On the schematic one
-       offset sample reached -0.508 %; on the extracted integrator1 with OTA1 at 16 tail
-       units all twelve samples gave -0.176 % to +0.011 %. Still open: on the extracted
-       core the DAC gain is again above the input gain (modulator_dc -0.53 % to -0.78 %,
-       modulator_fast_dc +0.96 %), so the DAC unit must be resized from the extracted strays.
-     - ``modulator_dc`` at every corner. ``integrator_offset`` stays in
-       ``signoff/pending``.
+     - Smaller precharge and steering switches and a DAC unit sized for its plate strays,
+       resized from Magic's extraction (W=L=17.14). modulator_dc is 0.013 % to 0.177 % of
+       full scale at the four corners and modulator_fast_dc 0.105 % at tt, on the extracted
+       core. Units at three times the W/L and six times the area, and OTA1's tail at 16
+       units. The row's twelve offset samples give -0.32 % to +0.06 %. Still open: ten
+       seeds at tt give a sigma of 0.35 %, two of them outside +-0.5 %, and gate-by-gate
+       injection shows that the low-threshold input pair gives most of it.
+     - ``modulator_dc`` and ``integrator_offset`` at every corner. The spread stands in
+       ``signoff/pending`` as ``offset_spread``.
    * - B4
      - OTA gain 44.0 / 36.7 dB at ss, and worse at ss MOS with low resistors, hot, at 1.62 V.
      - Blocks two binding rows
@@ -211,3 +214,12 @@ not catch, and its ``.ci/run`` was repeated on a clean clone of another 8-core m
        summing-node track crosses a DAC unit.
      - Magic's extraction gives dac1p 2.39 / 2.23 fF and dac2n 1.79 / 2.01 fF to suma /
        sumb. ``integrator_offset`` runs on the extracted integrator1 at every corner.
+   * - B8
+     - The whole-modulator benches printed the signed DC error, and the row has only an
+       upper bound, so a first complete word far below its input passed. Found while the
+       crossings were closed.
+     - A check that cannot fail
+     - The figure is the distance of the word from the input, and the signed error is
+       printed beside it.
+     - ``modulator_dc`` and ``modulator_fast_dc``. Unit tests with words 3 % of full scale
+       above and below their inputs (``tests/test_modulator_post.py``).

@@ -17,25 +17,29 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
 
 ## Results
 
-The table below was printed by `scripts/results_table.py` from the `values.csv` files of the `signoff run`s inside one `.ci/run` on a clean clone of this revision (2026-12-23). Every bench simulates integrator1 from Magic's extraction of its drawn layout, with parallel fingers merged (`make extracted`), and the other blocks from their schematics. signoff's `values.csv` labels the main configuration's rows "schematic" although `build/signoff/jescascadeadc/netlists/integrator1.spice` is the extracted netlist, so the Netlist column below is corrected by hand. `integrator_offset` lists its three mismatch samples. Rows that are not met, and rows not built yet, stand in `signoff/pending`.
+The table below was printed by `scripts/results_table.py` from the `values.csv` files of the two `signoff run`s inside one `.ci/run` on a clean clone of commit 56770ae (2026-12-23). Every bench whose deck holds integrator1 simulates Magic's extraction of its drawn layout, with parallel fingers merged (`make extracted`), and every other block is simulated from its schematic. The loop deck holds the schematic OTAs. `modulator_dc` and `modulator_fast_dc` are the distance of the first complete word from the input, and `integrator_offset` lists its three mismatch samples. Rows that are not met, and rows not built yet, stand in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | ss_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| modulator_dc | within 1.0 | -0.6497 | -0.5432 | -0.7777 | -0.5338 | % of full scale | extracted integrator1 |
-| modulator_fast_dc | within 1.0 | 0.9605 | | | | % of full scale | extracted integrator1 |
-| power_fast | at most 2.4 | 1.258 | | | | mW | extracted integrator1 |
-| ota_gain_precise | at least 60 | 67.45 | 64.99 | 68.02 | 66.55 | dB | extracted integrator1 |
-| ota_gain_fast | at least 54 | 63.66 | 59.07 | 64.4 | 63.21 | dB | extracted integrator1 |
-| settling | at most 122.07 | 77.17 | 98.26 | 61.41 | 98.15 | ns | extracted integrator1 |
-| phase_margin_precise | at least 60 | 72.91 | 73.87 | 71.92 | 73.45 | deg | schematic OTAs in the loop deck |
-| phase_margin_fast | at least 60 | 74.56 | 75.37 | 73.25 | 72.74 | deg | schematic OTAs in the loop deck |
-| bias_startup | at most 20 | 9.545 | 9.766 | 9.461 | 11.31 | us | schematic |
-| summing_cm (own) | at most 50 | 36.98 | 35.88 | 37.82 | 35.49 | mV | extracted integrator1 |
+| modulator_dc | at most 1.0 | 0.01266 | 0.1263 | 0.1771 | 0.1342 | % of full scale | extracted integrator1 |
+| modulator_fast_dc | at most 1.0 | 0.1047 | | | | % of full scale | extracted integrator1 |
+| power_fast | at most 2.4 | 1.188 | | | | mW | extracted integrator1 |
+| ota_gain_precise | at least 60 | 67.96 | 65.55 | 68.54 | 67.12 | dB | extracted integrator1 |
+| ota_gain_fast | at least 54 | 64.31 | 59.76 | 65.05 | 63.9 | dB | extracted integrator1 |
+| settling | at most 122.07 | 78.28 | 98.5 | 62.63 | 100.9 | ns | extracted integrator1 |
+| phase_margin_precise | at least 60 | 72.05 | 73.05 | 71.03 | 72.5 | deg | schematic |
+| phase_margin_fast | at least 60 | 73.83 | 74.61 | 72.5 | 71.79 | deg | schematic |
+| bias_startup | at most 20 | 9.425 | 9.626 | 9.461 | 10.99 | us | schematic |
+| summing_cm (own) | at most 50 | 37.23 | 36.32 | 38.23 | 35.71 | mV | extracted integrator1 |
 | clock_gap (own) | at least 2 | 3.818 | 5.671 | 2.569 | 5.405 | ns | schematic |
-| integrator_offset (own) | -0.5 to 0.5 | -0.002 / -0.173 / -0.147 | -0.004 / -0.160 / -0.144 | 0.011 / -0.176 / -0.140 | -0.011 / -0.162 / -0.148 | % of full scale | extracted integrator1 |
-| integrator1 settling (`signoff/integrator1.toml`) | at most 122.07 | 77.17 | 98.26 | 61.41 | 98.15 | ns | extracted integrator1 |
+| integrator_offset (own) | -0.5 to 0.5 | 0.03437 / -0.3076 / 0.03113 | 0.05894 / -0.29 / 0.04528 | 0.01206 / -0.3185 / 0.02015 | 0.05542 / -0.2967 / 0.04135 | % of full scale | extracted integrator1 |
+| integrator1 settling (`signoff/integrator1.toml`) | at most 122.07 | 78.28 | 98.5 | 62.63 | 100.9 | ns | extracted integrator1 |
 
-Every row above is met. Two margins are thin. The DC error on the extracted core is -0.53 % to -0.78 % of full scale in precise mode and +0.96 % in fast mode, against -0.003 % on the schematic, because the extraction adds about 34 fF between each DAC unit's plates and 67 fF to 75 fF on each DAC plate, so the DAC unit must be resized (open in `signoff/pending`). The bootstrapped switch sees 2.12 V across one device at ff (open).
+Every row above is met. The signed DC errors are -0.013 %, +0.126 %, -0.177 % and +0.134 % of full scale (tt, ss, ff, ss_cold) in precise mode and +0.105 % in fast mode, with the DAC units sized for their extracted plate strays. Two findings stay open in `signoff/pending`. The offset row holds on its three fixed seeds, but ten seeds at tt give a sigma of 0.35 % of full scale with two of ten outside +-0.5 %, mostly from the low-threshold input pair (`doc/failures.md` has the breakdown). The bootstrapped switch sees 2.12 V across one device at ff.
+
+### Crossing corners
+
+`make crossings` runs the block benches at four corners that the specification's corners leave out (slow and cold, fast and hot, both at 1.62 V, and slow or fast transistors against low or high resistors and capacitors). On this revision's netlists every row is met there. The thinnest margins are the fast-mode gain at ss transistors with low resistors and capacitors (54.69 dB against 54 dB), the settling at ff, 1.62 V and 100 C (111.5 ns against 122.07 ns) and the clock gap at ff transistors with high resistors (2.64 ns against 2 ns). The bootstrapped switch sees 2.10 V at that last corner. Every figure is in `doc/crossings.md`.
 
 ### Drawn core
 
@@ -43,7 +47,7 @@ integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `
 
 ### Run time
 
-The whole `.ci/run` of commit 0f77e08 took 25 min 17 s of wall time and 140 CPU-minutes on 8 cores (AMD EPYC) while other simulations shared the machine; an earlier run of the same circuits under heavier load took 38 min 39 s and 187 CPU-minutes with identical figures. Single runs (CPU seconds, loaded): modulator_precise 1027 s to 1290 s a corner in that CI run (1369 s to 1705 s in the earlier one), modulator_fast about 1400 s, gain 172 s to 237 s, loop 128 s to 172 s, settling 43 s to 103 s, offset 73 s to 173 s a sample, startup, clockgen_timing and bootswitch_check about 20 s each. Each bench's `minutes` is at least four times its longest measured run (modulator_precise 120, modulator_fast 100, gain 16, loop 12, settling 7, offset 12, the rest 5). On a 2-core machine two or three times slower the run would exceed CI's 120 minutes, which stays open in `signoff/pending`.
+The whole `.ci/run` of commit 56770ae took 22 min 26 s of wall time and 136 CPU-minutes (8128 s user) on 8 cores (AMD EPYC), with no other simulation on the machine. Single runs in that CI run, in seconds of one core each: modulator_precise 974 s to 1255 s a corner (its own CPU count), modulator_fast 1003 s, gain 151 s to 207 s, loop 104 s to 145 s, offset 72 s to 131 s a sample, settling 43 s to 57 s, clockgen_timing about 20 s and startup a few seconds. The block runs are timed from their run folders. Each bench's `minutes` is at least four times its longest measured run (modulator_precise 120, modulator_fast 100, gain 16, loop 12, settling 7, offset 12, the rest 5). The five whole-modulator runs take two thirds of the CPU, and each of their cycles costs about 300 time points in its clock edges. On a 2-core machine two or three times slower the run would exceed CI's 120 minutes, which stays open in `signoff/pending`.
 
 ## Getting started
 

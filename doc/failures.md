@@ -7,6 +7,7 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - The first fast-mode run of the whole modulator printed no figure, because the rail guard saw u1p at 0.18 V just after the release of reset. Reset held the CMFB node at vbn, so the output common mode was left to the current mismatch of the OTA and sat at 0.39 V, and the reset ties to vocm pulled the bias ladder's vocm down to 0.39 V and vcmi to 0.17 V. Fixed by tying the CMFB node to the shorted outputs during reset, which closes a continuous common-mode loop and keeps the outputs in range.
 - Letting the switched-capacitor CMFB run through reset, with the CMFB node set by an initial condition and the outputs tied weakly to vocm, was tried as an alternative. The operating point put the outputs at 1.63 V and pulled vocm up with them, and the common mode had only come back to 1.16 V when reset ended. Rejected.
 - The decimated value is about 2.1 % of reading smaller than the input in both modes (-0.63 % of full scale at +0.3 of full scale in precise mode at tt). The plates of the DAC capacitors swing between a reference and a summing node, so the junctions of their switches and their wiring (about 26 fF a plate) deliver charge on top of Cd, which makes the DAC gain larger than the input gain. The row is met at tt. Open: smaller DAC switches and plate wiring, or a DAC unit sized for the parasitic.
+- The DC figure of both whole-modulator benches was the signed error, and the row has only an upper bound, so a first complete word 3 % of full scale below its input would have passed. The figure is now the distance from the input, and the signed error is printed beside it (`signed_error_pct_fs`). A unit test with words 3 % above and below their inputs covers it.
 - The planted start-up fault was first not counted as caught. The start-up post script refused a run whose bias core never started, and signoff takes a refused run as an error rather than a miss. The script now reports such a run as the record length (40 us), a lower bound that fails the 20 us row.
 - A 450-cycle fast-mode run took 20 minutes of CPU with ngspice's default sparse solver. KLU cut a 40-cycle run from 110 s to 78 s with the same supply current to 0.1 %, so the modulator decks use it.
 
@@ -17,6 +18,8 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
   2. reltol=2e-3 with trtol=20, trtol=40 and chgtol=1e-13 each changed c1 decisions within the first 27 cycles after the release of reset.
   3. itl4=30, newtrunc and a step limit of 244 ns left the point count and the run time unchanged (the rejected points fail the truncation test, not convergence).
 - A run with trtol=3.5 (about half the default) gave 0.29369 of full scale, 0.003 % of full scale from the default, so the default tolerances are converged and stay. The run time can only come down with fewer devices.
+- Device bypass (`.options bypass=1`) was tried on a 60-cycle precise run at tt with the extracted integrator1. It had used 399 s of CPU without finishing when it was stopped, against 114 s for the same run without bypass, so it was rejected.
+- The same 60-cycle run, read point by point over cycles 40 to 59, takes 294 accepted time points a cycle, and the whole run rejected 0.41 points for each one accepted. 198 of them fall in four bursts of 1 ns to 3 ns: clk rising (p2 and p2d falling), p1 rising with both comparators deciding, clk falling (p1 and p1d falling), and p2 rising with the DAC steering. Each burst is a chain of about ten gate transitions that follow one another through the clock generator's delays, NOR gates and drivers. Removing a few gates cannot cut the run by the factor of three to four that the 6-minute goal needs, so the goal stays open in `signoff/pending`.
 
 - The bench runs were cut without changing the circuits, each change kept only where every figure moved by less than 0.3 dB, 0.5 degree, 1 ns or 0.02 % of full scale (single `signoff sim` runs at tt and at the slowest corner, schematic):
   1. The gain bench rests 8 cycles instead of 24 and climbs in 36 steps of about 48 mV instead of 68 of 25 mV, with the step limit only during the readings. Steps of 50 mV left only three points in some 0.1 V windows, because the integrator gain is slightly above 0.5. Letting accuracy alone set the step in the climb moved the fast gain by 0.28 dB and was rejected. 172 s to 196 s a run, down from 299 s to 494 s.
@@ -28,16 +31,17 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 
 ## OTA and integrators
 
-- The untrimmed offset of integrator1 with transistor mismatch misses the +-0.5 % share in one of three signoff mismatch samples (offset bench). The run without mismatch gives -0.0002 % of full scale at tt, so the miss is the random part. Open, after these attempts:
+- The untrimmed offset of integrator1 with transistor mismatch first missed the +-0.5 % share in one of three signoff mismatch samples (offset bench). The run without mismatch gives -0.0002 % of full scale at tt, so the miss is the random part. After these attempts the row holds on its three seeds, but its spread is still too wide:
   1. First cut (unit sinks W=4 L=1, sources W=10 L=1): +0.51 % to +0.53 % in one sample at every corner.
   2. Units at W=24 L=2 (NMOS) and W=60 L=2 (PMOS), three times the first cut's W/L and six times its area: -0.546 % to -0.283 % at tt, sigma 0.14 %.
   3. The same units with the tail raised to 12 units and the bias sinks to 6 units a side: -0.508 % to -0.210 % at tt, sigma 0.16 %.
-  The input pair (pfet_01v8_lvt, W=120 L=1) is the next share to cut, but a larger pair adds gate capacitance at the summing nodes and costs fast-mode settling, which has 2 ns of margin at ss_cold.
+  4. On the extracted integrator1 with the tail at 16 units, the row's three seeds give -0.34 % to +0.08 % at the four corners and at the crossings. Ten seeds at tt give a sigma of 0.35 % with two of ten outside +-0.5 % (-0.70 % and -0.56 %), and Magic's finger-by-finger netlist gives 0.37 % with two of ten outside, so merging the fingers does not narrow the spread. Ten seeds on the schematic gave 0.17 %, which ten samples cannot tell apart from a low draw.
+  A 1 mV source in series with one gate of the extracted OTA moves the figure by 0.25 % of full scale for the input pair, 0.51 % for a sink and 0.20 % for a source (the schematic's pair gives 0.24 %). With the kit's threshold mismatch (10.9 mV um for the low-threshold PMOS, 3.4 mV um for the NMOS, 5.9 mV um for the PMOS) this predicts 0.36 % from the pair, 0.11 % from the sinks and 0.07 % from the sources, and about 0.14 % from the CMFB's steered sinks, whose share is scaled from the sink's by their transconductance and was not injected. That is 0.41 % in all. A standard-threshold pair would take the pair's share to 0.19 % (0.27 % in all; ten schematic seeds gave 0.25 %), still above the 0.17 % that +-0.5 % at three sigma needs. Open: the pair needs about four times its area, which costs settling through its gate capacitance, or the first integrator needs offset cancellation.
 - The summing-node common mode of integrator1 rose to 72 mV to 177 mV above vcmi after the release of reset, because reset held the outputs at the level of the CMFB diode loop (0.67 V) and not at vocm, and the CMFB then moved them through Ci. Fixed by letting the switched-capacitor CMFB run through reset. A weak low-threshold PMOS bleed, in series with the reset gate, gives the CMFB node its DC path at the operating point. The shift is now 32 mV to 34 mV at tt and ff, the steady level that the plate strays leave.
 - A first bleed of pfet_01v8 W=0.42 L=4 with its body on vdd leaked about 1 pA, no more than the junctions, and the operating point put the outputs at 0.05 V. The bleed is now a low-threshold device with its well on its source, which leaks 1 pA to 3 nA over the corners.
 - The DAC gain was 2.12 % of reading above the input gain (-0.64 % of full scale at +0.3 FS, tt), from about 26 fF of switch junctions and wiring on each DAC plate. Halving the precharge and steering switches cut it to 1.66 %, and a DAC unit of W=L=17.38 (Cs/4 less half the plate stray) brought it to -0.03 % in a scratch run at tt. The whole modulator then gave -0.003 % of full scale at tt. The extracted strays have not replaced the estimate yet.
-- On the extracted integrator1 the whole modulator gave -0.65 % of full scale at tt (-0.53 % to -0.78 % over the corners) in precise mode and +0.96 % in fast mode, against -0.003 % on the schematic (CI run of this revision). Magic's extraction puts about 34 fF between the plates of each DAC unit and 67 fF to 75 fF on each DAC plate, against the 21 fF plate estimate for which the DAC unit was sized, so the DAC gain is again above the input gain. The rows are met, but the DAC unit must be resized from the extracted strays and the input capacitors' own 113 fF of plate-to-plate fringe taken into the ratio. Open.
-- The extracted integrator1 first settled in 133.0 ns at ss and 143.1 ns at ss_cold, with 477 fF on suma and 521 fF on outp. The summing-node and output trunks were separated and the array nets collected under the array, and OTA1's tail went to 16 units with 6-unit output branches. The extracted settling is now 98.3 ns at ss and 98.2 ns at ss_cold (CI run of this revision).
+- On the extracted integrator1 the whole modulator gave -0.65 % of full scale at tt (-0.53 % to -0.78 % over the corners) in precise mode and +0.96 % in fast mode, against -0.003 % on the schematic (CI run of commit 0f77e08). Magic's extraction puts about 34 fF between the plates of each DAC unit and 67 fF to 75 fF on each DAC plate, against the 21 fF plate estimate for which the DAC unit was sized, so the DAC gain is again above the input gain. The rows are met, but the DAC unit must be resized from the extracted strays and the input capacitors' own 113 fF of plate-to-plate fringe taken into the ratio. The DAC units are now W=L=17.14, sized for the extracted plate strays (Cs/4 less 2.6 % of the DAC charge at tt). On the extracted core the whole modulator then gave -0.013 %, +0.126 %, -0.177 % and +0.134 % of full scale in precise mode at tt, ss, ff and ss_cold and +0.105 % in fast mode at tt (CI run of commit 56770ae).
+- The extracted integrator1 first settled in 133.0 ns at ss and 143.1 ns at ss_cold, with 477 fF on suma and 521 fF on outp. The summing-node and output trunks were separated and the array nets collected under the array, and OTA1's tail went to 16 units with 6-unit output branches. The extracted settling was then 98.3 ns at ss and 98.2 ns at ss_cold (CI run of commit 0f77e08). With 6-unit branches the fast-mode gain at ss transistors with low resistors and capacitors, 100 C and 1.62 V fell below 54 dB, so the output branches went back to 5 units (63.95 / 53.83 dB there on the layout worker's copy before the DAC resize, 64.32 / 54.69 dB in the crossing sweep of commit e31828c). The extracted settling is now 98.5 ns at ss and 100.9 ns at ss_cold (CI run of commit 56770ae).
 - Separating the summing-node tracks from each other left the sumb straps running longer beside the DAC straps, so dac1p and dac2n coupled 0.54 fF and 0.57 fF more to one summing node. Every summing-node strap now rises to the higher of the two summing tracks, which balances them within 0.22 fF.
 - Down trunks at 1 um pitch coupled returna to sumb with 7.8 fF. Other nets now keep 3 um from the summing, output and DAC nets, and partner trunks 4 um from each other.
 - MIM units placed inside a transistor row had their pins above the first channel track, which left met1 slivers that failed DRC. The units were moved 3 um lower.
