@@ -40,10 +40,9 @@ def main(argv):
             table.setdefault(record["row"], []).append(record)
 
     # Collect the runs that gave no figure
-    missing = []
-    if log.exists():
-        missing = [line.strip() for line in log.read_text().splitlines()
-                   if "no figure" in line or "timed out" in line or "crash" in line.lower()]
+    printout = log.read_text().splitlines() if log.exists() else []
+    missing = [line.strip() for line in printout
+               if "no figure" in line or "timed out" in line or "crash" in line.lower()]
 
     print("Writing doc/crossings.md", file=sys.stderr)
     out = ["# Crossing corners", "",
@@ -68,12 +67,11 @@ def main(argv):
                        f"{record['unit']} | {netlist(spec, record['netlist'])} | {judged} |")
     # Every figure as the benches printed it, rows or not
     printed = []
-    if log.exists():
-        for line in log.read_text().splitlines():
-            match = re.match(r"^(\w+) (\w+)( mismatch)?: (\S+=.*)$", line)
-            if match:
-                figures = match[4].replace(", ", " ").replace("|", "/")
-                printed.append(f"| {match[1]} | {match[2]}{' (mismatch samples)' if match[3] else ''} | {figures} |")
+    for line in printout:
+        match = re.match(r"^(\w+) (\w+)( mismatch)?: (\S+=.*)$", line)
+        if match:
+            figures = match[4].replace(", ", " ").replace("|", "/")
+            printed.append(f"| {match[1]} | {match[2]}{' (mismatch samples)' if match[3] else ''} | {figures} |")
     out += ["", "## Every printed figure", "",
             "The benches print more figures than the rows judge (for example the bootstrapped switch's widest "
             "device voltage). Every line that the sweep printed is listed here as it stands in `build/crossings.log`.", "",

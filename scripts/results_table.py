@@ -2,6 +2,7 @@
 """Results table of a sign-off run"""
 
 import csv
+import functools
 import sys
 import tomllib
 from pathlib import Path
@@ -27,14 +28,19 @@ def bound(spec):
     return f"at least {low}" if low is not None else f"at most {high}"
 
 
+@functools.cache
+def holds_core(bench):
+    """Whether a bench's deck instantiates integrator1."""
+    deck = ROOT / "benches" / f"{bench}.sp"
+    return deck.exists() and "integrator1" in deck.read_text()
+
+
 def netlist(spec, label):
     """The netlist a figure came from.
 
     signoff labels every row of the models configuration "schematic", but a bench whose deck
     instantiates integrator1 simulates its extracted layout there."""
-    bench = spec.get("figure", "").split(".")[0]
-    deck = ROOT / "benches" / f"{bench}.sp"
-    if label == "schematic" and deck.exists() and "integrator1" in deck.read_text():
+    if label == "schematic" and holds_core(spec.get("figure", "").split(".")[0]):
         return "extracted integrator1"
     return label
 
