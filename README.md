@@ -47,7 +47,7 @@ integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `
 
 ### Run time
 
-The whole `.ci/run` of commit 56770ae took 22 min 26 s of wall time and 136 CPU-minutes (8128 s user) on 8 cores (AMD EPYC), with no other simulation on the machine. A second run on commit 9c9da22, whose changes after 56770ae touch only documents and the pending list's wording, gave identical figures in 20 min 42 s and 116 CPU-minutes (precise runs 807 s to 1153 s). A third, on commit cb09f84 (two reporting scripts that CI does not run), gave identical figures in 25 min 37 s and 155 CPU-minutes, with every run 15 % to 30 % slower than in the first: precise 1107 s to 1432 s, fast 1136 s, gain 265 s, loop 188 s, offset 163 s a sample and settling 74 s at ff. Single runs in that CI run, in seconds of one core each: modulator_precise 974 s to 1255 s a corner (its own CPU count), modulator_fast 1003 s, gain 151 s to 207 s, loop 104 s to 145 s, offset 72 s to 131 s a sample, settling 43 s to 57 s, clockgen_timing about 20 s and startup a few seconds. The block runs are timed from their run folders. Each bench's `minutes` is at least four times its longest measured run (modulator_precise 120, modulator_fast 100, gain 18, loop 13, settling 7, offset 12, the rest 5; gain and loop were raised from 16 and 12 after the third run). The five whole-modulator runs take two thirds of the CPU, and each of their cycles costs about 300 time points in its clock edges. On a 2-core machine two or three times slower the run would exceed CI's 120 minutes, which stays open in `signoff/pending`.
+The whole `.ci/run` of commit 56770ae took 22 min 26 s of wall time and 136 CPU-minutes (8128 s user) on 8 cores (AMD EPYC), with no other simulation on the machine. A second run on commit 9c9da22, whose changes after 56770ae touch only documents and the pending list's wording, gave identical figures in 20 min 42 s and 116 CPU-minutes (precise runs 807 s to 1153 s). A third, on commit cb09f84 (two reporting scripts that CI does not run), gave identical figures in 25 min 37 s and 155 CPU-minutes, with every run 15 % to 30 % slower than in the first: precise 1107 s to 1432 s, fast 1136 s, gain 265 s, loop 188 s, offset 163 s a sample and settling 74 s at ff. Single runs in that CI run, in seconds of one core each: modulator_precise 974 s to 1255 s a corner (its own CPU count), modulator_fast 1003 s, gain 151 s to 207 s, loop 104 s to 145 s, offset 72 s to 131 s a sample, settling 43 s to 57 s, clockgen_timing about 20 s and startup a few seconds. The block runs are timed from their run folders. Each bench's `minutes` is at least four times its longest measured run (modulator_precise 120, modulator_fast 100, gain 18, loop 13, settling 7, offset 12, the rest 5; gain and loop were raised from 16 and 12 after the third run). A fourth run, on commit b88a055 with those limits, gave identical figures in 25 min 47 s and 152 CPU-minutes, precise runs 1106 s to 1443 s. The five whole-modulator runs take two thirds of the CPU, and each of their cycles costs about 300 time points in its clock edges. On a 2-core machine two or three times slower the run would exceed CI's 120 minutes, which stays open in `signoff/pending`.
 
 ## Getting started
 
