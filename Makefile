@@ -6,13 +6,23 @@ CORNER  ?= tt
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim test unit gds extracted core crossings
+.PHONY: sim test unit gds extracted core crossings spectrum
 
 # Whole modulator on transistors at one corner, through the decimator RTL
 sim: extracted
 	@case "$(MODE)" in precise|fast) ;; *) echo "MODE is precise or fast"; exit 2;; esac
 	@case "$(CORNER)" in tt|ss|ff|ss_cold) ;; *) echo "CORNER is tt, ss, ff or ss_cold"; exit 2;; esac
 	signoff sim $(CONFIG) modulator_$(MODE) --corner $(CORNER)
+
+# Long model record: SNDR, THD and dynamic range, and the spectrum plot
+PARAMS  ?= model/budget.json
+RECORD  ?= 262144
+
+spectrum:
+	@case "$(MODE)" in precise|fast) ;; *) echo "MODE is precise or fast"; exit 2;; esac
+	@mkdir -p build
+	$(PYTHON) scripts/model.py --params $(PARAMS) --mode $(MODE) --stimulus sine --amplitude-dbfs -6 \
+	  --samples $(RECORD) --dynamic-range --plot build/spectrum_$(MODE).png
 
 # Unit tests of the measuring scripts, the drawn core, then both sign-off runs and the open items
 # Both runs go ahead whatever the first gives, and either failure fails the target.

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, then SNDR, THD and dynamic range of the model."""
+
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
+from waves import emit  # noqa: E402
+
+SAMPLES = 65536
+AMPLITUDE_DBFS = -6.0
+
+
+def block_parameters(folder):
+    """Parameters measured by the block runs at this corner and mismatch sample."""
+    try:
+        import model_blocks
+    except ImportError as error:
+        raise RuntimeError(f"the block runs are not available ({error}); give --params") from None
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run under signoff or give --params")
+    return model_blocks.measure(folder, header, netlist)
+
+
+def measure(params, folder, seed, samples=SAMPLES):
+    """The bench's figures from a precise and a fast sine record and a precise zero-input record."""
+    results = {}
+    for mode in model.MODES:
+        print(f"model: {mode} mode, {AMPLITUDE_DBFS:g} dBFS sine, {samples} samples, seed {seed}", flush=True)
+        figures, record = model.sine_figures(params, mode, samples, seed, folder, AMPLITUDE_DBFS)
+        print(f"  {record.cpu_s:.2f} CPU-s, harmonics {', '.join(map(str, figures['harmonics_in_band']))} in band", flush=True)
+        results[f"sndr_{mode}_db"] = figures["sndr_db"]
+        results[f"signal_{mode}_dbfs"] = figures["signal_dbfs"]
+        results[f"noise_{mode}_dbfs"] = figures["noise_dbfs"]
+        if mode == "precise":
+            results["thd_db"] = figures["thd_db"]
+
+    # Take the dynamic range as full-scale sine power against the in-band noise of a zero-input record
+    print(f"model: precise mode, zero input, {samples} samples, seed {seed}", flush=True)
+    results["dr_db"], record = model.dynamic_range(params, "precise", samples, seed, folder)
+    print(f"  {record.cpu_s:.2f} CPU-s", flush=True)
+
+    for index, loop in enumerate(params["loops"], 1):
+        for key in ("input_gain", "dac_gain_pos", "dac_gain_neg"):
+            results[f"loop{index}_{key}"] = loop[key]
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", help="take the parameters from this file instead of the block runs")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED") or 0))
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("give --dir, or run under signoff")
+    folder = Path(args.dir)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = time.process_time()
+
+    try:
+        # Measure or read the parameters
+        if args.params:
+            print(f"parameters from {args.params}; no block runs", flush=True)
+            params = model.load_params(args.params)
+        else:
+            print(f"block runs at corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {args.seed}", flush=True)
+            params = model.check_params(block_parameters(folder))
+        (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+        print(f"parameters: {params.get('source', 'no source given')}", flush=True)
+
+        # Run the model
+        results = measure(params, folder, args.seed, args.samples)
+        for name, value in results.items():
+            if not isinstance(value, (int, float)) or value != value or abs(value) == float("inf"):
+                raise ValueError(f"{name} is not a finite number ({value})")
+    except Exception as error:  # noqa: BLE001 - any failure of a block run or of the model must leave no figure
+        print(f"no figure: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+
+    children = os.times()
+    print(f"bench took {time.process_time() - start + children.children_user + children.children_system:.1f} CPU-s",
+          flush=True)
+    for name, value in results.items():
+        emit(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
