@@ -36,11 +36,13 @@ module comparator_model #(
     // Decide as phase 1 begins; reset clears the latch to d = -1
     initial d = -1;
 
+    // A positive hysteresis holds the last decision: after -1 the latch trips up at offset + hysteresis / 2,
+    // after +1 it trips down at offset - hysteresis / 2.
     always @(posedge clk) begin
         if (rst)
             d <= -1;
         else
-            d <= (u > offset_v + d * hysteresis_v / 2.0) ? 1 : -1;
+            d <= (u > offset_v - d * hysteresis_v / 2.0) ? 1 : -1;
     end
 
 endmodule

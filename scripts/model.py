@@ -102,7 +102,7 @@ def check_params(params):
         raise ParameterError("comparators: two comparators are needed")
     for index, comparator in enumerate(comparators, 1):
         _number(_field(comparator, "offset_v", f"comparator {index}"), f"comparator {index}.offset_v")
-        _number(_field(comparator, "hysteresis_v", f"comparator {index}"), f"comparator {index}.hysteresis_v", 0.0)
+        _number(_field(comparator, "hysteresis_v", f"comparator {index}"), f"comparator {index}.hysteresis_v")
     return params
 
 
@@ -284,6 +284,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.samples < 1024 or args.reset_cycles < 0:
         parser.error("--samples must be 1024 or more and --reset-cycles not negative")
+    analysed = args.samples >= spectrum.SHORTEST
+    if not analysed and (not args.bits or args.dynamic_range or args.plot):
+        parser.error(f"a record shorter than {spectrum.SHORTEST} samples can only be written with --bits")
 
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(args.dir or scratch)
@@ -304,7 +307,9 @@ def main(argv=None):
 
             results = {}
             y = record.last(args.samples)
-            if args.stimulus == "sine":
+            if not analysed:
+                print(f"no spectrum figures: the record is shorter than {spectrum.SHORTEST} samples", flush=True)
+            elif args.stimulus == "sine":
                 figures = spectrum.analyse(y, stimulus["bin"])
                 clock = params["clock_hz"][args.mode]
                 print(f"test tone {stimulus['bin'] * clock / args.samples:.1f} Hz, band {clock / 256:.0f} Hz, "

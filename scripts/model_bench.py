@@ -74,7 +74,9 @@ def main(argv=None):
             print(f"block runs at corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {args.seed}", flush=True)
             params = model.check_params(block_parameters(folder))
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-        print(f"parameters: {params.get('source', 'no source given')}", flush=True)
+        # Keep the free text from reading as a figure
+        source = str(params.get("source", "no source given")).replace("=", " is ")
+        print(f"parameters: {source}", flush=True)
 
         # Run the model
         results = measure(params, folder, args.seed, args.samples)

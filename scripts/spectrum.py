@@ -13,7 +13,7 @@ LOBE = 4
 HARMONICS = range(2, 10)
 # Power of a full-scale sine, y being +-1 at +-FS
 FULL_SCALE_POWER = 0.5
-SHORTEST = 8192
+SHORTEST = 16384
 
 
 def window(length):

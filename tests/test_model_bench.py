@@ -1,0 +1,119 @@
+"""Tests of the model bench."""
+
+import os
+import subprocess
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import model  # noqa: E402
+import model_bench  # noqa: E402
+
+REQUIRED = ("sndr_precise_db", "sndr_fast_db", "thd_db", "dr_db")
+
+
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_budget_parameters_give_every_figure(tmp_path):
+    print("model bench on the ideal loops with the noise budget, 65536 samples", flush=True)
+    done = subprocess.run([sys.executable, "scripts/model_bench.py", "--params", "model/budget.json", "--dir", str(tmp_path)],
+                          capture_output=True, text=True, cwd=ROOT,
+                          env={name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")})
+    print(done.stdout, flush=True)
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert set(REQUIRED) <= set(values)
+    # The budget of -91.2 dBFS of input noise and -90.9 dBFS of quantization noise leave about 82 to 83.5 dB.
+    assert 81.5 < values["sndr_precise_db"] < 84.0
+    assert 81.5 < values["sndr_fast_db"] < 84.0
+    assert values["signal_precise_dbfs"] == pytest.approx(-6.0, abs=0.05)
+    assert values["thd_db"] < -90.0
+    assert 80.0 < values["dr_db"] < 95.0
+    assert values["loop2_dac_gain_pos"] == 0.4
+    assert model.load_params(tmp_path / "params.json") == model.load_params(ROOT / "model" / "budget.json")
+
+
+def run_in_process(monkeypatch, capsys, argv, environment=None):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    for name, value in (environment or {}).items():
+        monkeypatch.setenv(name, value)
+    code = model_bench.main(argv)
+    output = capsys.readouterr()
+    return code, output.out, output.err
+
+
+@pytest.mark.parametrize("params", ["absent.json", "tests/cases/model_params_garbled.json"])
+def test_unreadable_parameters_leave_no_figure(tmp_path, monkeypatch, capsys, params):
+    print(f"model bench with {params}", flush=True)
+    path = str(tmp_path / params) if params == "absent.json" else str(ROOT / params)
+    code, out, err = run_in_process(monkeypatch, capsys, ["--params", path, "--dir", str(tmp_path)])
+    assert code != 0 and "no figure" in err
+    assert not figures(out)
+
+
+def test_failing_block_runs_leave_no_figure(tmp_path, monkeypatch, capsys):
+    def measure(folder, header, netlist):
+        raise RuntimeError("ngspice exited with code 1")
+
+    monkeypatch.setitem(sys.modules, "model_blocks", types.SimpleNamespace(measure=measure))
+    code, out, err = run_in_process(monkeypatch, capsys, ["--dir", str(tmp_path)],
+                                    {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice"})
+    assert code != 0 and "ngspice exited" in err
+    assert not figures(out)
+
+
+def test_missing_block_runs_leave_no_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setitem(sys.modules, "model_blocks", None)
+    code, out, err = run_in_process(monkeypatch, capsys, ["--dir", str(tmp_path)])
+    assert code != 0 and "no figure" in err
+    assert not figures(out)
+
+
+def test_block_parameters_reach_the_model_with_the_seed(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def measure(folder, header, netlist):
+        calls.append((Path(folder), header, netlist))
+        return model.load_params(ROOT / "model" / "budget.json")
+
+    seeds = []
+    simulate = model.simulate
+
+    def recording(params, mode, cycles, stimulus, seed, folder, *rest, **options):
+        seeds.append(seed)
+        return simulate(params, mode, cycles, stimulus, seed, folder, *rest, **options)
+
+    monkeypatch.setitem(sys.modules, "model_blocks", types.SimpleNamespace(measure=measure))
+    monkeypatch.setattr(model, "simulate", recording)
+    code, out, err = run_in_process(monkeypatch, capsys, ["--samples", "16384"],
+                                    {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+                                     "SIGNOFF_SEED": "7", "SIGNOFF_DIR": str(tmp_path)})
+    assert code == 0, err
+    assert calls == [(tmp_path, "h.spice", "n.spice")]
+    assert seeds == [7, 7, 7]
+    assert set(REQUIRED) <= set(figures(out))
+    assert (tmp_path / "params.json").is_file()
+
+
+def test_failing_model_leaves_no_figure(tmp_path, monkeypatch, capsys):
+    calls = []
+
+    def failing(*arguments, **options):
+        calls.append(1)
+        if len(calls) == 3:
+            raise model.ModelError("vvp exited with code 1")
+        return simulate(*arguments, **options)
+
+    simulate = model.simulate
+    monkeypatch.setattr(model, "simulate", failing)
+    code, out, err = run_in_process(monkeypatch, capsys, ["--params", str(ROOT / "model" / "budget.json"),
+                                                          "--dir", str(tmp_path), "--samples", "16384"])
+    assert code != 0 and "vvp exited" in err
+    assert not figures(out)
