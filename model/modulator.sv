@@ -28,6 +28,7 @@ module comparator_model #(
 
     real offset_v, hysteresis_v;
 
+    // Read this comparator's parameters
     task automatic load(input integer file);
         read_real(file, {NAME, "_offset_v"}, offset_v);
         read_real(file, {NAME, "_hysteresis_v"}, hysteresis_v);
@@ -73,6 +74,7 @@ module integrator_model #(
     real sampled;
     longint unsigned noise_state;
 
+    // Read this loop's parameters in the file's order
     task automatic load(input integer file, input real full_scale, input int seed);
         real count, value;
         full_scale_v = full_scale;
@@ -103,7 +105,7 @@ module integrator_model #(
         noise_state = 64'(seed) * 64'h2545F4914F6CDD1D + 64'(INDEX);
     endtask
 
-    // Segment of a rising table that holds value, the end segments continuing beyond the table
+    // Find the segment of a rising table that holds value, the end segments continuing beyond the table
     function automatic int segment(input real value, input bit on_g);
         int low, high, middle;
         real pivot;
@@ -120,21 +122,21 @@ module integrator_model #(
         return low;
     endfunction
 
-    // Summing-node error voltage e(u), linear in the curve
+    // Interpolate the summing-node error voltage e(u)
     function automatic real error_voltage(input real output_v);
         int j;
         j = segment(output_v, 1'b0);
         return curve_e[j] + (output_v - curve_u[j]) * (curve_e[j + 1] - curve_e[j]) / (curve_u[j + 1] - curve_u[j]);
     endfunction
 
-    // Output v with v + k2 e(v) = charge, exact because e is linear within a segment
+    // Solve v + k2 e(v) = charge for the output v, exactly because e is linear within a segment
     function automatic real charge_balance(input real charge);
         int j;
         j = segment(charge, 1'b1);
         return curve_u[j] + (charge - curve_g[j]) * (curve_u[j + 1] - curve_u[j]) / (curve_g[j + 1] - curve_g[j]);
     endfunction
 
-    // Share of the step left unsettled when phase 2 ends
+    // Find the share of the step left unsettled when phase 2 ends
     function automatic real settling_error(input real delta);
         real size, linear_s;
         size = (delta < 0.0) ? -delta : delta;

@@ -27,7 +27,7 @@ module testbench;
 
     decimator decimation (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .word(word), .valid(valid));
 
-    // Input of cycle n, counted from the release of reset
+    // Compute the input of cycle n, counted from the release of reset
     function automatic real stimulus(input integer n);
         if (kind == "sine")
             return amplitude_v * $sin(TWO_PI * signal_bin * (n % record_length) / record_length);
@@ -41,6 +41,7 @@ module testbench;
     endtask
 
     initial begin
+        // Read the run's settings
         need($value$plusargs("params=%s", parameter_path), "params");
         need($value$plusargs("record=%s", record_path), "record");
         need($value$plusargs("words=%s", word_path), "words");
@@ -60,6 +61,7 @@ module testbench;
         if (!$value$plusargs("trace=%d", trace))
             trace = 0;
 
+        // Load the parameters and open the outputs
         dut.load(parameter_path, seed);
         record_file = $fopen(record_path, "w");
         word_file = $fopen(word_path, "w");
@@ -70,7 +72,7 @@ module testbench;
         rst_n = 1'b0;
         #1 rst_n = 1'b1;
 
-        // Clock cycle n: input at 100n + 25, phase 1 from 100n + 50, phase 2 from 100n + 100
+        // Run cycle n with its input at 100n + 25, phase 1 from 100n + 50 and phase 2 from 100n + 100
         for (integer n = 0; n < reset_cycles + cycles; n++) begin
             #24;
             rst = (n < reset_cycles);

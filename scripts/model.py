@@ -19,7 +19,7 @@ import spectrum  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["model/modulator.sv", "model/testbench.sv", "rtl/cancel.sv", "rtl/sinc3.sv", "rtl/decimator.sv"]
 MODES = ("precise", "fast")
-# Cycles run after the release of reset and before the analysed record, which covers the cancellation's two
+# Lead-in cycles between the release of reset and the analysed record, more than the cancellation's two unfilled samples
 LEAD_CYCLES = 16
 LOOP_KEYS = ("k1", "k2", "input_gain", "dac_gain_pos", "dac_gain_neg", "offset_v")
 MODE_KEYS = ("tau_s", "slew_v_per_s", "phase2_s", "noise_v_rms")
@@ -173,9 +173,10 @@ def _stimulus_arguments(stimulus, full_scale):
 # Simulation
 
 def compile_model(folder):
-    """Compile the model and the RTL once into the folder."""
+    """Compile the model and the RTL into the folder, again only when a source is newer than the binary."""
     binary = Path(folder) / "model.vvp"
-    if not binary.is_file():
+    newest = max((ROOT / path).stat().st_mtime for path in SOURCES)
+    if not binary.is_file() or binary.stat().st_mtime < newest:
         done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / path) for path in SOURCES]],
                               capture_output=True, text=True)
         if done.returncode != 0:
@@ -191,6 +192,8 @@ def simulate(params, mode, cycles, stimulus, seed, folder, reset_cycles=0, trace
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     binary = compile_model(folder)
+
+    # Write the mode's parameters as the SystemVerilog reads them
     stem = f"model_{mode}_{stimulus['kind']}"
     parameter_file = folder / f"{stem}_params.txt"
     parameter_file.write_text(parameter_text(params, mode))
@@ -198,6 +201,7 @@ def simulate(params, mode, cycles, stimulus, seed, folder, reset_cycles=0, trace
     for path in (record_file, word_file):
         path.unlink(missing_ok=True)
 
+    # Run Icarus and read back its record
     arguments = ["vvp", "-n", str(binary), f"+params={parameter_file}", f"+record={record_file}",
                  f"+words={word_file}", f"+cycles={int(cycles)}", f"+reset={int(reset_cycles)}",
                  f"+seed={int(seed) % 2 ** 31}", f"+trace={int(trace)}",
@@ -291,6 +295,7 @@ def main(argv=None):
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(args.dir or scratch)
         try:
+            # Run the record
             params = load_params(args.params)
             stimulus = (sine(args.amplitude_dbfs, args.samples, args.bin) if args.stimulus == "sine"
                         else dc(args.level))
@@ -305,6 +310,7 @@ def main(argv=None):
                 write_bits(record, args.bits)
                 print(f"wrote {len(record.rst)} lines of 'rst c1 c2' to {args.bits}", flush=True)
 
+            # Take the figures of the record
             results = {}
             y = record.last(args.samples)
             if not analysed:
@@ -312,7 +318,7 @@ def main(argv=None):
             elif args.stimulus == "sine":
                 figures = spectrum.analyse(y, stimulus["bin"])
                 clock = params["clock_hz"][args.mode]
-                print(f"test tone {stimulus['bin'] * clock / args.samples:.1f} Hz, band {clock / 256:.0f} Hz, "
+                print(f"test tone {stimulus['bin'] * clock / args.samples:.1f} Hz, band {clock / (2 * spectrum.OSR):.0f} Hz, "
                       f"harmonics in band: {', '.join(str(h) for h in figures['harmonics_in_band'])}", flush=True)
                 results.update(sndr_db=figures["sndr_db"], thd_db=figures["thd_db"], signal_dbfs=figures["signal_dbfs"])
                 if args.plot:
@@ -323,8 +329,8 @@ def main(argv=None):
                 results["mean_fs"] = float(numpy.mean(y))
             if args.dynamic_range:
                 value, zero = dynamic_range(params, args.mode, args.samples, args.seed, folder)
-                print(f"zero-input run took {zero.cpu_s:.2f} CPU-s; dynamic range is full-scale sine power "
-                      "against the in-band noise of that record", flush=True)
+                print(f"zero-input run took {zero.cpu_s:.2f} CPU-s (dynamic range: full-scale sine power "
+                      "against the in-band noise of that record)", flush=True)
                 results["dr_db"] = value
         except (ParameterError, ModelError, ValueError, OSError) as error:
             print(f"no figure: {error}", file=sys.stderr)

@@ -129,7 +129,7 @@ def plot(y, path, title, clock_hz, figures=None, osr=OSR):
 
     y = numpy.asarray(y, dtype=float)
     weights = window(y.size)
-    # Scale the peak bin of a full-scale sine to 0 dBFS; noise reads per 2.0 bins of noise bandwidth.
+    # Scale the peak bin of a full-scale sine to 0 dBFS, so noise reads per 2.0 bins of noise bandwidth.
     level = 4 * numpy.abs(numpy.fft.rfft(y * weights)) ** 2 / numpy.sum(weights) ** 2
     frequency = numpy.arange(level.size) * clock_hz / y.size
     figure, axes = pyplot.subplots(figsize=(9, 5))
