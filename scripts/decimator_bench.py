@@ -168,8 +168,14 @@ def run(folder, model=MODEL, root=ROOT):
     print(f"the triple sum of y after the first release reaches {numpy.abs(triple).max() / 2 ** 24:.0f} "
           "times the 25-bit range, so the integrators wrap", flush=True)
 
+    return check(path, expected, folder, root)
+
+
+def check(path, expected, folder, root=ROOT):
+    """Failures and words compared for the RTL under root on a record file."""
     print("simulating the RTL in Icarus", flush=True)
-    words, unknown = parse_output(simulate(path, folder, root), len(rst))
+    samples = len(Path(path).read_text().splitlines())
+    words, unknown = parse_output(simulate(path, folder, root), samples)
     failures, problems = compare(expected, words, unknown)
     print(f"RTL: {len(words)} words, {len(unknown)} samples with unknown outputs", flush=True)
     for problem in problems[:SHOWN]:
