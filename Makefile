@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim test unit gds extracted core crossings
+.PHONY: sim test unit gds extracted core crossings decim
 
 # Whole modulator on transistors at one corner, through the decimator RTL
 sim: extracted
@@ -47,3 +47,7 @@ extracted: gds
 
 core: extracted
 	signoff run signoff/integrator1.toml $(CORE_FLAGS)
+
+# Decimator bench, reset test and the stock OpenROAD flow
+decim:
+	signoff sim $(CONFIG) decimator reset flow --corner tt --out build/decim
