@@ -17,6 +17,7 @@ from waves import emit  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/cancel.sv", "rtl/sinc3.sv", "rtl/decimator.sv"]
 BENCH = "benches/decimator_tb.sv"
+# Another model script can stand in through DECIMATOR_MODEL; it runs from its own project root
 MODEL = os.environ.get("DECIMATOR_MODEL", "scripts/model.py")
 SINE_SAMPLES = 16384
 RAMP_STEPS = 16
@@ -32,7 +33,7 @@ class BenchError(RuntimeError):
 
 
 def model_record(model, samples, folder):
-    """The model's -6 dBFS sine record, with its own 32 reset cycles at the start."""
+    """The model's -6 dBFS sine record, with its own 32 reset cycles and lead-in at the start."""
     model = Path(model)
     if not model.is_absolute():
         model = ROOT / model
@@ -43,12 +44,15 @@ def model_record(model, samples, folder):
                "--stimulus", "sine", "--amplitude-dbfs", "-6", "--samples", str(samples),
                "--reset-cycles", "32", "--bits", str(path)]
     print("running " + " ".join(command), flush=True)
-    done = subprocess.run(command, cwd=model.parent.parent, capture_output=True, text=True, timeout=TIME_LIMIT)
+    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
+    done = subprocess.run(command, cwd=model.parent.parent, env=environment, capture_output=True, text=True,
+                          timeout=TIME_LIMIT)
     if done.returncode != 0:
         raise BenchError(f"the model failed ({done.returncode}): {done.stderr.strip()[-400:]}")
     rst, c1, c2 = reference.read_bits(path)
-    if len(rst) != samples:
-        raise BenchError(f"the model wrote {len(rst)} samples, not {samples}")
+    # The model adds its reset and lead-in cycles to the analysed record
+    if len(rst) < samples:
+        raise BenchError(f"the model wrote {len(rst)} samples, fewer than {samples}")
     if not rst[0] or rst[-1]:
         raise BenchError("the model's record does not start in reset and end out of it")
     return rst, c1, c2
