@@ -115,3 +115,14 @@ def test_whole_reading_prints_the_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "setup_slack_ns = 42.2775" in out and "hold_slack_ns = 0.1208" in out
     assert "route_violations = 0" in out and "cells = 1912" in out
+
+
+def test_failed_step_gives_no_figure_and_clears_the_last_run(tmp_path, capsys, monkeypatch):
+    flow_home = tmp_path / "flow_home"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("finish:\n\t@echo '[ERROR GRT-0119] Routing congestion too high.'; exit 2\n")
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    work_tree(tmp_path / "run" / "orfs")
+    assert flow_run.main(["--dir", str(tmp_path / "run"), "--cores", "1"]) == 1
+    assert " = " not in capsys.readouterr().out
+    assert not (tmp_path / "run" / "orfs" / "reports").exists()
