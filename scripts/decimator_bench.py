@@ -17,8 +17,7 @@ from waves import emit  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["rtl/cancel.sv", "rtl/sinc3.sv", "rtl/decimator.sv"]
 BENCH = "benches/decimator_tb.sv"
-# Another model script can stand in through DECIMATOR_MODEL; it runs from its own project root
-MODEL = os.environ.get("DECIMATOR_MODEL", "scripts/model.py")
+MODEL = "scripts/model.py"
 SINE_SAMPLES = 16384
 RAMP_STEPS = 16
 RAMP_STEP_SAMPLES = 1024
