@@ -124,7 +124,8 @@ def figures(folder, vdd):
     # the signed error is printed beside it for the docs.
     signed = 100 * (decimated - applied)
     return {"input_fs": applied, "decimated_fs": decimated, "error_pct_fs": abs(signed),
-            "signed_error_pct_fs": signed, "sum_cm_shift_mv": summing_shift_mv(columns, vdd, edges[release - 1])}
+            "signed_error_pct_fs": signed, "sum_cm_shift_mv": summing_shift_mv(columns, vdd, edges[release - 1]),
+            "word_sample": index}
 
 
 def supply_power_mw(folder, vdd):
@@ -157,6 +158,7 @@ def main(argv=None):
     except (RailError, WindowError, ValueError, subprocess.CalledProcessError) as error:
         print(f"no figure: {error}", file=sys.stderr)
         return 1
+    results.pop("word_sample")
     for name, value in results.items():
         emit(name, value)
     return 0

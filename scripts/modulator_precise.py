@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""Whole-modulator run in precise mode, through the decimator RTL."""
+"""Whole-modulator run in precise mode, through the decimator RTL, and the model on the same stimulus."""
 
+import copy
+import json
 import os
 import re
 import subprocess
@@ -8,10 +10,15 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
 import modulator_post  # noqa: E402
+from waves import RailError, emit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "modulator_precise.sp"
+# The deck runs 420 cycles with the reset held for the first 32
+CYCLES = 420
+HOLD = 32
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix|no such vector", re.I | re.M)
 
 
@@ -47,7 +54,51 @@ def main():
         return 1
 
     # Decimate and compare
-    return modulator_post.main(["precise", "--dir", str(folder), "--vdd", str(vdd)])
+    try:
+        results = modulator_post.figures(folder, vdd)
+    except (RailError, modulator_post.WindowError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"no figure: {error}", file=sys.stderr)
+        return 1
+
+    # Run the model's block runs at this corner, then the model on the same stimulus and start
+    try:
+        modelled = model_word(folder, results["input_fs"], int(os.environ.get("SIGNOFF_SEED") or 0))
+    except Exception as error:  # noqa: BLE001 - a failed block run or model run must leave no figure
+        print(f"no figure: the model run failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    print(f"model: first complete word at sample {modelled['index']}, {modelled['decimated_fs']:.6f} of full scale", flush=True)
+    if modelled["index"] != results.pop("word_sample"):
+        print("no figure: the model's first complete word is not at the transistor run's sample", file=sys.stderr)
+        return 1
+
+    # The row bounds the distance, so print it and keep the signed difference beside it
+    signed = 100 * (modelled["decimated_fs"] - results["decimated_fs"])
+    results.update({"model_decimated_fs": modelled["decimated_fs"], "difference_pct_fs": abs(signed),
+                    "signed_difference_pct_fs": signed})
+    for name, value in results.items():
+        emit(name, value)
+    return 0
+
+
+def model_word(folder, applied_fs, seed):
+    """First complete word of the model fed the transistor run's input, reset and length."""
+    import model_blocks
+
+    blocks = Path(folder) / "model"
+    blocks.mkdir(exist_ok=True)
+    params = model.check_params(model_blocks.measure(blocks, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    (blocks / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    # Take the noise out, because the transistor run has none
+    quiet = copy.deepcopy(params)
+    for loop in quiet["loops"]:
+        for mode in model.MODES:
+            loop[mode]["noise_v_rms"] = 0.0
+    record = model.simulate(quiet, "precise", CYCLES - HOLD, model.dc(applied_fs), seed, blocks, reset_cycles=HOLD)
+    bits = {"rst": record.rst, "c1": record.c1, "c2": record.c2}
+    release = modulator_post.release_index(bits["rst"])
+    index, value = modulator_post.first_complete(modulator_post.replay(bits, blocks), release)
+    return {"index": index, "decimated_fs": value / modulator_post.WORD_SCALE}
 
 
 if __name__ == "__main__":
