@@ -169,6 +169,7 @@ def integrator_fields(mode, output):
 SKIP = 1
 WALK_COVER = 0.68
 TAIL_LEVELS = (3e-2, 1e-3)
+SETTLED = 3e-4
 GAIN_RANGE = (0.8, 1.25)
 
 
@@ -271,16 +272,23 @@ def settling_fit(time, output, start, end, levels=TAIL_LEVELS):
     if inside.sum() < 50:
         raise BlockError("too few points in the step phase")
     time, output = time[inside], output[inside]
-    final = output[-1]
-    delta = final - output[0]
+    delta = output[-1] - output[0]
     if abs(delta) < 0.2:
         raise BlockError(f"the step phase holds a step of {delta:.3f} V, not a full-scale one")
-    error = numpy.abs(output - final)
-    first, second = (tail_times(time, error, level * abs(delta)) for level in levels)
-    if first is None or second is None or second <= first:
-        raise BlockError("the step response has no exponential tail to fit")
-    tau = (second - first) / math.log(levels[0] / levels[1])
-    amplitude = levels[1] * abs(delta) * math.exp((second - start) / tau)
+
+    # take the final value from the end of the phase, corrected by the tail that is still left there
+    left = 0.0
+    for _ in range(3):
+        final = output[-1] + math.copysign(left, delta)
+        error = numpy.abs(output - final)
+        first, second = (tail_times(time, error, level * abs(delta)) for level in levels)
+        if first is None or second is None or second <= first:
+            raise BlockError("the step response has no exponential tail to fit")
+        tau = (second - first) / math.log(levels[0] / levels[1])
+        amplitude = levels[1] * abs(delta) * math.exp((second - start) / tau)
+        left = amplitude * math.exp(-(end - start) / tau)
+    if left > SETTLED * abs(delta):
+        raise BlockError(f"the step is {left / abs(delta):.1e} of its size from its final value at the end of its phase")
     slope = numpy.abs(numpy.diff(output) / numpy.diff(time))
     return tau, effective_slew(delta, tau, amplitude), float(slope.max())
 
