@@ -328,19 +328,21 @@ def comparator_fields(output):
 def thresholds(levels, decisions):
     """Offset and hysteresis from decisions along a ramp up and back down.
 
-    The model decides d = +1 when u > offset + (previous d) * hysteresis / 2, so the rising ramp trips at
-    offset - hysteresis/2 and the falling ramp at offset + hysteresis/2.
+    The model decides d = +1 when u > offset + (previous d) * hysteresis / 2, so the rising ramp first trips at
+    offset - hysteresis/2 and the falling ramp at offset + hysteresis/2. A positive hysteresis makes the decision
+    toggle between the two, so only the first change of each ramp is taken.
     """
     levels, decisions = numpy.asarray(levels, float), numpy.asarray(decisions)
     turn = int(numpy.argmax(levels))
     trips = []
     for part, rising in ((slice(0, turn + 1), True), (slice(turn, None), False)):
         level, decision = levels[part], decisions[part]
+        direction = 1 if rising else -1
         changes = numpy.nonzero(decision[1:] != decision[:-1])[0]
-        if changes.size != 1:
-            raise BlockError(f"the decision changes {changes.size} times on the {'rising' if rising else 'falling'} ramp, expected once")
+        if changes.size == 0:
+            raise BlockError(f"the decision never changes on the {'rising' if rising else 'falling'} ramp")
         index = changes[0]
-        if decision[index + 1] != (1 if rising else -1):
+        if decision[index + 1] != direction or decision[-1] != direction:
             raise BlockError("the decision moves against the ramp; a sign is swapped")
         trips.append((level[index] + level[index + 1]) / 2)
     rise, fall = trips

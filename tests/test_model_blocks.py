@@ -114,7 +114,7 @@ def comparator(levels, offset, hysteresis):
     return numpy.array(decisions)
 
 
-@pytest.mark.parametrize("offset, hysteresis", [(1.1e-3, -0.6e-3), (-4.9e-3, 0.4e-3), (0.0, 0.0)])
+@pytest.mark.parametrize("offset, hysteresis", [(1.1e-3, -0.6e-3), (-4.9e-3, 0.4e-3), (0.3e-3, 1.2e-3), (0.0, 0.0)])
 def test_comparator_offset_and_hysteresis(offset, hysteresis):
     print(f"comparator with offset {offset * 1e3:+.1f} mV and hysteresis {hysteresis * 1e3:+.1f} mV")
     levels = model_blocks.ramp_levels()
@@ -130,7 +130,7 @@ def test_comparator_faults_fail():
     levels = model_blocks.ramp_levels()
     with pytest.raises(BlockError, match="sign"):
         model_blocks.thresholds(levels, -comparator(levels, 0.0, 0.0))
-    with pytest.raises(BlockError, match="changes 0 times"):
+    with pytest.raises(BlockError, match="never changes"):
         model_blocks.thresholds(levels, comparator(levels, 0.05, 0.0))
 
 
