@@ -114,8 +114,10 @@ def schedule(mode):
             level = 0.0
 
         # dive to the bottom of the walk, then walk up with the DAC against an input near full scale
-        cycles.append((max(-FULL_SCALE, FULL_SCALE - (TOP + level) / gain), 1))
-        level += gain * (cycles[-1][0] - FULL_SCALE)
+        # A fast-mode dive in one cycle slews and leaves 1e-4 of its step in the first reading, so it takes two.
+        for remaining in range(2 if mode == "fast" else 1, 0, -1):
+            cycles.append((max(-FULL_SCALE, FULL_SCALE - (TOP + level) / (gain * remaining)), 1))
+            level += gain * (cycles[-1][0] - FULL_SCALE)
         cycles += [(WALK_STEP / gain - FULL_SCALE, -1)] * WALK_COUNT
         level += WALK_COUNT * WALK_STEP
 
@@ -124,7 +126,7 @@ def schedule(mode):
             cycles.append((max(-FULL_SCALE, FULL_SCALE - level / gain), 1))
             cycles += [(0.0, 0)] * IDLE[mode]
         per_loop.append(cycles)
-    marks.update(input_pos=1, dac_pos=2, walk=(6 if mode == "precise" else 4) - 1)
+    marks.update(input_pos=1, dac_pos=2, walk=5 if mode == "precise" else 4)
     if mode == "precise":
         marks.update(dac_neg=3, input_neg=4, idle=len(per_loop[0]) - IDLE[mode])
     return list(zip(*per_loop)), marks
