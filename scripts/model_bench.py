@@ -25,7 +25,11 @@ def block_parameters(folder):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise RuntimeError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set; run under signoff or give --params")
-    return model_blocks.measure(folder, header, netlist)
+    params, extra = model_blocks.measure(folder, header, netlist, float(os.environ.get("SIGNOFF_TEMP", "27")))
+    seed = os.environ.get("SIGNOFF_SEED") or ""
+    source = (f"block runs at {os.environ.get('SIGNOFF_CORNER', '?')}, {'mismatch seed ' + seed if seed else 'no mismatch'}, "
+              "integrator1 from $SIGNOFF_NETLIST, noise from .noise estimates")
+    return {"source": source, **params}, dict(model_blocks.figures(params, extra))
 
 
 def measure(params, folder, seed, samples=SAMPLES):
@@ -67,12 +71,14 @@ def main(argv=None):
 
     try:
         # Measure or read the parameters
+        blocks = {}
         if args.params:
             print(f"parameters from {args.params}; no block runs", flush=True)
             params = model.load_params(args.params)
         else:
             print(f"block runs at corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {args.seed}", flush=True)
-            params = model.check_params(block_parameters(folder))
+            params, blocks = block_parameters(folder)
+            params = model.check_params(params)
         (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
         # Keep the free text from reading as a figure
         source = str(params.get("source", "no source given")).replace("=", " is ")
@@ -80,6 +86,7 @@ def main(argv=None):
 
         # Run the model
         results = measure(params, folder, args.seed, args.samples)
+        results.update({f"block_{name}": value for name, value in blocks.items()})
         for name, value in results.items():
             if not isinstance(value, (int, float)) or value != value or abs(value) == float("inf"):
                 raise ValueError(f"{name} is not a finite number ({value})")

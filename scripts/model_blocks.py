@@ -330,8 +330,8 @@ def comparator_fields(output):
 def thresholds(levels, decisions):
     """Offset and hysteresis from decisions along a ramp up and back down.
 
-    The model decides d = +1 when u > offset + (previous d) * hysteresis / 2, so the rising ramp first trips at
-    offset - hysteresis/2 and the falling ramp at offset + hysteresis/2. A positive hysteresis makes the decision
+    The model decides d = +1 when u > offset - (previous d) * hysteresis / 2, so the rising ramp trips at
+    offset + hysteresis/2 and the falling ramp at offset - hysteresis/2. A negative hysteresis makes the decision
     toggle between the two, so only the first change of each ramp is taken.
     """
     levels, decisions = numpy.asarray(levels, float), numpy.asarray(decisions)
@@ -348,7 +348,7 @@ def thresholds(levels, decisions):
             raise BlockError("the decision moves against the ramp; a sign is swapped")
         trips.append((level[index] + level[index + 1]) / 2)
     rise, fall = trips
-    return (rise + fall) / 2, fall - rise
+    return (rise + fall) / 2, rise - fall
 
 
 def comparator_decisions(columns, count, start=RAMP_START):

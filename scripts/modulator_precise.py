@@ -86,7 +86,9 @@ def model_word(folder, applied_fs, seed):
 
     blocks = Path(folder) / "model"
     blocks.mkdir(exist_ok=True)
-    params = model.check_params(model_blocks.measure(blocks, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    params, _ = model_blocks.measure(blocks, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                     float(os.environ["SIGNOFF_TEMP"]))
+    params = model.check_params({"source": "block runs of the modulator_precise bench", **params})
     (blocks / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     # Take the noise out, because the transistor run has none

@@ -59,10 +59,10 @@ def test_unreadable_parameters_leave_no_figure(tmp_path, monkeypatch, capsys, pa
 
 
 def test_failing_block_runs_leave_no_figure(tmp_path, monkeypatch, capsys):
-    def measure(folder, header, netlist):
+    def measure(folder, header, netlist, temperature):
         raise RuntimeError("ngspice exited with code 1")
 
-    monkeypatch.setitem(sys.modules, "model_blocks", types.SimpleNamespace(measure=measure))
+    monkeypatch.setitem(sys.modules, "model_blocks", types.SimpleNamespace(measure=measure, figures=lambda *args: []))
     code, out, err = run_in_process(monkeypatch, capsys, ["--dir", str(tmp_path)],
                                     {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "netlist.spice"})
     assert code != 0 and "ngspice exited" in err
@@ -79,9 +79,9 @@ def test_missing_block_runs_leave_no_figure(tmp_path, monkeypatch, capsys):
 def test_block_parameters_reach_the_model_with_the_seed(tmp_path, monkeypatch, capsys):
     calls = []
 
-    def measure(folder, header, netlist):
+    def measure(folder, header, netlist, temperature):
         calls.append((Path(folder), header, netlist))
-        return model.load_params(ROOT / "model" / "budget.json")
+        return model.load_params(ROOT / "model" / "budget.json"), {}
 
     seeds = []
     simulate = model.simulate
@@ -90,7 +90,7 @@ def test_block_parameters_reach_the_model_with_the_seed(tmp_path, monkeypatch, c
         seeds.append(seed)
         return simulate(params, mode, cycles, stimulus, seed, folder, *rest, **options)
 
-    monkeypatch.setitem(sys.modules, "model_blocks", types.SimpleNamespace(measure=measure))
+    monkeypatch.setitem(sys.modules, "model_blocks", types.SimpleNamespace(measure=measure, figures=lambda *args: [("loop1_k1", 1.0)]))
     monkeypatch.setattr(model, "simulate", recording)
     code, out, err = run_in_process(monkeypatch, capsys, ["--samples", "16384"],
                                     {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",

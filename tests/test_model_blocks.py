@@ -109,7 +109,7 @@ def comparator(levels, offset, hysteresis):
     """Decisions of the model's comparator along the ramp."""
     decisions, previous = [], -1
     for level in levels:
-        previous = 1 if level > offset + previous * hysteresis / 2 else -1
+        previous = 1 if level > offset - previous * hysteresis / 2 else -1
         decisions.append(previous)
     return numpy.array(decisions)
 
