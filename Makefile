@@ -6,7 +6,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 JOBS    ?= $(shell nproc)
 
-.PHONY: sim test unit gds extracted core crossings spectrum decim
+.PHONY: sim test unit gds extracted core crossings spectrum decim plots
 
 # Whole modulator on transistors at one corner, through the decimator RTL
 sim: extracted
@@ -15,14 +15,29 @@ sim: extracted
 	signoff sim $(CONFIG) modulator_$(MODE) --corner $(CORNER)
 
 # Long model record: SNDR, THD and dynamic range, and the spectrum plot
-PARAMS  ?= model/budget.json
+# The parameters come from the model bench's block runs at tt, made once.
+TT_PARAMS := build/model_tt/spec/model/tt/params.json
+PARAMS  ?= $(TT_PARAMS)
 RECORD  ?= 262144
 
-spectrum:
+$(TT_PARAMS): | extracted
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model_tt
+
+spectrum: $(PARAMS)
 	@case "$(MODE)" in precise|fast) ;; *) echo "MODE is precise or fast"; exit 2;; esac
 	@mkdir -p build
 	$(PYTHON) scripts/model.py --params $(PARAMS) --mode $(MODE) --stimulus sine --amplitude-dbfs -6 \
 	  --samples $(RECORD) --dynamic-range --plot build/spectrum_$(MODE).png
+
+# Datasheet curves in doc/, outside CI
+plots: $(TT_PARAMS)
+	$(MAKE) spectrum MODE=precise RECORD=65536 && cp build/spectrum_precise.png doc/spectrum_precise.png
+	$(MAKE) spectrum MODE=fast RECORD=65536 && cp build/spectrum_fast.png doc/spectrum_fast.png
+	$(PYTHON) scripts/sndr_sweep.py --params $(TT_PARAMS) --plot doc/sndr_amplitude.png
+	signoff sim $(CONFIG) gain settling --corner tt --out build/curves
+	$(PYTHON) scripts/plot_curves.py gain build/curves/spec/gain/tt doc/ota_gain.png
+	$(PYTHON) scripts/plot_curves.py settling build/curves/spec/settling/tt doc/settling.png
+	HOME=$${HOME:-/tmp} $(KLAYOUT_PYTHON) layout/plot.py build/gds/integrator1.gds doc/integrator1_layout.png
 
 # Unit tests of the measuring scripts, the drawn core, then both sign-off runs and the open items
 # Both runs go ahead whatever the first gives, and either failure fails the target.

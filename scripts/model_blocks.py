@@ -171,7 +171,8 @@ def integrator_fields(mode, output):
 SKIP = 1
 WALK_COVER = 0.68
 TAIL_LEVELS = (3e-2, 1e-3)
-SETTLED = 3e-4
+# Past this the tail's extrapolation to the final value is not trusted
+SETTLED = 1e-2
 GAIN_RANGE = (0.8, 1.25)
 
 
