@@ -172,7 +172,9 @@ SKIP = 1
 WALK_COVER = 0.68
 TAIL_LEVELS = (3e-2, 1e-3)
 # Past this the tail's extrapolation to the final value is not trusted
-SETTLED = 1e-2
+SETTLED = 1e-3
+# Largest distance, in tau, of the tail's middle point from the fitted exponential
+TAIL_MATCH = 0.15
 GAIN_RANGE = (0.8, 1.25)
 
 
@@ -281,7 +283,7 @@ def settling_fit(time, output, start, end, levels=TAIL_LEVELS):
 
     # take the final value from the end of the phase, corrected by the tail that is still left there
     left = 0.0
-    for _ in range(3):
+    for _ in range(40):
         final = output[-1] + math.copysign(left, delta)
         error = numpy.abs(output - final)
         first, second = (tail_times(time, error, level * abs(delta)) for level in levels)
@@ -289,9 +291,18 @@ def settling_fit(time, output, start, end, levels=TAIL_LEVELS):
             raise BlockError("the step response has no exponential tail to fit")
         tau = (second - first) / math.log(levels[0] / levels[1])
         amplitude = levels[1] * abs(delta) * math.exp((second - start) / tau)
-        left = amplitude * math.exp(-(end - start) / tau)
+        previous, left = left, amplitude * math.exp(-(end - start) / tau)
+        if abs(left - previous) <= 1e-3 * left:
+            break
     if left > SETTLED * abs(delta):
         raise BlockError(f"the step is {left / abs(delta):.1e} of its size from its final value at the end of its phase")
+
+    # A fit against a wrong final value can be self-consistent, so check the tail between its two points
+    middle = math.sqrt(levels[0] * levels[1])
+    measured = tail_times(time, error, middle * abs(delta))
+    expected = first + tau * math.log(levels[0] / middle)
+    if measured is None or abs(measured - expected) > TAIL_MATCH * tau:
+        raise BlockError("the step's tail is not exponential between its fitting points, so no final value can be taken")
     slope = numpy.abs(numpy.diff(output) / numpy.diff(time))
     return tau, effective_slew(delta, tau, amplitude), float(slope.max())
 

@@ -98,11 +98,20 @@ def test_tau_and_slew_recovered(tau, slew):
         assert fitted_slew * fitted_tau >= 0.9 * 0.45
 
 
-def test_unsettled_step_fails():
-    print("a step still moving at the end of its phase must fail")
-    time, output, start, end = slewing_step(50e-9, 30e6, -0.45, length=120e-9)
+@pytest.mark.parametrize("tau", [50e-9, 120e-9 / math.log(1 / 2e-3)])
+def test_unsettled_step_fails(tau):
+    print(f"a step of tau {tau * 1e9:.1f} ns, still moving at the end of its phase, must fail")
+    time, output, start, end = slewing_step(tau, 30e6, -0.45, length=120e-9)
     with pytest.raises(BlockError):
         model_blocks.settling_fit(time, output, start, end)
+
+
+def test_nearly_settled_step_is_extrapolated():
+    print("a step 7e-4 of its size short of its final value at the end of its phase keeps its tau")
+    tau = 120e-9 / math.log(1 / 7e-4)
+    time, output, start, end = slewing_step(tau, 1e9, -0.45, length=120e-9)
+    fitted_tau, _, _ = model_blocks.settling_fit(time, output, start, end)
+    assert fitted_tau == pytest.approx(tau, rel=0.03)
 
 
 def comparator(levels, offset, hysteresis):
