@@ -53,9 +53,11 @@ end
 
 * Run the whole modulator, saving only what the post script reads. The first complete word
 * ends 385 samples after the release (sample 417), so the run stops three cycles later.
-save v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
+save v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) i(vdd) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
 set nostepsizelimit
 tran 61.03515625n 410.15625u
+meas tran supply_current avg i(vdd) from=0 to=410.15625u
+echo "$&supply_current" > supply.txt
 linearize v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
 wrdata modulator.dat v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
 .endc

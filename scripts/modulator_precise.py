@@ -56,6 +56,7 @@ def main():
     # Decimate and compare
     try:
         results = modulator_post.figures(folder, vdd)
+        results["power_mw"] = modulator_post.supply_power_mw(folder, vdd)
     except (RailError, modulator_post.WindowError, ValueError, subprocess.CalledProcessError) as error:
         print(f"no figure: {error}", file=sys.stderr)
         return 1

@@ -35,12 +35,26 @@ def holds_core(bench):
     return deck.exists() and "integrator1" in deck.read_text()
 
 
+# Sources of the figures that no deck of their own makes
+SOURCES = {
+    "model": "model, block runs on extracted integrator1",
+    "modulator_precise.difference_pct_fs": "model against extracted integrator1",
+    "decimator": "RTL",
+    "reset": "RTL",
+    "flow": "routed netlist",
+}
+
+
 def netlist(spec, label):
     """The netlist a figure came from.
 
     signoff labels every row of the models configuration "schematic", but a bench whose deck
     instantiates integrator1 simulates its extracted layout there."""
-    if label == "schematic" and holds_core(spec.get("figure", "").split(".")[0]):
+    figure = spec.get("figure", "")
+    for key in (figure, figure.split(".")[0]):
+        if key in SOURCES:
+            return SOURCES[key]
+    if label == "schematic" and holds_core(figure.split(".")[0]):
         return "extracted integrator1"
     return label
 
