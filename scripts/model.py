@@ -250,7 +250,7 @@ def read_words(path):
 
 
 def write_bits(record, path):
-    """Bitstreams as lines 'rst c1 c2', one a cycle, as the decimator replay reads them."""
+    """Bitstreams as lines 'rst c1 c2', one a cycle, as the decimator testbench reads them."""
     Path(path).write_text("".join(f"{r} {a} {b}\n" for r, a, b in zip(record.rst, record.c1, record.c2)))
 
 

@@ -19,7 +19,7 @@ FULL_SCALE = 0.9
 WORD_SCALE = 2 ** 21
 # A word covers 3 * 128 - 2 cancelled samples, and the cancellation reaches two samples further back
 SPAN = 3 * 128 - 2 + 2
-RTL = ["rtl/cancel.sv", "rtl/sinc3.sv", "rtl/decimator.sv", "benches/replay.sv"]
+RTL = ["rtl/cancel.sv", "rtl/sinc3.sv", "rtl/decimator.sv", "benches/decimator_tb.sv"]
 SIGNALS = ["clk", "c1", "c2", "rst", "vinp", "vinn", "u1p", "u1n", "u2p", "u2n", "vcmi", "sum1a", "sum1b", "sum2a", "sum2b"]
 
 

@@ -9,28 +9,16 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import modulator_post  # noqa: E402
 import waves  # noqa: E402
+from mash_standin import mash_bits  # noqa: E402
 
 VDD = 1.8
 STEPS = 16
 
 
 def ideal_bits(x, cycles=450, hold=32):
-    """Bitstreams of the MASH 1-1 difference equations, with the reset held for the first cycles."""
-    u1 = u2 = 0.0
-    rst, c1, c2 = [], [], []
-    for n in range(cycles):
-        held = n < hold
-        if held:
-            u1 = u2 = 0.0
-            d1 = d2 = -1
-        else:
-            d1 = 1 if u1 >= 0 else -1
-            d2 = 1 if u2 >= 0 else -1
-            u1, u2 = u1 + 0.5 * (x - d1), u2 + 0.4 * (u1 - d2)
-        rst.append(int(held))
-        c1.append(int(d1 > 0))
-        c2.append(int(d2 > 0))
-    return rst, c1, c2
+    """Bitstreams of the MASH 1-1 difference equations for a DC input, with the reset held for the first cycles."""
+    rst, c1, c2 = mash_bits(numpy.full(cycles, float(x)), hold)
+    return list(rst), list(c1), list(c2)
 
 
 def write_run(folder, x, outputs=(0.6, 1.2), cycles=450, hold=32, period=1e-6, summing=(0.4, 0.4), applied=None):
