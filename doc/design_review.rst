@@ -70,14 +70,17 @@ Findings of the first review
      - DAC plate parasitics make the DAC gain about 1 % higher than the input gain, which
        a model with a single gain misses.
      - Blocks the agreement row
-     - The model takes separate input and DAC gains from integrator1 runs.
-     - Not built yet. The model and the ``agreement`` row are pending.
+     - The model takes separate input and DAC gains of both loops, for each sign of the
+       decision, from block runs at the corner (``scripts/model_blocks.py``).
+     - ``agreement`` row at every corner (the model on the ``modulator_precise`` run's own
+       stimulus and start).
    * - R8
      - A pessimistic noise budget would let a planted 60 dB gain fault pass unnoticed.
      - Risk to the fault check
      - Budget from behavioural runs. Gain targets 63 dB precise and 58 dB fast. The
        model-figure fault cuts OTA1 gain below about 48 dB and is aimed at ``sndr_fast``.
-     - Not built yet. The model and its fault are pending.
+     - Fault ``vbnc_short_shift`` (two of the six shift resistors of the vbnc replica,
+       46.0 dB of fast-mode gain at tt), which fails ``sndr_fast`` at every corner.
 
 Findings of the second review
 -----------------------------

@@ -76,6 +76,8 @@ def main():
     signed = 100 * (modelled["decimated_fs"] - results["decimated_fs"])
     results.update({"model_decimated_fs": modelled["decimated_fs"], "difference_pct_fs": abs(signed),
                     "signed_difference_pct_fs": signed})
+    children = os.times()
+    print(f"bench took {children.children_user + children.children_system:.0f} CPU-s", flush=True)
     for name, value in results.items():
         emit(name, value)
     return 0

@@ -54,7 +54,7 @@ def netlist(spec, label):
     for key in (figure, figure.split(".")[0]):
         if key in SOURCES:
             return SOURCES[key]
-    if label == "schematic" and holds_core(figure.split(".")[0]):
+    if label == "layout" or label == "schematic" and holds_core(figure.split(".")[0]):
         return "extracted integrator1"
     return label
 
@@ -86,7 +86,8 @@ def main(argv):
     print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
     for name, entry in table.items():
         spec = specs.get(name.split()[-1], {})
-        corners = [cell(entry["corners"].get(corner, [])) for corner in CORNERS]
+        judged = spec.get("corners", CORNERS)
+        corners = [cell(entry["corners"].get(corner, [])) if corner in judged else "" for corner in CORNERS]
         print(f"| {name} | {bound(spec) if spec else ''} | " + " | ".join(corners) +
               f" | {entry['unit']} | {', '.join(sorted(entry['netlist']))} |")
     return 0

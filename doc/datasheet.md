@@ -76,15 +76,61 @@ A word of 629146 is +0.3 of full scale (+270 mV). Inputs beyond +-FS overload th
 
 The table below lists every row of the specification and the project's own rows at each corner. Each figure names its source: the whole modulator on transistors, a block bench on the extracted integrator1 or on a schematic, or the real-number model whose parameters come from block runs at the same corner and mismatch sample. The corners are tt (1.8 V, 27 C), ss (1.62 V, 100 C, high R and C), ff (1.98 V, -20 C, low R and C) and ss_cold (1.62 V, -20 C, high R and C).
 
-RESULTS_TABLE
+The figures come from one `.ci/run` on a clean clone of commit f639094 (2026-12-24), printed by `scripts/results_table.py`. Rows with mismatch samples list their three samples. The stretch rows dynamic_range and thd are missed and gate nothing. Every other row is met.
+
+| Row | Limit | tt | ss | ff | ss_cold | Unit | Netlist |
+|---|---|---|---|---|---|---|---|
+| modulator_dc | at most 1.0 | 0.01266 | 0.1263 | 0.1771 | 0.1342 | % of full scale | extracted integrator1 |
+| agreement | at most 0.3 | 0.1264 | 0.09899 | 0.1433 | 0.1018 | % of full scale | model against extracted integrator1 |
+| modulator_fast_dc | at most 1.0 | 0.1047 |  |  |  | % of full scale | extracted integrator1 |
+| power_fast | at most 2.4 | 1.188 |  |  |  | mW | extracted integrator1 |
+| sndr_precise | at least 76 | 77.82 / 77.94 / 76.62 | 77.48 / 76.73 / 77.67 | 76.56 / 77.57 / 77.5 | 77.82 / 77.76 / 77.53 | dB | model, block runs on extracted integrator1 |
+| sndr_fast | at least 72 | 76.69 | 76.03 | 76.39 | 76.28 | dB | model, block runs on extracted integrator1 |
+| dynamic_range | at least 84 | 73.08 | 72.87 | 73.41 | 72.99 | dB | model, block runs on extracted integrator1 |
+| thd | at most -90 | -89.23 | -87.41 | -87.18 | -86.47 | dB | model, block runs on extracted integrator1 |
+| ota_gain_precise | at least 60 | 67.96 | 65.55 | 68.54 | 67.12 | dB | extracted integrator1 |
+| ota_gain_fast | at least 54 | 64.31 | 59.76 | 65.05 | 63.9 | dB | extracted integrator1 |
+| settling | at most 122.07 | 78.28 | 98.5 | 62.63 | 100.9 | ns | extracted integrator1 |
+| phase_margin_precise | at least 60 | 72.05 | 73.05 | 71.03 | 72.5 | deg | schematic |
+| phase_margin_fast | at least 60 | 73.83 | 74.61 | 72.5 | 71.79 | deg | schematic |
+| bias_startup | at most 20 | 9.425 | 9.626 | 9.461 | 10.99 | us | schematic |
+| decimator_bench | at most 0 | 0 |  |  |  |  | RTL |
+| decimator_compared | at least 200 | 278 |  |  |  |  | RTL |
+| reset_unknowns | at most 0 | 0 |  |  |  |  | RTL |
+| reset_checked | at least 100 | 600 |  |  |  |  | RTL |
+| flow_setup | at least 0 | 42.28 |  |  |  | ns | routed netlist |
+| flow_hold | at least 0 | 0.1208 |  |  |  | ns | routed netlist |
+| flow_route | at most 0 | 0 |  |  |  |  | routed netlist |
+| summing_cm | at most 50 | 37.23 | 36.32 | 38.23 | 35.71 | mV | extracted integrator1 |
+| clock_gap | at least 2 | 3.818 | 5.671 | 2.569 | 5.405 | ns | schematic |
+| integrator_offset | -0.5 to 0.5 | 0.03437 / -0.3076 / 0.03113 | 0.05894 / -0.29 / 0.04528 | 0.01206 / -0.3185 / 0.02015 | 0.05542 / -0.2967 / 0.04135 | % of full scale | extracted integrator1 |
+| integrator1 settling | at most 122.07 | 78.28 | 98.5 | 62.63 | 100.9 | ns | extracted integrator1 |
 
 The noise figures are estimates from ngspice's .noise analysis folded into the band, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model takes each loop's input-referred noise per sample from these estimates and applies it as a seeded random sequence.
 
-NOISE_TABLE
+| Quantity | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| loop 1 input-referred noise in band, precise mode (dBFS) | -86.4 | -86.3 | -86.5 | -87.4 |
+| loop 1 input-referred noise in band, fast mode (dBFS) | -84.6 | -84.4 | -84.6 | -85.7 |
+| loop 2 input-referred noise in band, precise mode (dBFS) | -77.6 | -77.6 | -77.6 | -78.1 |
+| loop 1 DAC gain against input gain (%) | -0.18 | -0.56 | +0.30 | -0.60 |
+| loop 2 DAC gain against input gain (%) | +4.95 | +4.41 | +5.63 | +4.26 |
+| loop 1 integrator offset, without mismatch (% of FS) | -0.014 | -0.011 | -0.020 | -0.009 |
+| comparator offset and hysteresis, without mismatch (mV) | 0, 0 | 0, 0 | 3, -15.5 | 0, 0 |
+
+These figures are the block runs' own, printed by the model bench without mismatch in the same CI run (block runs on the extracted integrator1, other blocks schematic). At ff the comparator ramp gives erratic decisions between -6 mV and +10 mV, read as an offset of 3 mV and a negative hysteresis (a decision that tends to flip) of 15.5 mV. Its cause has not been found, and the model carries it as measured. Loop 2's noise is shaped by the cancellation before it reaches the output, so it adds little to the output noise. Loop 2's DAC gain lies above its input gain because Cd2 has no allowance for its plate strays, which leaks tones of loop 1's error into the output at small inputs and limits the dynamic range.
 
 ## Power and area
 
-POWER_AREA
+| Quantity | Value | Source |
+|---|---|---|
+| Supply power, fast mode, tt | 1.19 mW | modulator_fast, whole modulator on transistors, extracted integrator1 |
+| Supply power, precise mode | 0.33 mW (tt), 0.30 mW (ss), 0.39 mW (ff), 0.22 mW (ss_cold) | modulator_precise, same netlists |
+| Area of integrator1 | 83,113 um^2 (247.7 um x 335.6 um) | drawn layout |
+| Area of the other analog blocks | about 56,000 um^2 | estimate, below |
+| Area of the decimator | 15,059 um^2, 1912 cells | stock OpenROAD flow on sky130_fd_sc_hd |
+
+Both power figures are averaged over the whole 420-cycle run, reset included, from the same CI run. The analog blocks other than integrator1 are not drawn yet. Their area is estimated from the capacitor and gate areas of their schematics, scaled by the ratio between the drawn integrator1 and the same estimate of it (1.66): integrator2 with its OTA about 18,000 um^2, the bias about 31,000 um^2, both comparators about 5,300 um^2 and the clock generator about 2,200 um^2.
 
 ## Curves
 
@@ -92,23 +138,23 @@ Each plot is written by a committed script, named in its caption, and `make plot
 
 ![Output spectrum, precise mode](spectrum_precise.png)
 
-Output spectrum of the model in precise mode, -6 dBFS sine, 65536 samples, 4-term Blackman-Harris window, parameters from block runs at tt (`make spectrum MODE=precise`, `scripts/model.py`).
+Output spectrum of the model in precise mode, -6 dBFS sine, 65536 samples, 4-term Blackman-Harris window, with the parameters that the model bench measured at tt in the CI run above (`make spectrum MODE=precise RECORD=65536`, `scripts/model.py`). SNDR 77.7 dB, THD -89.2 dB.
 
 ![Output spectrum, fast mode](spectrum_fast.png)
 
-The same in fast mode (`make spectrum MODE=fast`).
+The same in fast mode (`make spectrum MODE=fast RECORD=65536`). SNDR 76.7 dB.
 
 ![SNDR against input amplitude](sndr_amplitude.png)
 
-SNDR against input amplitude on the model at tt, both modes (`scripts/sndr_sweep.py`). The dotted lines are the specification's limits at -6 dBFS.
+SNDR against input amplitude on the model with the same parameters, both modes, 65536 samples a point (`scripts/sndr_sweep.py`). The dotted lines are the specification's limits at -6 dBFS. A straight line through the points at -30 dBFS and below reaches 0 dB SNDR at -73.4 dBFS in precise mode and -72.4 dBFS in fast mode.
 
 ![OTA gain over the output swing](ota_gain.png)
 
-Incremental DC gain of OTA1 against the differential output, from the gain bench on the extracted integrator1 at tt (`scripts/plot_curves.py gain`). The shaded band is the +-0.7 V over which the gain rows are judged.
+Incremental DC gain of OTA1 against the differential output, from a `signoff sim` run of the gain bench on the extracted integrator1 at tt (`scripts/plot_curves.py gain`), whose least gains equal the CI run's (67.96 dB and 64.31 dB). The shaded band is the +-0.7 V over which the gain rows are judged.
 
 ![Settling step](settling.png)
 
-Full-scale DAC step of integrator1 in fast mode, extracted, tt, and its error against the final value (`scripts/plot_curves.py settling`). The dotted line is the 0.02 % settling time.
+Full-scale DAC step of integrator1 in fast mode from a `signoff sim` run of the settling bench on the extracted integrator1 at tt, and its error against the final value (`scripts/plot_curves.py settling`). The dotted line is the 0.02 % settling time, 78.3 ns as in the CI run.
 
 ![Layout of integrator1](integrator1_layout.png)
 

@@ -76,3 +76,25 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - The first clock driver put the complement in phase with the true output. The complement path now has three inversions and the true path two.
 - At ff the first decision after the operating point went the wrong way for +1 mV, because the latch's internal nodes start from a DC point that no clock has set. The comparator bench takes a first decision under rst as a warm-up and times only the later ones. In the modulator the first decisions fall inside reset.
 - Driven by the real clock generator, the bootstrapped switch's shield device saw 2.03 V at turn-off at ss_cold. The bottom-plate pull-down is now 4 um wide, so the top plate drops first, and the gate pull-down is 1 um. The peak is 1.98 V or less at every corner.
+
+## Model and its block runs
+
+These entries come from single `signoff sim` runs of the model bench on the extracted integrator1 (other blocks schematic) and from the unit tests of the model's scripts.
+
+- The first parameter exchange wrote the comparator's hysteresis with the opposite sign to the model's decision rule, so a latch with real hysteresis would have been modelled as one that toggles. Both sides now take the hysteresis as the rising trip point less the falling one, and a unit test drives the ramp reader with the model's own rule.
+- The first settling formula capped the unsettled share of a step at 1, which left a step still slewing when phase 2 ends not moving at all. The model moves such a step at the slew rate for the whole phase.
+- A zero-input record of the ideal model without noise settles into an idle pattern whose tones all fall outside the band, so the dynamic-range measure found no in-band noise and refused. The stand-in parameters `model/budget.json` add the plan's noise budget. Real block runs always carry noise.
+- Icarus 13 writes a task's output argument `array[i]` to the wrong element, so the model reads its error curves through a local variable.
+- Under the planted fault the block runs refused at ss and ss_cold, because the fast-mode step was 6.5e-4 and 7.6e-4 of its size from its final value at the end of phase 2, beyond the 3e-4 that the fit accepted. Three iterations of the final-value correction had left tau 5 % low at 7e-4, and a step 2e-3 short gave a self-consistent fit with tau 20 % low. The fit now iterates to convergence, accepts up to 1e-3, and refuses a tail whose middle point lies more than 0.15 tau from the fitted exponential. Unit tests cover 7e-4 (accepted, tau within 3 %) and 2e-3 (refused). Every clean run's tau was unchanged.
+- Loop 2's DAC gain is 4.3 % to 5.0 % above its input gain at every corner, and loop 1's is 0.56 % to 0.65 % below its input gain at ss and ss_cold. Cd2 was drawn as Cs2/4 with no allowance for its plate strays. The model carries both, and its SNDR includes the leak of loop 1's error that the mismatch causes. Open, listed as `dac_ratio`.
+- At ff the comparator ramp of the block runs gives erratic decisions between -6 mV and +10 mV (for example -1 at +0.25 mV to +3.75 mV and at +7.75 mV on the rising ramp), which the ramp reader takes as an offset of 3 mV and a hysteresis of -15.5 mV. tt, ss and ss_cold show a clean trip. The cause has not been found, and the whole-modulator run at ff meets its DC row. Open, listed as `comparator_memory`.
+- The .noise estimate of loop 1's input-referred noise is -86.3 dBFS to -87.6 dBFS in band, 5 dB above the plan's budget for all circuit noise together: OTA flicker noise gives about -90 dBFS and the sampled thermal noise of the OTA and switches about -91 dBFS, against -96 dBFS each in the plan, while kT/C is about -97 dBFS as planned. sndr_precise is met with 0.56 dB to spare at its worst sample. Open, listed as `noise_budget`.
+
+## Planted faults
+
+- The first model-figure fault put the NMOS cascode gates of OTA1 on vbn in the schematic and the layout script. The layout script labels each port on one of its tracks, and vbnc had none left, so the script stopped. Putting the vbnc replica's source on ground instead railed the outputs (the gain bench refused at 30 mV to 71 mV), and three of its six shift resistors left 62.8 / 54.2 dB at tt. Two of six give 56.9 / 46.0 dB at tt, and the model bench gives sndr_fast 64.1 dB to 68.1 dB at the four corners, so that slip is the planted fault (`tests/faults/vbnc_short_shift.patch`).
+- The Icarus reset test shows no unknown output when the reset of the cancellation's `filled` register or the filter's `phase` counter is removed, because Icarus takes an unknown condition as false and the outputs stay at zero. The decimator bench catches both on a patched copy: with `filled` left out the model's own record holds unknowns and the bench gives no figure, and with `phase` left out 278 of 278 words fail.
+
+## Decimator flow
+
+- A hold uncertainty of 0.25 ns made the flow insert 231 hold buffers. The constraints give 0.25 ns for setup and 0.05 ns for hold.
