@@ -90,6 +90,19 @@ These entries come from single `signoff sim` runs of the model bench on the extr
 - At ff the comparator ramp of the block runs gives erratic decisions between -6 mV and +10 mV (for example -1 at +0.25 mV to +3.75 mV and at +7.75 mV on the rising ramp), which the ramp reader takes as an offset of 3 mV and a hysteresis of -15.5 mV. tt, ss and ss_cold show a clean trip. The cause has not been found, and the whole-modulator run at ff meets its DC row. Open, listed as `comparator_memory`.
 - The .noise estimate of loop 1's input-referred noise is -86.3 dBFS to -87.6 dBFS in band, 5 dB above the plan's budget for all circuit noise together: OTA flicker noise gives about -90 dBFS and the sampled thermal noise of the OTA and switches about -91 dBFS, against -96 dBFS each in the plan, while kT/C is about -97 dBFS as planned. sndr_precise is met with 0.56 dB to spare at its worst sample. Open, listed as `noise_budget`.
 
+- The stretch rows are missed: the dynamic range is 72.9 dB to 73.4 dB against 84 dB and THD -86.5 dB to -89.2 dB against -90 dB. No design change has been tried for them yet. Model runs at tt with one parameter changed at a time (65536 samples, seed 0, parameters of the CI run's tt block runs) show what each needs:
+
+  | Parameters | SNDR | THD | Dynamic range |
+  |---|---|---|---|
+  | as measured | 77.69 dB | -89.23 dB | 73.08 dB |
+  | loop 1 noise at the plan's -91 dBFS | 78.73 dB | -89.43 dB | 73.35 dB |
+  | loop 2 DAC gain equal to its input gain | 79.05 dB | -91.24 dB | 76.21 dB |
+  | that, and loop 1 noise at -91 dBFS | 81.87 dB | -94.97 dB | 76.44 dB |
+  | loop 2 DAC gain equal, loop 1 offset and integrator offsets zero | 79.72 dB | -89.42 dB | 76.25 dB |
+  | loop 2 DAC gain equal, loop 1 OTA without gain error | 80.46 dB | -89.31 dB | 85.14 dB |
+
+  A Cd2 sized for its plate strays would meet the THD row, and the dynamic range, taken from a zero-input record, is set by the leak of loop 1's finite OTA gain (about 68 dB) together with loop 2's DAC gain error, so it needs both.
+
 ## Planted faults
 
 - The first model-figure fault put the NMOS cascode gates of OTA1 on vbn in the schematic and the layout script. The layout script labels each port on one of its tracks, and vbnc had none left, so the script stopped. Putting the vbnc replica's source on ground instead railed the outputs (the gain bench refused at 30 mV to 71 mV), and three of its six shift resistors left 62.8 / 54.2 dB at tt. Two of six give 56.9 / 46.0 dB at tt, and the model bench gives sndr_fast 64.1 dB to 68.1 dB at the four corners, so that slip is the planted fault (`tests/faults/vbnc_short_shift.patch`).
