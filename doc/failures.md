@@ -98,7 +98,7 @@ These entries come from single `signoff sim` runs of the model bench on the extr
   | loop 1 noise at the plan's -91 dBFS | 78.73 dB | -89.43 dB | 73.35 dB |
   | loop 2 DAC gain equal to its input gain | 79.05 dB | -91.24 dB | 76.21 dB |
   | that, and loop 1 noise at -91 dBFS | 81.87 dB | -94.97 dB | 76.44 dB |
-  | loop 2 DAC gain equal, loop 1 offset and integrator offsets zero | 79.72 dB | -89.42 dB | 76.25 dB |
+  | loop 2 DAC gain equal, both integrators' offsets zero | 79.72 dB | -89.42 dB | 76.25 dB |
   | loop 2 DAC gain equal, loop 1 OTA without gain error | 80.46 dB | -89.31 dB | 85.14 dB |
 
   A Cd2 sized for its plate strays would meet the THD row, and the dynamic range, taken from a zero-input record, is set by the leak of loop 1's finite OTA gain (about 68 dB) together with loop 2's DAC gain error, so it needs both.
