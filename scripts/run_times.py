@@ -6,9 +6,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
 def minutes_allowed(config):
     """Each bench's minutes from the configuration."""
     benches = tomllib.loads(Path(config).read_text()).get("bench", [])
