@@ -12,6 +12,7 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import decimator_reference as reference  # noqa: E402
+import icarus  # noqa: E402
 from waves import emit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -100,17 +101,8 @@ def stimulus(model, folder):
 def simulate(bits, folder, root=ROOT):
     """Run the testbench on a record file and return its output."""
     folder = Path(folder)
-    binary = folder / "decimator_tb.vvp"
-    sources = [str(Path(root) / path) for path in RTL] + [str(ROOT / BENCH)]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources],
-                              capture_output=True, text=True, timeout=TIME_LIMIT)
-    if compiled.returncode != 0:
-        raise BenchError(f"iverilog failed: {compiled.stderr.strip()[-400:]}")
-    done = subprocess.run(["vvp", "-n", str(binary), f"+bits={Path(bits).resolve()}"],
-                          capture_output=True, text=True, timeout=TIME_LIMIT)
-    if done.returncode != 0:
-        raise BenchError(f"vvp failed ({done.returncode}): {done.stderr.strip()[-400:]}")
-    return done.stdout
+    sources = [Path(root) / path for path in RTL] + [ROOT / BENCH]
+    return icarus.run(sources, folder / "decimator_tb.vvp", [f"+bits={Path(bits).resolve()}"], TIME_LIMIT, BenchError)
 
 
 def parse_output(text, samples):

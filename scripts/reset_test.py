@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import icarus  # noqa: E402
 from waves import emit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,17 +28,8 @@ class ResetTestError(RuntimeError):
 def simulate(folder, root=ROOT, cycles=CYCLES):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "reset_tb.vvp"
-    sources = [str(Path(root) / path) for path in RTL] + [str(ROOT / BENCH)]
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *sources],
-                              capture_output=True, text=True, timeout=TIME_LIMIT)
-    if compiled.returncode != 0:
-        raise ResetTestError(f"iverilog failed: {compiled.stderr.strip()[-400:]}")
-    done = subprocess.run(["vvp", "-n", str(binary), f"+cycles={cycles}"],
-                          capture_output=True, text=True, timeout=TIME_LIMIT)
-    if done.returncode != 0:
-        raise ResetTestError(f"vvp failed ({done.returncode}): {done.stderr.strip()[-400:]}")
-    return done.stdout
+    sources = [Path(root) / path for path in RTL] + [ROOT / BENCH]
+    return icarus.run(sources, folder / "reset_tb.vvp", [f"+cycles={cycles}"], TIME_LIMIT, ResetTestError)
 
 
 def parse_output(text, cycles=CYCLES):
