@@ -100,7 +100,7 @@ The clean-clone `.ci/run` of commit f639094 took 28 min of wall time and 173.6 C
 | startup | 4 | 2 to 2 |  | 5 | 1 % |
 | settling (`signoff/integrator1.toml`) | 4 | 43 to 56 |  | 10 | 9 % |
 
-A second clean-clone `.ci/run`, of commit ebdd226 (the same circuits, benches and RTL, with the decimator bench and reset test sharing one Icarus helper), ended in SIGNOFF PASS for both configurations with every figure identical, in 26 min 50 s of wall time and 169.4 CPU-minutes (10088 s user and 77 s system). Its precise runs printed 961 to 1267 CPU-seconds each, model block runs included, and its model runs 86 to 139. Under the CI's load the model runs took 85 to 139 CPU-seconds. On the idle machine a model run at ff took 96 CPU-seconds (`signoff sim ... model --corner ff`), so the 2 CPU-minute goal of a model run holds on an idle machine and is missed by up to 16 % under load. On 2 cores of this speed the whole run would need about 87 minutes of wall time (half its CPU), inside CI's 120 minutes, but a machine whose ngspice is twice as slow, as one earlier review machine was, would exceed it. The run time stays open in `signoff/pending`.
+A second clean-clone `.ci/run`, of commit ebdd226 (the same circuits, benches and RTL, with the decimator bench and reset test sharing one Icarus function), ended in SIGNOFF PASS for both configurations with every figure identical, in 26 min 50 s of wall time and 169.4 CPU-minutes (10088 s user and 77 s system). Its precise runs printed 961 to 1267 CPU-seconds each, model block runs included, and its model runs 86 to 139. Under the CI's load the model runs took 85 to 139 CPU-seconds. On the idle machine a model run at ff took 96 CPU-seconds (`signoff sim ... model --corner ff`), so the 2 CPU-minute goal of a model run holds on an idle machine and is missed by up to 16 % under load. On 2 cores of this speed the whole run would need about 87 minutes of wall time (half its CPU), inside CI's 120 minutes, but a machine whose ngspice is twice as slow, as one earlier review machine was, would exceed it. The run time stays open in `signoff/pending`.
 
 ## How it works
 
