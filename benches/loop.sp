@@ -68,8 +68,8 @@ Ijp2 0 xp2 dc 0 ac 0
 Ijn2 xn2 0 dc 0 ac 0
 XCip2 on2 yp2 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XCin2 op2 yn2 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-XCs2p2 op2 vcmip sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCs2n2 on2 vcmip sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCs2p2 op2 vcmip sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCs2n2 on2 vcmip sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Rpinp2 yp2 vcmip 1e9
 Rpinn2 yn2 vcmip 1e9
 Xcmp2 op2 on2 vdd 0 0 d2 dpos2 dneg2 vdd 0 comparator
@@ -84,12 +84,12 @@ Vjp3 xp3 yp3 dc 0 ac 1
 Vjn3 yn3 xn3 dc 0 ac 1
 Ijp3 0 xp3 dc 0 ac 0
 Ijn3 xn3 0 dc 0 ac 0
-XCip3 on3 yp3 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XCin3 op3 yn3 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XCsp3 yp3 b3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCsn3 yn3 b3 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCda3 yp3 yn3 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XCdb3 yn3 yp3 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+XCip3 on3 yp3 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
+XCin3 op3 yn3 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
+XCsp3 yp3 b3 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCsn3 yn3 b3 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCda3 yp3 yn3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCdb3 yn3 yp3 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Rb3 b3 vocmp 1e9
 Rpinp3 yp3 vcmip 1e9
 Rpinn3 yn3 vcmip 1e9
@@ -105,8 +105,8 @@ Vjp4 xp4 yp4 dc 0 ac 1
 Vjn4 yn4 xn4 dc 0 ac 1
 Ijp4 0 xp4 dc 0 ac 0
 Ijn4 xn4 0 dc 0 ac 0
-XCip4 on4 yp4 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XCin4 op4 yn4 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XCip4 on4 yp4 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
+XCin4 op4 yn4 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
 Rpinp4 yp4 vcmip 1e9
 Rpinn4 yn4 vcmip 1e9
 Xcmp4 op4 on4 vdd 0 0 d4 dpos4 dneg4 vdd 0 comparator
@@ -144,8 +144,8 @@ Ijp6 0 xp6 dc 0 ac 0
 Ijn6 xn6 0 dc 0 ac 0
 XCip6 on6 yp6 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
 XCin6 op6 yn6 sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85
-XCs2p6 op6 vcmif sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCs2n6 on6 vcmif sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCs2p6 op6 vcmif sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCs2n6 on6 vcmif sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 Rpinp6 yp6 vcmif 1e9
 Rpinn6 yn6 vcmif 1e9
 Xcmp6 op6 on6 vdd 0 0 d6 dpos6 dneg6 vdd 0 comparator
@@ -160,12 +160,12 @@ Vjp7 xp7 yp7 dc 0 ac 1
 Vjn7 yn7 xn7 dc 0 ac 1
 Ijp7 0 xp7 dc 0 ac 0
 Ijn7 xn7 0 dc 0 ac 0
-XCip7 on7 yp7 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XCin7 op7 yn7 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XCsp7 yp7 b7 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCsn7 yn7 b7 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCda7 yp7 yn7 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
-XCdb7 yn7 yp7 sky130_fd_pr__cap_mim_m3_1 w=7.76 l=7.76
+XCip7 on7 yp7 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
+XCin7 op7 yn7 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
+XCsp7 yp7 b7 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCsn7 yn7 b7 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+XCda7 yp7 yn7 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+XCdb7 yn7 yp7 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 Rb7 b7 vocmf 1e9
 Rpinp7 yp7 vcmif 1e9
 Rpinn7 yn7 vcmif 1e9
@@ -181,8 +181,8 @@ Vjp8 xp8 yp8 dc 0 ac 1
 Vjn8 yn8 xn8 dc 0 ac 1
 Ijp8 0 xp8 dc 0 ac 0
 Ijn8 xn8 0 dc 0 ac 0
-XCip8 on8 yp8 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
-XCin8 op8 yn8 sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+XCip8 on8 yp8 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
+XCin8 op8 yn8 sky130_fd_pr__cap_mim_m3_1 w=35.21 l=35.21
 Rpinp8 yp8 vcmif 1e9
 Rpinn8 yn8 vcmif 1e9
 Xcmp8 op8 on8 vdd 0 0 d8 dpos8 dneg8 vdd 0 comparator

@@ -78,11 +78,11 @@ for index, (mode, tag, stage, phase) in enumerate(CASES, 1):
     add(f"Vjn{k} yn{k} xn{k} dc 0 ac 1")
     add(f"Ijp{k} 0 xp{k} dc 0 ac 0")
     add(f"Ijn{k} xn{k} 0 dc 0 ac 0")
-    ci = 5e-12 if stage == 1 else 1.25e-12
+    ci = 5e-12 if stage == 1 else 2.5e-12
     add(f"XCip{k} on{k} yp{k} sky130_fd_pr__cap_mim_m3_1 {mim(ci)}")
     add(f"XCin{k} op{k} yn{k} sky130_fd_pr__cap_mim_m3_1 {mim(ci)}")
     if phase == "integrating":
-        cs = 2.5e-12 if stage == 1 else 0.5e-12
+        cs = 2.5e-12 if stage == 1 else 1e-12
         cd = cs / 4
         add(f"XCsp{k} yp{k} b{k} sky130_fd_pr__cap_mim_m3_1 {mim(cs)}")
         add(f"XCsn{k} yn{k} b{k} sky130_fd_pr__cap_mim_m3_1 {mim(cs)}")
@@ -90,8 +90,8 @@ for index, (mode, tag, stage, phase) in enumerate(CASES, 1):
         add(f"XCdb{k} yn{k} yp{k} sky130_fd_pr__cap_mim_m3_1 {mim(cd)}")
         add(f"Rb{k} b{k} vocm{tag} 1e9")
     elif stage == 1:
-        add(f"XCs2p{k} op{k} vcmi{tag} sky130_fd_pr__cap_mim_m3_1 {mim(0.5e-12)}")
-        add(f"XCs2n{k} on{k} vcmi{tag} sky130_fd_pr__cap_mim_m3_1 {mim(0.5e-12)}")
+        add(f"XCs2p{k} op{k} vcmi{tag} sky130_fd_pr__cap_mim_m3_1 {mim(1e-12)}")
+        add(f"XCs2n{k} on{k} vcmi{tag} sky130_fd_pr__cap_mim_m3_1 {mim(1e-12)}")
     add(f"Rpinp{k} yp{k} vcmi{tag} 1e9")
     add(f"Rpinn{k} yn{k} vcmi{tag} 1e9")
     if k == 1:

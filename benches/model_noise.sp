@@ -80,19 +80,19 @@ Rsensen outn cms 1e9 noisy=0
 * integrating phase of loop2, d = +1
 .subckt phase2loop2 bottom outp outn cms cmfb boost vocm vbp vbpc vbn vbnc vdd vss
 Xamp sumb suma outp outn vocm cmfb vbp vbpc vbn vbnc vss vdd vdd vss vdd vss ota2
-Xsamplea1 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xsamplea2 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xsamplea3 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xsamplea4 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xsampleb1 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xsampleb2 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xsampleb3 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xsampleb4 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
+Xsamplea1 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xsamplea2 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xsamplea3 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xsamplea4 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xsampleb1 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xsampleb2 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xsampleb3 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xsampleb4 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 Xshare bottoma boost bottomb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xsuma topa vdd suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsumb topb vdd sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdac1 dac1p dac1n sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xdac2 dac2p dac2n sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
+Xdac1 dac1p dac1n sky130_fd_pr__cap_mim_m3_1 W=10.89 L=10.89
+Xdac2 dac2p dac2n sky130_fd_pr__cap_mim_m3_1 W=10.89 L=10.89
 Xdpos1p dac1p vdd suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdpos1n dac1n vdd sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdpos2n dac2n vdd suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -101,30 +101,30 @@ Xdneg1p dac1p vss sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.
 Xdneg1n dac1n vss suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdneg2n dac2n vss sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdneg2p dac2p vss suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xreturna returna vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xreturnb returnb vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
+Xreturna returna vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xreturnb returnb vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 Xreturnsuma returna vdd suma vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xreturnsumb returnb vdd sumb vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xintegratea1 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegratea2 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegratea3 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegratea4 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegratea5 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegratea6 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegratea7 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegratea8 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegratea9 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegratea10 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegrateb1 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegrateb2 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegrateb3 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegrateb4 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegrateb5 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegrateb6 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegrateb7 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegrateb8 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegrateb9 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
-Xintegrateb10 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76
+Xintegratea1 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegratea2 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegratea3 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegratea4 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegratea5 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegratea6 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegratea7 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegratea8 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegratea9 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegratea10 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegrateb1 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegrateb2 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegrateb3 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegrateb4 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegrateb5 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegrateb6 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegrateb7 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegrateb8 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegrateb9 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
+Xintegrateb10 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 Xcomparatorp outp vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 Xcomparatorn outn vss sky130_fd_pr__cap_mim_m3_1 W=3 L=3
 cwirep outp vss 20f

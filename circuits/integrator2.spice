@@ -6,46 +6,46 @@
 Xamp sumb suma outp outn vocm cmfb vbp vbpc vbn vbnc p1 p2 p1b p2b vdd vss ota2
 
 * Sampling capacitors, 4 units per side
-Xsamplea1 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xsamplea2 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xsamplea3 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xsamplea4 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xsampleb1 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xsampleb2 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xsampleb3 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xsampleb4 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xsamplea1 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xsamplea2 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xsamplea3 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xsamplea4 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xsampleb1 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xsampleb2 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xsampleb3 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xsampleb4 topb bottomb sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
 
 * Integrating capacitors, 10 units per side
-Xintegratea1 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegratea2 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegratea3 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegratea4 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegratea5 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegratea6 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegratea7 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegratea8 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegratea9 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegratea10 suma outp sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegrateb1 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegrateb2 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegrateb3 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegrateb4 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegrateb5 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegrateb6 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegrateb7 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegrateb8 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegrateb9 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
-Xintegrateb10 sumb outn sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ 0.125 pF unit
+Xintegratea1 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegratea2 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegratea3 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegratea4 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegratea5 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegratea6 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegratea7 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegratea8 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegratea9 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegratea10 suma outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegrateb1 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegrateb2 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegrateb3 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegrateb4 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegrateb5 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegrateb6 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegrateb7 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegrateb8 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegrateb9 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
+Xintegrateb10 sumb outn sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ 0.25 pF unit
 
 * DAC capacitors
-Xdac1 dac1p dac1n sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ Cd = Cs/4, one unit
-Xdac2 dac2p dac2n sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ Cd = Cs/4, one unit
+Xdac1 dac1p dac1n sky130_fd_pr__cap_mim_m3_1 W=10.89 L=10.89 $ Cs/4 less the DAC plate strays, 2.5 % of its charge at tt
+Xdac2 dac2p dac2n sky130_fd_pr__cap_mim_m3_1 W=10.89 L=10.89 $ Cs/4 less the DAC plate strays, 2.5 % of its charge at tt
 
 * Common-mode return capacitors
-Xreturna1 returna vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against the plate strays
-Xreturna2 returna vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against the plate strays
-Xreturnb1 returnb vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against the plate strays
-Xreturnb2 returnb vss sky130_fd_pr__cap_mim_m3_1 W=7.76 L=7.76 $ large against the plate strays
+Xreturna1 returna vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ large against the plate strays
+Xreturna2 returna vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ large against the plate strays
+Xreturnb1 returnb vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ large against the plate strays
+Xreturnb2 returnb vss sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 $ large against the plate strays
 
 * Sample the input
 Xinputa vinp bottoma p1d p1db vdd vss bootswitch wmain=1 wboost=7 wcharge=1 wground=1 wshield=0.5 wdischarge=0.75 winput=1 wtop=0.5 $ sized for 0.5 pF

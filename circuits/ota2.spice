@@ -3,28 +3,28 @@
 
 * Tail
 * The units are those of the first loop's OTA.
-Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=120 nf=2 ad=17.4 as=34.8 pd=120.9 ps=241.8 $ 2 Iu
+Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=240 nf=4 ad=34.8 as=52.2 pd=241.16 ps=361.74 $ 4 Iu
 
 * Input pair
-Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ wide and long for gm near weak inversion and low gds
-Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ matches Xinp
+Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ wide and long for gm near weak inversion and low gds
+Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ matches Xinp
 
-* Sinks, one unit on vbn and one on cmfb per side
-Xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=24 nf=1 ad=6.96 as=6.96 pd=48.87 ps=48.87 $ Iu
-Xsteerp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ Iu, the unit's W/L
-Xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=24 nf=1 ad=6.96 as=6.96 pd=48.87 ps=48.87 $ Iu
-Xsteern foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ Iu, the unit's W/L
+* Sinks, two units on vbn and two on cmfb per side
+Xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=48 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ 2 Iu
+Xsteerp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 Iu, the unit's W/L
+Xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=48 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ 2 Iu
+Xsteern foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 2 Iu, the unit's W/L
 
 * NMOS cascodes
 * The cascodes run at half the unit current density, which lowers their saturation voltage.
-Xncasp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=2 ad=3.48 as=6.96 pd=24.87 ps=49.74 $ Iu
-Xncasn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=24 nf=2 ad=3.48 as=6.96 pd=24.87 ps=49.74 $ Iu
+Xncasp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 2 Iu
+Xncasn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 2 Iu
 
 * PMOS cascodes and sources
-Xpcasp outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60 nf=2 ad=8.7 as=17.4 pd=60.87 ps=121.7 $ Iu
-Xtopp topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=60 nf=1 ad=17.4 as=17.4 pd=120.9 ps=120.9 $ Iu
-Xpcasn outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=60 nf=2 ad=8.7 as=17.4 pd=60.87 ps=121.7 $ Iu
-Xtopn topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=60 nf=1 ad=17.4 as=17.4 pd=120.9 ps=120.9 $ Iu
+Xpcasp outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.74 $ 2 Iu
+Xtopp topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=120 nf=2 ad=17.4 as=34.8 pd=120.58 ps=241.16 $ 2 Iu
+Xpcasn outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.74 $ 2 Iu
+Xtopn topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=120 nf=2 ad=17.4 as=34.8 pd=120.58 ps=241.16 $ 2 Iu
 
 * Common-mode sense capacitors
 Xsensep outp cmfb sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 $ 200 fF, about the sink gate load

@@ -385,7 +385,6 @@ NOISE_SWEEP = "dec 8 10 1e10"
 NOISE_LOW = 10.0
 BOLTZMANN = 1.380649e-23
 LOOP_NAMES = ("1", "2")
-UNIT_SIZES = {"1": (17.53, 17.14), "2": (7.76, 7.76)}
 
 
 def noise_runs():
@@ -460,7 +459,7 @@ def spice_number(text):
     return float(match[1]) * SUFFIX.get(match[2][:1], 1.0)
 
 
-def mim_law(unit_large, unit_small, sizes=(17.53, 7.76)):
+def mim_law(unit_large, unit_small, sizes=(17.53, 11.03)):
     """Area capacitance and edge bias of the kit's MIM capacitor from two square units."""
     ratio = math.sqrt(unit_large / unit_small)
     bias = (sizes[0] - ratio * sizes[1]) / (ratio - 1)
@@ -572,14 +571,9 @@ def noise_results(folder, stdout, temperature, capacitors, constants):
     return results
 
 
-def measure(folder, header, netlist, temperature=27.0):
-    """Parameters of the model from the block runs at the corner whose models the header holds."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def circuit_constants(folder, header, netlist, cpu):
+    """Run the noise deck; its operating point gives the capacitor law, the capacitors and k1, k2 of both loops."""
     netlist_text = Path(netlist).read_text(errors="replace")
-    cpu = {}
-
-    # noise first, its operating point also gives the capacitor law and the input pair's capacitance
     say("running the noise deck (.noise, no KLU)")
     cpu["noise"], stdout = run_deck(folder, "noise", compose("model_noise.sp", header, netlist, noise_fields()))
     printed = echoed(stdout)
@@ -601,11 +595,38 @@ def measure(folder, header, netlist, temperature=27.0):
         caps["parasitic"] = parasitic
         capacitors.append(caps)
         constants.append((k1, k2))
+    return stdout, capacitors, constants
+
+
+def loop_gains(precise, constants):
+    """Input and DAC charge gains and offset of both loops from the precise-mode integrator run."""
+    loops = []
+    for index, nominal in enumerate(GAINS):
+        k1, k2 = constants[index]
+        loops.append({"k1": k1, "k2": k2, **gains(precise[index]["steps"], precise[index]["marks"], nominal)})
+    return loops
+
+
+def dac_ratios(loop):
+    """DAC gain over input gain, less one, in %, for d = +1 and d = -1, and the one further from zero."""
+    positive = 100 * (loop["dac_gain_pos"] / loop["input_gain"] - 1)
+    negative = 100 * (loop["dac_gain_neg"] / loop["input_gain"] - 1)
+    return positive, negative, max(positive, negative, key=abs)
+
+
+def measure(folder, header, netlist, temperature=27.0):
+    """Parameters of the model from the block runs at the corner whose models the header holds."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = {}
+
+    # noise first, its operating point also gives the capacitor law and the input pair's capacitance
+    stdout, capacitors, constants = circuit_constants(folder, header, netlist, cpu)
     noise = noise_results(folder, stdout, temperature, capacitors, constants)
 
     # both integrator runs side by side, then the comparators
     say("running both integrators in precise and fast mode, and the comparators")
-    started, schedules = [], {}
+    started = []
     for mode in MODES:
         fields, *_ = integrator_fields(mode, f"integrators_{mode}.dat")
         started.append(start_deck(folder, f"integrators_{mode}", compose("model_integrators.sp", header, netlist, fields)))
@@ -622,17 +643,12 @@ def measure(folder, header, netlist, temperature=27.0):
 
     # integrators
     results = {mode: integrator_results(folder / f"integrators_{mode}.dat", mode, constants) for mode in MODES}
-    loops = []
-    for index, nominal in enumerate(GAINS):
-        precise = results["precise"][index]
-        values = gains(precise["steps"], precise["marks"], nominal)
-        k1, k2 = constants[index]
-        loop = {"k1": k1, "k2": k2, **values}
+    loops = loop_gains(results["precise"], constants)
+    for index, loop in enumerate(loops):
         for mode in MODES:
             reading = results[mode][index]
             loop[mode] = {"error_curve": reading["curve"], "tau_s": reading["tau_s"], "slew_v_per_s": reading["slew_v_per_s"],
                           "phase2_s": reading["phase2_s"], "noise_v_rms": noise[(index, mode)]["noise_v_rms"]}
-        loops.append(loop)
 
     # comparators
     columns = dict(zip(COMPARATOR_SIGNALS, read_wrdata(folder / "comparators.dat", len(COMPARATOR_SIGNALS))))

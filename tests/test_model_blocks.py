@@ -202,7 +202,7 @@ def test_incomplete_environment_prints_nothing(monkeypatch, capsys):
 def test_mim_law():
     print("recovering the MIM area capacitance and edge bias from two units")
     per_area, bias = 2e-15, 0.15
-    large, small = (per_area * (size + bias) ** 2 for size in (17.53, 7.76))
+    large, small = (per_area * (size + bias) ** 2 for size in (17.53, 11.03))
     found = model_blocks.mim_law(large, small)
     assert found[0] == pytest.approx(per_area, rel=1e-9)
     assert found[1] == pytest.approx(bias, rel=1e-6)
