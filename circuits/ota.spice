@@ -2,9 +2,10 @@
 .subckt ota inp inn outp outn vocm cmfb vbp vbpc vbn vbnc p1 p2 p1b p2b vdd vss
 
 * Tail
-* Each unit is one finger, W=60 L=2 for PMOS and W=24 L=2 for NMOS. Three times the
-* first cut's W/L keeps the units and cascodes in saturation at slow MOS with low
-* resistors, and six times its area cuts their share of the offset.
+* Each unit is W=60 L=2 for PMOS and W=24 L=2 for NMOS, one finger in the tail and
+* the sinks. Three times the first cut's W/L keeps the units and cascodes in
+* saturation at slow MOS with low resistors, and six times its area cuts their
+* share of the offset.
 Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=960 nf=16 ad=139.2 as=156.6 pd=966.96 ps=1087.83 $ 16 Iu, gm for fast-mode settling with the drawn wiring at ss_cold
 
 * Input pair
@@ -13,11 +14,12 @@ Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=
 
 * Sinks, 10 units on vbn and 3 on cmfb per side
 * The steered sinks keep L=1 at the unit's W/L, so the CMFB node stays near the
-* sense capacitors' size.
+* sense capacitors' size. Their fingers are half a unit wide, because an even count
+* lets each side be drawn as two halves about a common centroid.
 Xsinkp foldp vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=240 nf=10 ad=34.8 as=41.76 pd=244.35 ps=293.22 $ 10 Iu, with the 3 steered Iu half the tail and the cascode's 5 Iu
-Xsteerp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 3 Iu
+Xsteerp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=6 ad=5.22 as=6.96 pd=38.61 ps=51.48 $ 3 Iu
 Xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=240 nf=10 ad=34.8 as=41.76 pd=244.35 ps=293.22 $ 10 Iu, with the 3 steered Iu half the tail and the cascode's 5 Iu
-Xsteern foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74 $ 3 Iu
+Xsteern foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=6 ad=5.22 as=6.96 pd=38.61 ps=51.48 $ 3 Iu
 
 * NMOS cascodes
 * The cascodes run at half the unit current density, which lowers their saturation voltage.
@@ -25,10 +27,11 @@ Xncasp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=10 ad=17.4 as=
 Xncasn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=10 ad=17.4 as=20.88 pd=124.35 ps=149.22 $ 5 Iu
 
 * PMOS cascodes and sources
+* The sources take half-unit fingers for the same reason as the steered sinks.
 Xpcasp outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu
-Xtopp topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=300 nf=5 ad=52.2 as=52.2 pd=362.61 ps=362.61 $ 5 Iu, the output's slewing current, and no more for gain at slow MOS with low resistors
+Xtopp topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu, the output's slewing current, and no more for gain at slow MOS with low resistors
 Xpcasn outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu
-Xtopn topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=300 nf=5 ad=52.2 as=52.2 pd=362.61 ps=362.61 $ 5 Iu, the output's slewing current, and no more for gain at slow MOS with low resistors
+Xtopn topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu, the output's slewing current, and no more for gain at slow MOS with low resistors
 
 * Common-mode sense capacitors
 Xsensep outp cmfb sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 $ 200 fF, about the sink gate load

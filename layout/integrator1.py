@@ -9,10 +9,10 @@ MOS = {
     "tail": (960, 2, 16),
     "input": (120, 1, 24),
     "sink_bias": (240, 2, 10),
-    "sink_cmfb": (36, 1, 3),
+    "sink_cmfb": (36, 1, 6),
     "ncas": (120, 0.5, 10),
     "pcas": (300, 0.5, 10),
-    "source": (300, 2, 5),
+    "source": (300, 2, 10),
     "cmfb_n": (1, 0.15, 1),
     "cmfb_p": (1, 0.35, 1),
     "vcmi": (5, 0.15, 1),
@@ -74,6 +74,9 @@ layout.dbu = 0.001
 top = layout.create_cell("integrator1")
 layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
+# Channel of every drawn finger: device name and its box in um
+gates = []
+
 
 def nm(value):
     return int(round(value * 1000))
@@ -96,7 +99,7 @@ def contacts(cut, x, y0, y1, size, pitch):
 
 
 # MOSFET of nf fingers, gate contact on the left, source and drain straps upward
-def mosfet(x, y, size, drain, gate, source):
+def mosfet(x, y, size, drain, gate, source, name=""):
     width, length, fingers = size
     finger = width / fingers
     pitch = length + 0.4
@@ -114,6 +117,7 @@ def mosfet(x, y, size, drain, gate, source):
     for index in range(fingers):
         gate_left = left + 0.4 + index * pitch
         rect("poly", gate_left, y - 0.13, gate_left + length, bar + 0.33)
+        gates.append((name, (gate_left, y, gate_left + length, y + finger)))
     rect("poly", x + 0.22, bar, left + fingers * pitch, bar + 0.33)
     square("licon", x + 0.385, bar + 0.165, 0.17)
     square("npc", x + 0.385, bar + 0.165, 0.37)
@@ -132,7 +136,7 @@ def group(x, y, kind, body, lvt, devices, row_width):
         if row_width > TALL:
             strips.append(x)
             x += 1.1
-        x, device_pins = mosfet(x, y, MOS[size] if isinstance(size, str) else size, drain, gate, source)
+        x, device_pins = mosfet(x, y, MOS[size] if isinstance(size, str) else size, drain, gate, source, name)
         pins += device_pins
         x += 0.4
     end = x - 0.4
@@ -198,7 +202,9 @@ def via_grid(x, y, width, length):
 
 
 def half(size):
-    width, length, fingers = MOS[size]
+    width, length, fingers = MOS[size] if isinstance(size, str) else size
+    if fingers % 2:
+        raise ValueError(f"{size} has an odd finger count and cannot be halved")
     return (width / 2, length, fingers // 2)
 
 
@@ -241,13 +247,32 @@ quad_top = [("inp_a", half("input"), "amp_foldn", "sumb", "amp_tail"),
 quad_bottom = [("inn_b", half("input"), "amp_foldp", "suma", "amp_tail"),
                ("inp_b", half("input"), "amp_foldn", "sumb", "amp_tail")]
 
+
+
+# Owner of a drawn part: sinkp_bias_1 and sinkp_bias_2 are halves of sinkp_bias
+def owner(name):
+    return name.rsplit("_", 1)[0]
+
+
+# Mirror the halves of each pair about the middle of the run, outer pair first
+# Sizes then read the same from both ends, so every pair's two sides share one centroid.
+def common_centroid(*pairs):
+    left, right = [], []
+    for first, second in pairs:
+        halves = []
+        for name, size, drain, gate, source in (first, second):
+            halves.append([(f"{name}_{index}", half(size), drain, gate, source) for index in (1, 2)])
+        left += [halves[0][0], halves[1][0]]
+        right = [halves[1][1], halves[0][1]] + right
+    return left + right
+
+
 pmos_vdd = [
     ("tail_a", half("tail"), "amp_tail", "vbp", "vdd"),
+    *common_centroid(
+        (("topp", "source", "amp_topp", "vbp", "vdd"), ("topn", "source", "amp_topn", "vbp", "vdd")),
+        (("pcasp", "pcas", "outp", "vbpc", "amp_topp"), ("pcasn", "pcas", "outn", "vbpc", "amp_topn"))),
     ("tail_b", half("tail"), "amp_tail", "vbp", "vdd"),
-    ("topp", "source", "amp_topp", "vbp", "vdd"),
-    ("pcasp", "pcas", "outp", "vbpc", "amp_topp"),
-    ("pcasn", "pcas", "outn", "vbpc", "amp_topn"),
-    ("topn", "source", "amp_topn", "vbp", "vdd"),
     ("resetp", "reset_p", "rstb", "rst", "vdd"),
 ]
 
@@ -270,14 +295,41 @@ for name, _, _, clk, _ in SWITCHES:
 
 pmos_bleed = [("bleed", "bleed", "hold", "outp", "outp")]
 
-nmos_main = [
-    ("sinkp_bias", "sink_bias", "amp_foldp", "vbn", "vss"),
-    ("steerp", "sink_cmfb", "amp_foldp", "cmfb", "vss"),
-    ("ncasp", "ncas", "outp", "vbnc", "amp_foldp"),
-    ("ncasn", "ncas", "outn", "vbnc", "amp_foldn"),
-    ("steern", "sink_cmfb", "amp_foldn", "cmfb", "vss"),
-    ("sinkn_bias", "sink_bias", "amp_foldn", "vbn", "vss"),
+nmos_main = common_centroid(
+    (("sinkp_bias", "sink_bias", "amp_foldp", "vbn", "vss"), ("sinkn_bias", "sink_bias", "amp_foldn", "vbn", "vss")),
+    (("steerp", "sink_cmfb", "amp_foldp", "cmfb", "vss"), ("steern", "sink_cmfb", "amp_foldn", "cmfb", "vss")),
+    (("ncasp", "ncas", "outp", "vbnc", "amp_foldp"), ("ncasn", "ncas", "outn", "vbnc", "amp_foldn")))
+
+# Matched groups of the amplifier: name, the two devices and their pattern
+MATCHED = [
+    ("input pair", "inp", "inn", "cross-coupled quad over two rows"),
+    ("sinks", "sinkp_bias", "sinkn_bias", "ABBA, outermost in the NMOS row"),
+    ("steered sinks", "steerp", "steern", "ABBA, inside the sinks"),
+    ("NMOS cascodes", "ncasp", "ncasn", "ABBA, innermost in the NMOS row"),
+    ("PMOS sources", "topp", "topn", "ABBA, inside the tail halves"),
+    ("PMOS cascodes", "pcasp", "pcasn", "ABBA, innermost in the PMOS row"),
 ]
+
+
+# Area-weighted centroid of a device's drawn channels
+def centroid(boxes, device):
+    area = x = y = 0.0
+    for name, (x0, y0, x1, y1) in boxes:
+        if owner(name) != device:
+            continue
+        size = (x1 - x0) * (y1 - y0)
+        area += size
+        x += size * (x0 + x1) / 2
+        y += size * (y0 + y1) / 2
+    if area == 0:
+        raise ValueError(f"no drawn gate belongs to {device}")
+    return x / area, y / area
+
+
+# Distance between the two sides' centroids, in um
+def centroid_offset(boxes, first, second):
+    (x0, y0), (x1, y1) = centroid(boxes, first), centroid(boxes, second)
+    return ((x1 - x0) ** 2 + (y1 - y0) ** 2) ** 0.5
 
 # Switches on the summing nodes and DAC plates, in the row under the array
 nmos_switch = [
@@ -440,6 +492,12 @@ for row in ROWS:
     extra = sorted(array_nets) if row is ROWS[-1] else ()
     channel_orders.append(channel_order(row_pins, extra))
     y = base + channel_height(channel_orders[-1]) + 1.5
+
+# Report the matched groups from the drawn fingers
+offsets = {}
+for group_name, first, second, pattern in MATCHED:
+    offsets[group_name] = centroid_offset(gates, first, second)
+    print(f"{group_name}: {first} and {second}, {pattern}, centroids {offsets[group_name]:.3f} um apart")
 
 # Draw the capacitor array
 unit_width, unit_length = MIM["unit"]

@@ -1,0 +1,108 @@
+"""Matched groups of the drawn integrator1"""
+
+import re
+import runpy
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "layout" / "integrator1.py"
+LIMIT = 1.0
+
+# Drawn device and its schematic instance in circuits/ota.spice
+SCHEMATIC = {
+    "inp": "Xinp", "inn": "Xinn", "sinkp_bias": "Xsinkp", "sinkn_bias": "Xsinkn",
+    "steerp": "Xsteerp", "steern": "Xsteern", "ncasp": "Xncasp", "ncasn": "Xncasn",
+    "topp": "Xtopp", "topn": "Xtopn", "pcasp": "Xpcasp", "pcasn": "Xpcasn",
+}
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    gds = tmp_path_factory.mktemp("layout") / "integrator1.gds"
+    saved = sys.argv
+    sys.argv = [str(SCRIPT), str(gds)]
+    try:
+        print(f"drawing {gds}")
+        script = runpy.run_path(str(SCRIPT), run_name="integrator1")
+    finally:
+        sys.argv = saved
+    assert gds.stat().st_size > 0
+    return script
+
+
+# Groups whose sides lie more than the limit apart
+def misplaced(script, boxes):
+    return [name for name, first, second, _ in script["MATCHED"]
+            if script["centroid_offset"](boxes, first, second) > LIMIT]
+
+
+# Fingers of one device in a row, W and L in um
+def fingers(name, left, count, width, length, pitch, y=0.0):
+    return [(name, (left + index * pitch, y, left + index * pitch + length, y + width)) for index in range(count)]
+
+
+def test_every_matched_group_shares_its_centroid(drawn):
+    for name, first, second, pattern in drawn["MATCHED"]:
+        offset = drawn["centroid_offset"](drawn["gates"], first, second)
+        print(f"{name} ({pattern}): {offset:.3f} um")
+    assert misplaced(drawn, drawn["gates"]) == []
+
+
+def test_printed_offsets_come_from_the_drawing(drawn):
+    assert set(drawn["offsets"]) == {name for name, *_ in drawn["MATCHED"]}
+    for name, first, second, _ in drawn["MATCHED"]:
+        assert drawn["offsets"][name] == pytest.approx(drawn["centroid_offset"](drawn["gates"], first, second))
+
+
+def test_one_block_a_side_is_caught(drawn):
+    boxes = []
+    for _, first, second, _ in drawn["MATCHED"]:
+        boxes += fingers(f"{first}_1", 0.0, 10, 24.0, 2.0, 2.4)
+        boxes += fingers(f"{second}_1", 65.0, 10, 24.0, 2.0, 2.4)
+    offset = drawn["centroid_offset"](boxes, "sinkp_bias", "sinkn_bias")
+    print(f"one block a side: {offset:.3f} um")
+    assert offset == pytest.approx(65.0)
+    assert misplaced(drawn, boxes) == [name for name, *_ in drawn["MATCHED"]]
+
+
+def test_abba_passes_and_a_shifted_half_fails(drawn):
+    offset = drawn["centroid_offset"]
+    abba = (fingers("topp_1", 0.0, 5, 30.0, 2.0, 2.4) + fingers("topn_1", 20.0, 5, 30.0, 2.0, 2.4)
+            + fingers("topn_2", 40.0, 5, 30.0, 2.0, 2.4) + fingers("topp_2", 60.0, 5, 30.0, 2.0, 2.4))
+    assert offset(abba, "topp", "topn") == pytest.approx(0.0, abs=1e-9)
+
+    # one half of topn two rows up: half of the 40 um shift, in y only
+    raised = [(name, (x0, y0 + 40.0, x1, y1 + 40.0)) if name == "topn_2" else (name, (x0, y0, x1, y1))
+              for name, (x0, y0, x1, y1) in abba]
+    assert offset(raised, "topp", "topn") == pytest.approx(20.0)
+    assert offset(raised, "topn", "topp") == pytest.approx(20.0)
+
+
+def test_centroid_is_area_weighted(drawn):
+    boxes = fingers("steerp_1", 0.0, 1, 30.0, 1.0, 1.4) + fingers("steerp_2", 9.0, 1, 10.0, 1.0, 1.4)
+    boxes += fingers("steern_1", 0.0, 1, 20.0, 1.0, 1.4)
+    x, _ = drawn["centroid"](boxes, "steerp")
+    assert x == pytest.approx((30.0 * 0.5 + 10.0 * 9.5) / 40.0)
+
+
+def test_missing_device_fails(drawn):
+    boxes = fingers("topp_1", 0.0, 5, 30.0, 2.0, 2.4)
+    with pytest.raises(ValueError):
+        drawn["centroid_offset"](boxes, "topp", "topn")
+
+
+def test_drawn_sizes_match_the_schematic(drawn):
+    text = (ROOT / "circuits" / "ota.spice").read_text()
+    for device, instance in SCHEMATIC.items():
+        line = re.search(rf"^{instance} .*$", text, re.MULTILINE).group(0)
+        width = float(re.search(r"\bW=([\d.]+)", line).group(1))
+        length = float(re.search(r"\bL=([\d.]+)", line).group(1))
+        count = int(re.search(r"\bnf=(\d+)", line).group(1))
+        boxes = [box for name, box in drawn["gates"] if drawn["owner"](name) == device]
+        print(f"{device}: {len(boxes)} fingers against nf={count} in {instance}")
+        assert len(boxes) == count
+        assert sum(y1 - y0 for x0, y0, x1, y1 in boxes) == pytest.approx(width, abs=1e-6)
+        assert all(x1 - x0 == pytest.approx(length) for x0, y0, x1, y1 in boxes)
