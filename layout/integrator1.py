@@ -464,10 +464,102 @@ plan = array_plan()
 array_nets = {net for letter in plan.values() for net in UNITS[letter]}
 channel_orders = []
 
+# Capacitor array columns and gaps, which fix where the switch row goes
+unit_width, unit_length = MIM["unit"]
+plate_width = unit_width + 1.0
+
+
+# Inset of a unit's top plate inside its pad, nonzero for the smaller DAC units
+def inset(letter):
+    return (unit_width - MIM["dac"][0]) / 2 if letter in ("1", "2") else 0.0
+
+requests = {gap: [] for gap in range(8)}
+for (column, row), letter in plan.items():
+    plate, bottom = UNITS[letter]
+    top_side, bottom_side = plate_sides(column, letter)
+    requests[column + top_side].append(("met4", 1 - top_side, row, plate, (column, row)))
+    requests[column + bottom_side].append(("met3", 1 - bottom_side, row, bottom, (column, row)))
+
+
+# Grounded met4 trunk between a return capacitor's trunk and a DAC plate's
+# The DAC plates swing every cycle and each return capacitor hands its coupled charge
+# to one summing node, so neither return capacitor may run beside a DAC plate.
+SHIELDED = {"returna", "returnb"}
+DAC_PLATES = {"dac1p", "dac1n", "dac2p", "dac2n"}
+
+
+def shielded(items):
+    out = []
+    for item in items:
+        if out and {out[-1][3], item[3]} & SHIELDED and {out[-1][3], item[3]} & DAC_PLATES:
+            shorter = min(out[-1], item, key=lambda entry: trunk_top(entry[0], entry[2]))
+            out.append(("met4", item[1], shorter[2], "vss", ("shield", shorter[0])))
+        out.append(item)
+    return out
+
+
+# Height of a unit's tab in the gap, by metal and row, above the row's base
+def tab_height(metal):
+    return 3.0 if metal == "met3" else unit_length - 2.0
+
+
+def trunk_top(metal, row):
+    return row * (unit_length + 2.0) + tab_height(metal) + 0.3
+
+
+# Slot positions of each side of a gap, lowest row nearest its unit
+# A slot is left empty between the trunks of partner nets, which would otherwise
+# run side by side for up to four unit rows.
+def gap_slots(items):
+    sides = []
+    for side in (0, 1):
+        chosen = shielded(sorted((item for item in items if item[1] == side), key=lambda item: item[2]))
+        placed, position = [], 0
+        for index, item in enumerate(chosen):
+            if index and PARTNER.get(chosen[index - 1][3]) == item[3]:
+                position += 1
+            placed.append((position, item))
+            position += 1
+        sides.append(placed)
+    if not sides[0] or not sides[1]:
+        count = sum(len(placed) and placed[-1][0] + 1 for placed in sides)
+        return sides, 2.4 + max(count - 1, 0) * SLOT
+    meet = PARTNER.get(sides[0][-1][1][3]) == sides[1][-1][1][3]
+    return sides, 2.4 + (sides[0][-1][0] + sides[1][-1][0] + 1 + meet) * SLOT
+
+
+gap_layout = {gap: gap_slots(items) for gap, items in requests.items()}
+gap_width = {gap: width for gap, (_, width) in gap_layout.items()}
+column_x = {-1: 0.0}
+for column in range(8):
+    column_x[column] = column_x[column - 1] + plate_width + gap_width[column]
+
+
+# Left end of a row that puts the middle of its DAC plate pins under the centre column
+# The row is drawn once in a scratch cell to find its pins, which keeps the DAC plate
+# tracks under the array short.
+def row_start(row, row_width):
+    global top
+    drawn, top = top, layout.create_cell("scratch")
+    count = len(gates)
+    x, pins = 0.0, []
+    for kind, body, lvt, devices in row:
+        if kind == "mim":
+            continue
+        x, group_pins, _ = group(x, 0.0, kind, body, lvt, devices, row_width)
+        pins += group_pins
+        x += 3.0
+    layout.delete_cell(top.cell_index())
+    top = drawn
+    del gates[count:]
+    xs = [pin_x for pin_x, _, net in pins if net in DAC_PLATES]
+    return column_x[3] + plate_width / 2 - (min(xs) + max(xs)) / 2
+
+
 # Draw the transistor rows
 for row in ROWS:
     row_width = max(finger_width(size) for kind, _, _, devices in row if kind != "mim" for _, size, *_ in devices)
-    x = 0.0
+    x = row_start(row, row_width) if row is ROWS[-1] else 0.0
     row_pins = []
     for kind, body, lvt, devices in row:
         if kind == "mim":
@@ -500,53 +592,12 @@ for group_name, first, second, pattern in MATCHED:
     print(f"{group_name}: {first} and {second}, {pattern}, centroids {offsets[group_name]:.3f} um apart")
 
 # Draw the capacitor array
-unit_width, unit_length = MIM["unit"]
-plate_width = unit_width + 1.0
-
-
-# Inset of a unit's top plate inside its pad, nonzero for the smaller DAC units
-def inset(letter):
-    return (unit_width - MIM["dac"][0]) / 2 if letter in ("1", "2") else 0.0
-
-requests = {gap: [] for gap in range(8)}
-for (column, row), letter in plan.items():
-    plate, bottom = UNITS[letter]
-    top_side, bottom_side = plate_sides(column, letter)
-    requests[column + top_side].append(("met4", 1 - top_side, row, plate, (column, row)))
-    requests[column + bottom_side].append(("met3", 1 - bottom_side, row, bottom, (column, row)))
-
-
-# Slot positions of each side of a gap, lowest row nearest its unit
-# A slot is left empty between the trunks of partner nets, which would otherwise
-# run side by side for up to four unit rows.
-def gap_slots(items):
-    sides = []
-    for side in (0, 1):
-        chosen = sorted((item for item in items if item[1] == side), key=lambda item: item[2])
-        placed, position = [], 0
-        for index, item in enumerate(chosen):
-            if index and PARTNER.get(chosen[index - 1][3]) == item[3]:
-                position += 1
-            placed.append((position, item))
-            position += 1
-        sides.append(placed)
-    if not sides[0] or not sides[1]:
-        count = sum(len(placed) and placed[-1][0] + 1 for placed in sides)
-        return sides, 2.4 + max(count - 1, 0) * SLOT
-    meet = PARTNER.get(sides[0][-1][1][3]) == sides[1][-1][1][3]
-    return sides, 2.4 + (sides[0][-1][0] + sides[1][-1][0] + 1 + meet) * SLOT
-
-
-gap_layout = {gap: gap_slots(items) for gap, items in requests.items()}
-gap_width = {gap: width for gap, (_, width) in gap_layout.items()}
-column_x = {-1: 0.0}
-for column in range(8):
-    column_x[column] = column_x[column - 1] + plate_width + gap_width[column]
 array_bottom = y + 2.5
 row_y = {row: array_bottom + 2.0 + (row + 1) * (unit_length + 2.0) for row in range(-1, 5)}
 
 # Place the slots of each gap from its two sides, lowest row nearest its unit
 array_trunks = []
+shield_slots = set()
 for gap, items in requests.items():
     left_edge = column_x[gap - 1] + plate_width
     right_edge = column_x[gap]
@@ -554,7 +605,13 @@ for gap, items in requests.items():
         for index, (metal, _, row, net, unit) in placed:
             slot = left_edge + 1.2 + index * SLOT if side == 0 else right_edge - 1.2 - index * SLOT
             base = row_y[row]
-            tab = base + 3.0 if metal == "met3" else base + unit_length - 2.0
+            if unit[0] == "shield":
+                rect("met4", slot - 0.2, array_bottom, slot + 0.2, base + tab_height(unit[1]) + 0.3)
+                square("via3", slot, array_bottom + 0.2, 0.2)
+                array_trunks.append((slot, net))
+                shield_slots.add(slot)
+                continue
+            tab = base + tab_height(metal)
             unit_x = column_x[unit[0]]
             trim = inset(plan[unit])
             if side == 0:
@@ -599,7 +656,7 @@ for column in range(-1, 8):
     square("via2", unit_x + 3.0, bar, 0.2)
 rect("met2", ring_left + 2.0, bar - 0.3, ring_right, bar + 0.3)
 for slot, net in array_trunks:
-    if net == "vss":
+    if net == "vss" and slot not in shield_slots:
         square("via2", slot, bar, 0.2)
 
 # Allocate trunks of nets that span channels

@@ -106,3 +106,33 @@ def test_drawn_sizes_match_the_schematic(drawn):
         assert len(boxes) == count
         assert sum(y1 - y0 for x0, y0, x1, y1 in boxes) == pytest.approx(width, abs=1e-6)
         assert all(x1 - x0 == pytest.approx(length) for x0, y0, x1, y1 in boxes)
+
+
+# Return capacitor trunks with a DAC plate trunk in the next slot of the same gap side
+def exposed(gap_layout):
+    found = []
+    for gap, (sides, _) in gap_layout.items():
+        for placed in sides:
+            for (first, item), (second, other) in zip(placed, placed[1:]):
+                nets = {item[3], other[3]}
+                if second - first == 1 and nets & {"returna", "returnb"} and nets & {"dac1p", "dac1n", "dac2p", "dac2n"}:
+                    found.append((gap, item[3], other[3]))
+    return found
+
+
+def test_return_trunks_are_shielded_from_the_dac_plates(drawn):
+    print(f"return trunks beside a DAC plate: {exposed(drawn['gap_layout'])}")
+    assert exposed(drawn["gap_layout"]) == []
+    shields = [item for sides, _ in drawn["gap_layout"].values() for placed in sides for _, item in placed
+               if item[3] == "vss" and item[4][0] == "shield"]
+    assert len(shields) == 2
+
+
+def test_unshielded_return_trunk_is_caught(drawn):
+    items = [("met4", 1, 0, "returna", (3, 0)), ("met4", 1, 1, "dac1p", (3, 1)), ("met3", 1, 2, "dac2n", (3, 2))]
+    bare = {3: ([[], list(enumerate(items))], 0.0)}
+    assert exposed(bare) == [(3, "returna", "dac1p")]
+    guarded = drawn["shielded"](items)
+    assert [item[3] for item in guarded] == ["returna", "vss", "dac1p", "dac2n"]
+    assert guarded[1][2] == 0
+    assert exposed({3: ([[], list(enumerate(guarded))], 0.0)}) == []
