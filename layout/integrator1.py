@@ -464,7 +464,42 @@ plan = array_plan()
 array_nets = {net for letter in plan.values() for net in UNITS[letter]}
 channel_orders = []
 
-# Capacitor array columns and gaps, which fix where the switch row goes
+# Draw the transistor rows
+for row in ROWS:
+    row_width = max(finger_width(size) for kind, _, _, devices in row if kind != "mim" for _, size, *_ in devices)
+    x = 0.0
+    row_pins = []
+    for kind, body, lvt, devices in row:
+        if kind == "mim":
+            continue
+        x, pins, tap_high = group(x, y, kind, body, lvt, devices, row_width)
+        row_pins += pins
+        x += 3.0
+    # capacitors just under the row's channel
+    for kind, _, _, devices in row:
+        if kind != "mim":
+            continue
+        for name, size, plate, bottom in devices:
+            left = x
+            x, pins = mim(x, tap_high - MIM[size][1] - 4.0, MIM[size], plate, bottom)
+            row_pins += pins
+            row_mims.append((left - 1.5, x + 1.5))
+            x += 3.0
+    base = tap_high + 0.8
+    pins_by_channel.append(row_pins)
+    channel_tracks.append(base)
+    # the channel under the array collects every array net
+    extra = sorted(array_nets) if row is ROWS[-1] else ()
+    channel_orders.append(channel_order(row_pins, extra))
+    y = base + channel_height(channel_orders[-1]) + 1.5
+
+# Report the matched groups from the drawn fingers
+offsets = {}
+for group_name, first, second, pattern in MATCHED:
+    offsets[group_name] = centroid_offset(gates, first, second)
+    print(f"{group_name}: {first} and {second}, {pattern}, centroids {offsets[group_name]:.3f} um apart")
+
+# Draw the capacitor array
 unit_width, unit_length = MIM["unit"]
 plate_width = unit_width + 1.0
 
@@ -533,65 +568,6 @@ gap_width = {gap: width for gap, (_, width) in gap_layout.items()}
 column_x = {-1: 0.0}
 for column in range(8):
     column_x[column] = column_x[column - 1] + plate_width + gap_width[column]
-
-
-# Left end of a row that puts the middle of its DAC plate pins under the centre column
-# The row is drawn once in a scratch cell to find its pins, which keeps the DAC plate
-# tracks under the array short.
-def row_start(row, row_width):
-    global top
-    drawn, top = top, layout.create_cell("scratch")
-    count = len(gates)
-    x, pins = 0.0, []
-    for kind, body, lvt, devices in row:
-        if kind == "mim":
-            continue
-        x, group_pins, _ = group(x, 0.0, kind, body, lvt, devices, row_width)
-        pins += group_pins
-        x += 3.0
-    layout.delete_cell(top.cell_index())
-    top = drawn
-    del gates[count:]
-    xs = [pin_x for pin_x, _, net in pins if net in DAC_PLATES]
-    return column_x[3] + plate_width / 2 - (min(xs) + max(xs)) / 2
-
-
-# Draw the transistor rows
-for row in ROWS:
-    row_width = max(finger_width(size) for kind, _, _, devices in row if kind != "mim" for _, size, *_ in devices)
-    x = row_start(row, row_width) if row is ROWS[-1] else 0.0
-    row_pins = []
-    for kind, body, lvt, devices in row:
-        if kind == "mim":
-            continue
-        x, pins, tap_high = group(x, y, kind, body, lvt, devices, row_width)
-        row_pins += pins
-        x += 3.0
-    # capacitors just under the row's channel
-    for kind, _, _, devices in row:
-        if kind != "mim":
-            continue
-        for name, size, plate, bottom in devices:
-            left = x
-            x, pins = mim(x, tap_high - MIM[size][1] - 4.0, MIM[size], plate, bottom)
-            row_pins += pins
-            row_mims.append((left - 1.5, x + 1.5))
-            x += 3.0
-    base = tap_high + 0.8
-    pins_by_channel.append(row_pins)
-    channel_tracks.append(base)
-    # the channel under the array collects every array net
-    extra = sorted(array_nets) if row is ROWS[-1] else ()
-    channel_orders.append(channel_order(row_pins, extra))
-    y = base + channel_height(channel_orders[-1]) + 1.5
-
-# Report the matched groups from the drawn fingers
-offsets = {}
-for group_name, first, second, pattern in MATCHED:
-    offsets[group_name] = centroid_offset(gates, first, second)
-    print(f"{group_name}: {first} and {second}, {pattern}, centroids {offsets[group_name]:.3f} um apart")
-
-# Draw the capacitor array
 array_bottom = y + 2.5
 row_y = {row: array_bottom + 2.0 + (row + 1) * (unit_length + 2.0) for row in range(-1, 5)}
 
