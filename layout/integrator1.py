@@ -9,10 +9,10 @@ MOS = {
     "tail": (960, 2, 16),
     "input": (120, 1, 24),
     "sink_bias": (240, 2, 10),
-    "sink_cmfb": (36, 1, 3),
+    "sink_cmfb": (36, 1, 6),
     "ncas": (120, 0.5, 10),
     "pcas": (300, 0.5, 10),
-    "source": (300, 2, 5),
+    "source": (300, 2, 10),
     "cmfb_n": (1, 0.15, 1),
     "cmfb_p": (1, 0.35, 1),
     "vcmi": (5, 0.15, 1),
@@ -74,6 +74,9 @@ layout.dbu = 0.001
 top = layout.create_cell("integrator1")
 layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
+# Channel of every drawn finger: device name and its box in um
+gates = []
+
 
 def nm(value):
     return int(round(value * 1000))
@@ -96,7 +99,7 @@ def contacts(cut, x, y0, y1, size, pitch):
 
 
 # MOSFET of nf fingers, gate contact on the left, source and drain straps upward
-def mosfet(x, y, size, drain, gate, source):
+def mosfet(x, y, size, drain, gate, source, name=""):
     width, length, fingers = size
     finger = width / fingers
     pitch = length + 0.4
@@ -114,6 +117,7 @@ def mosfet(x, y, size, drain, gate, source):
     for index in range(fingers):
         gate_left = left + 0.4 + index * pitch
         rect("poly", gate_left, y - 0.13, gate_left + length, bar + 0.33)
+        gates.append((name, (gate_left, y, gate_left + length, y + finger)))
     rect("poly", x + 0.22, bar, left + fingers * pitch, bar + 0.33)
     square("licon", x + 0.385, bar + 0.165, 0.17)
     square("npc", x + 0.385, bar + 0.165, 0.37)
@@ -132,7 +136,7 @@ def group(x, y, kind, body, lvt, devices, row_width):
         if row_width > TALL:
             strips.append(x)
             x += 1.1
-        x, device_pins = mosfet(x, y, MOS[size] if isinstance(size, str) else size, drain, gate, source)
+        x, device_pins = mosfet(x, y, MOS[size] if isinstance(size, str) else size, drain, gate, source, name)
         pins += device_pins
         x += 0.4
     end = x - 0.4
@@ -198,7 +202,9 @@ def via_grid(x, y, width, length):
 
 
 def half(size):
-    width, length, fingers = MOS[size]
+    width, length, fingers = MOS[size] if isinstance(size, str) else size
+    if fingers % 2:
+        raise ValueError(f"{size} has an odd finger count and cannot be halved")
     return (width / 2, length, fingers // 2)
 
 
@@ -241,13 +247,32 @@ quad_top = [("inp_a", half("input"), "amp_foldn", "sumb", "amp_tail"),
 quad_bottom = [("inn_b", half("input"), "amp_foldp", "suma", "amp_tail"),
                ("inp_b", half("input"), "amp_foldn", "sumb", "amp_tail")]
 
+
+
+# Owner of a drawn part: sinkp_bias_1 and sinkp_bias_2 are halves of sinkp_bias
+def owner(name):
+    return name.rsplit("_", 1)[0]
+
+
+# Mirror the halves of each pair about the middle of the run, outer pair first
+# Sizes then read the same from both ends, so every pair's two sides share one centroid.
+def common_centroid(*pairs):
+    left, right = [], []
+    for first, second in pairs:
+        halves = []
+        for name, size, drain, gate, source in (first, second):
+            halves.append([(f"{name}_{index}", half(size), drain, gate, source) for index in (1, 2)])
+        left += [halves[0][0], halves[1][0]]
+        right = [halves[1][1], halves[0][1]] + right
+    return left + right
+
+
 pmos_vdd = [
     ("tail_a", half("tail"), "amp_tail", "vbp", "vdd"),
+    *common_centroid(
+        (("topp", "source", "amp_topp", "vbp", "vdd"), ("topn", "source", "amp_topn", "vbp", "vdd")),
+        (("pcasp", "pcas", "outp", "vbpc", "amp_topp"), ("pcasn", "pcas", "outn", "vbpc", "amp_topn"))),
     ("tail_b", half("tail"), "amp_tail", "vbp", "vdd"),
-    ("topp", "source", "amp_topp", "vbp", "vdd"),
-    ("pcasp", "pcas", "outp", "vbpc", "amp_topp"),
-    ("pcasn", "pcas", "outn", "vbpc", "amp_topn"),
-    ("topn", "source", "amp_topn", "vbp", "vdd"),
     ("resetp", "reset_p", "rstb", "rst", "vdd"),
 ]
 
@@ -270,14 +295,41 @@ for name, _, _, clk, _ in SWITCHES:
 
 pmos_bleed = [("bleed", "bleed", "hold", "outp", "outp")]
 
-nmos_main = [
-    ("sinkp_bias", "sink_bias", "amp_foldp", "vbn", "vss"),
-    ("steerp", "sink_cmfb", "amp_foldp", "cmfb", "vss"),
-    ("ncasp", "ncas", "outp", "vbnc", "amp_foldp"),
-    ("ncasn", "ncas", "outn", "vbnc", "amp_foldn"),
-    ("steern", "sink_cmfb", "amp_foldn", "cmfb", "vss"),
-    ("sinkn_bias", "sink_bias", "amp_foldn", "vbn", "vss"),
+nmos_main = common_centroid(
+    (("sinkp_bias", "sink_bias", "amp_foldp", "vbn", "vss"), ("sinkn_bias", "sink_bias", "amp_foldn", "vbn", "vss")),
+    (("steerp", "sink_cmfb", "amp_foldp", "cmfb", "vss"), ("steern", "sink_cmfb", "amp_foldn", "cmfb", "vss")),
+    (("ncasp", "ncas", "outp", "vbnc", "amp_foldp"), ("ncasn", "ncas", "outn", "vbnc", "amp_foldn")))
+
+# Matched groups of the amplifier: name, the two devices and their pattern
+MATCHED = [
+    ("input pair", "inp", "inn", "cross-coupled quad over two rows"),
+    ("sinks", "sinkp_bias", "sinkn_bias", "ABBA, outermost in the NMOS row"),
+    ("steered sinks", "steerp", "steern", "ABBA, inside the sinks"),
+    ("NMOS cascodes", "ncasp", "ncasn", "ABBA, innermost in the NMOS row"),
+    ("PMOS sources", "topp", "topn", "ABBA, inside the tail halves"),
+    ("PMOS cascodes", "pcasp", "pcasn", "ABBA, innermost in the PMOS row"),
 ]
+
+
+# Area-weighted centroid of a device's drawn channels
+def centroid(boxes, device):
+    area = x = y = 0.0
+    for name, (x0, y0, x1, y1) in boxes:
+        if owner(name) != device:
+            continue
+        size = (x1 - x0) * (y1 - y0)
+        area += size
+        x += size * (x0 + x1) / 2
+        y += size * (y0 + y1) / 2
+    if area == 0:
+        raise ValueError(f"no drawn gate belongs to {device}")
+    return x / area, y / area
+
+
+# Distance between the two sides' centroids, in um
+def centroid_offset(boxes, first, second):
+    (x0, y0), (x1, y1) = centroid(boxes, first), centroid(boxes, second)
+    return ((x1 - x0) ** 2 + (y1 - y0) ** 2) ** 0.5
 
 # Switches on the summing nodes and DAC plates, in the row under the array
 nmos_switch = [
@@ -441,6 +493,12 @@ for row in ROWS:
     channel_orders.append(channel_order(row_pins, extra))
     y = base + channel_height(channel_orders[-1]) + 1.5
 
+# Report the matched groups from the drawn fingers
+offsets = {}
+for group_name, first, second, pattern in MATCHED:
+    offsets[group_name] = centroid_offset(gates, first, second)
+    print(f"{group_name}: {first} and {second}, {pattern}, centroids {offsets[group_name]:.3f} um apart")
+
 # Draw the capacitor array
 unit_width, unit_length = MIM["unit"]
 plate_width = unit_width + 1.0
@@ -458,13 +516,39 @@ for (column, row), letter in plan.items():
     requests[column + bottom_side].append(("met3", 1 - bottom_side, row, bottom, (column, row)))
 
 
+# Grounded met4 trunk between a return capacitor's trunk and a DAC plate's
+# The DAC plates swing every cycle and each return capacitor hands its coupled charge
+# to one summing node, so neither return capacitor may run beside a DAC plate.
+SHIELDED = {"returna", "returnb"}
+DAC_PLATES = {"dac1p", "dac1n", "dac2p", "dac2n"}
+
+
+def shielded(items):
+    out = []
+    for item in items:
+        if out and {out[-1][3], item[3]} & SHIELDED and {out[-1][3], item[3]} & DAC_PLATES:
+            shorter = min(out[-1], item, key=lambda entry: trunk_top(entry[0], entry[2]))
+            out.append(("met4", item[1], shorter[2], "vss", ("shield", shorter[0])))
+        out.append(item)
+    return out
+
+
+# Height of a unit's tab in the gap, by metal and row, above the row's base
+def tab_height(metal):
+    return 3.0 if metal == "met3" else unit_length - 2.0
+
+
+def trunk_top(metal, row):
+    return row * (unit_length + 2.0) + tab_height(metal) + 0.3
+
+
 # Slot positions of each side of a gap, lowest row nearest its unit
 # A slot is left empty between the trunks of partner nets, which would otherwise
 # run side by side for up to four unit rows.
 def gap_slots(items):
     sides = []
     for side in (0, 1):
-        chosen = sorted((item for item in items if item[1] == side), key=lambda item: item[2])
+        chosen = shielded(sorted((item for item in items if item[1] == side), key=lambda item: item[2]))
         placed, position = [], 0
         for index, item in enumerate(chosen):
             if index and PARTNER.get(chosen[index - 1][3]) == item[3]:
@@ -489,6 +573,7 @@ row_y = {row: array_bottom + 2.0 + (row + 1) * (unit_length + 2.0) for row in ra
 
 # Place the slots of each gap from its two sides, lowest row nearest its unit
 array_trunks = []
+shield_slots = set()
 for gap, items in requests.items():
     left_edge = column_x[gap - 1] + plate_width
     right_edge = column_x[gap]
@@ -496,7 +581,13 @@ for gap, items in requests.items():
         for index, (metal, _, row, net, unit) in placed:
             slot = left_edge + 1.2 + index * SLOT if side == 0 else right_edge - 1.2 - index * SLOT
             base = row_y[row]
-            tab = base + 3.0 if metal == "met3" else base + unit_length - 2.0
+            if unit[0] == "shield":
+                rect("met4", slot - 0.2, array_bottom, slot + 0.2, base + tab_height(unit[1]) + 0.3)
+                square("via3", slot, array_bottom + 0.2, 0.2)
+                array_trunks.append((slot, net))
+                shield_slots.add(slot)
+                continue
+            tab = base + tab_height(metal)
             unit_x = column_x[unit[0]]
             trim = inset(plan[unit])
             if side == 0:
@@ -541,7 +632,7 @@ for column in range(-1, 8):
     square("via2", unit_x + 3.0, bar, 0.2)
 rect("met2", ring_left + 2.0, bar - 0.3, ring_right, bar + 0.3)
 for slot, net in array_trunks:
-    if net == "vss":
+    if net == "vss" and slot not in shield_slots:
         square("via2", slot, bar, 0.2)
 
 # Allocate trunks of nets that span channels
