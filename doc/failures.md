@@ -41,7 +41,7 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - A first bleed of pfet_01v8 W=0.42 L=4 with its body on vdd leaked about 1 pA, no more than the junctions, and the operating point put the outputs at 0.05 V. The bleed is now a low-threshold device with its well on its source, which leaks 1 pA to 3 nA over the corners.
 - The DAC gain was 2.12 % of reading above the input gain (-0.64 % of full scale at +0.3 FS, tt), from about 26 fF of switch junctions and wiring on each DAC plate. Halving the precharge and steering switches cut it to 1.66 %, and a DAC unit of W=L=17.38 (Cs/4 less half the plate stray) brought it to -0.03 % in a scratch run at tt. The whole modulator then gave -0.003 % of full scale at tt. The extracted strays have not replaced the estimate yet.
 - On the extracted integrator1 the whole modulator gave -0.65 % of full scale at tt (-0.53 % to -0.78 % over the corners) in precise mode and +0.96 % in fast mode, against -0.003 % on the schematic (CI run of commit 0f77e08). Magic's extraction puts about 34 fF between the plates of each DAC unit and 67 fF to 75 fF on each DAC plate, against the 21 fF plate estimate for which the DAC unit was sized, so the DAC gain is again above the input gain. The rows are met, but the DAC unit must be resized from the extracted strays and the input capacitors' own 113 fF of plate-to-plate fringe taken into the ratio. The DAC units are now W=L=17.14, sized for the extracted plate strays (Cs/4 less 2.6 % of the DAC charge at tt). On the extracted core the whole modulator then gave -0.013 %, +0.126 %, -0.177 % and +0.134 % of full scale in precise mode at tt, ss, ff and ss_cold and +0.105 % in fast mode at tt (CI run of commit 56770ae).
-- The extracted integrator1 first settled in 133.0 ns at ss and 143.1 ns at ss_cold, with 477 fF on suma and 521 fF on outp. The summing-node and output trunks were separated and the array nets collected under the array, and OTA1's tail went to 16 units with 6-unit output branches. The extracted settling was then 98.3 ns at ss and 98.2 ns at ss_cold (CI run of commit 0f77e08). With 6-unit branches the fast-mode gain at ss transistors with low resistors and capacitors, 100 C and 1.62 V fell below 54 dB, so the output branches went back to 5 units (63.95 / 53.83 dB there on the layout worker's copy before the DAC resize, 64.32 / 54.69 dB in the crossing sweep of commit e31828c). The extracted settling is now 98.5 ns at ss and 100.9 ns at ss_cold (CI run of commit 56770ae).
+- The extracted integrator1 first settled in 133.0 ns at ss and 143.1 ns at ss_cold, with 477 fF on suma and 521 fF on outp. The summing-node and output trunks were separated and the array nets collected under the array, and OTA1's tail went to 16 units with 6-unit output branches. The extracted settling was then 98.3 ns at ss and 98.2 ns at ss_cold (CI run of commit 0f77e08). With 6-unit branches the fast-mode gain at ss transistors with low resistors and capacitors, 100 C and 1.62 V fell below 54 dB, so the output branches went back to 5 units (63.95 / 53.83 dB there on a scratch copy of the layout before the DAC resize, 64.32 / 54.69 dB in the crossing sweep of commit e31828c). The extracted settling is now 98.5 ns at ss and 100.9 ns at ss_cold (CI run of commit 56770ae).
 - Separating the summing-node tracks from each other left the sumb straps running longer beside the DAC straps, so dac1p and dac2n coupled 0.54 fF and 0.57 fF more to one summing node. Every summing-node strap now rises to the higher of the two summing tracks, which balances them within 0.22 fF.
 - Down trunks at 1 um pitch coupled returna to sumb with 7.8 fF. Other nets now keep 3 um from the summing, output and DAC nets, and partner trunks 4 um from each other.
 - MIM units placed inside a transistor row had their pins above the first channel track, which left met1 slivers that failed DRC. The units were moved 3 um lower.
@@ -59,6 +59,8 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - The CMFB took more than 20 cycles to recover after reset with 50 fF switched capacitors against 200 fF sense capacitors. The switched capacitors are now 100 fF, and the block benches wait 24 cycles after reset before they measure.
 - Trapezoidal integration put about 10 uA of false current through open bootstrapped switches. The benches use Gear integration.
 - The first settling deck stepped one cycle late, because the first cycle after the release already integrates. The input is now set before phase 1 of that cycle.
+- The return capacitors' trunks ran beside DAC plate trunks in the array gaps, returna beside dac1p (4.7 fF) and returnb beside dac2p (7.9 fF). Those plates swing in opposite directions, so the two couplings added rather than cancelled, about 0.5 % of full scale by a static charge estimate. A grounded met4 trunk now separates any return trunk from a DAC plate trunk (0.7 fF and 0.6 fF left at unit level, mirrored between the sides), and with the interleaved OTA1 in place the shield moved the offset without mismatch at tt from +0.135 % to -0.016 % of full scale (offset deck run by hand with mismatch off, extracted integrator1). A unit test fails on an unshielded return trunk.
+- The sinks, steered sinks and PMOS sources of OTA1 were drawn as one block a side, with centres 65 um, 31 um and 39 um apart. Each matched pair is now split into halves placed mirror-image in its row (ABBA), and the steered sinks (nf=6) and sources (nf=10) take fingers of half width to allow it. The layout script prints each group's centroid offset, 0.55 um for the input quad and zero for the others, and a unit test fails above 1 um.
 
 ## Bias
 
@@ -86,7 +88,8 @@ These entries come from single `signoff sim` runs of the model bench on the extr
 - A zero-input record of the ideal model without noise settles into an idle pattern whose tones all fall outside the band, so the dynamic-range measure found no in-band noise and refused. The stand-in parameters `model/budget.json` add the plan's noise budget. Real block runs always carry noise.
 - Icarus 13 writes a task's output argument `array[i]` to the wrong element, so the model reads its error curves through a local variable.
 - Under the planted fault the block runs refused at ss and ss_cold, because the fast-mode step was 6.5e-4 and 7.6e-4 of its size from its final value at the end of phase 2, beyond the 3e-4 that the fit accepted. Three iterations of the final-value correction had left tau 5 % low at 7e-4, and a step 2e-3 short gave a self-consistent fit with tau 20 % low. The fit now iterates to convergence, accepts up to 1e-3, and refuses a tail whose middle point lies more than 0.15 tau from the fitted exponential. Unit tests cover 7e-4 (accepted, tau within 3 %) and 2e-3 (refused). Every clean run's tau was unchanged.
-- Loop 2's DAC gain is 4.3 % to 5.0 % above its input gain at every corner, and loop 1's is 0.56 % to 0.65 % below its input gain at ss and ss_cold. Cd2 was drawn as Cs2/4 with no allowance for its plate strays. The model carries both, and its SNDR includes the leak of loop 1's error that the mismatch causes. Open, listed as `dac_ratio`.
+- Loop 2's DAC gain was 4.3 % to 5.6 % above its input gain at every corner, because Cd2 was Cs2/4 with no allowance for its plate strays. Its estimated wiring (8 fF a plate) gave 3.2 % of that at tt and the switch junctions and charge injection the rest, measured by a dac_ratio run at tt with the wire loads removed (1.76 %). The wiring does not follow the kit's MIM corner (the unit's capacitance moves by -13 % at ff and +13 % at ss), so sizing Cd2 for the strays at tt alone would have left -0.7 % to +0.7 % at the corners. Every capacitor of integrator2 was doubled (0.25 pF units), which halves the strays' share, OTA2 was doubled with it, and the DAC unit was drawn 2.5 % smaller (W=L=10.89 um). The dac_ratio bench now gives -0.34 % to +0.29 % for loop 2 at the four corners. Doubling the capacitors alone left loop 2's fast-mode step unsettled at the end of phase 2 (tau about 17 ns at tt), which the doubled OTA2 brings back to 8.8 ns. The model gives sndr_precise 79.7 dB and THD -91.8 dB at tt (from 77.8 dB and -89.2 dB), and the whole-modulator runs at tt give 0.016 % and 0.105 % of full scale and 1.33 mW in fast mode.
+- Loop 1's DAC gain moves with the corner by the same mechanism: the effective plate stray is about 3.8 % of a DAC unit, so the ratio spans about 1.0 % between ff and ss, more than the +-0.5 % row allows even when centred.
 - At ff the comparator ramp of the block runs gives erratic decisions between -6 mV and +10 mV (for example -1 at +0.25 mV to +3.75 mV and at +7.75 mV on the rising ramp), which the ramp reader takes as an offset of 3 mV and a hysteresis of -15.5 mV. tt, ss and ss_cold show a clean trip. The cause has not been found, and the whole-modulator run at ff meets its DC row. Open, listed as `comparator_memory`.
 - The .noise estimate of loop 1's input-referred noise is -86.3 dBFS to -87.6 dBFS in band, 5 dB above the plan's budget for all circuit noise together: OTA flicker noise gives about -90 dBFS and the sampled thermal noise of the OTA and switches about -91 dBFS, against -96 dBFS each in the plan, while kT/C is about -97 dBFS as planned. sndr_precise is met with 0.56 dB to spare at its worst sample. Open, listed as `noise_budget`.
 
