@@ -23,24 +23,54 @@ MARGIN = 1e-9
 STRETCH = 600e-9
 FINAL_SPAN = 50e-9
 LEAST_STEP = 0.45
+WIDTH_SPREAD = 1e-9
 
 
 def phases2(columns, vdd):
-    """Start and end of every phase 2 that begins after the reset is released."""
+    """Start and end of every phase 2 that begins after the reset is released.
+
+    Edges must alternate, so a phase 2 that never falls, or falls without rising, is refused.
+    """
     time, p2 = columns["p2"]
     starts = crossings(time, p2, vdd / 2, rising=True)
     ends = crossings(time, p2, vdd / 2, rising=False)
     release = crossings(*columns["rst"], vdd / 2, rising=False)
     if release.size == 0:
         raise ValueError("the reset is never released")
+    starts = starts[starts > release[-1]]
+    ends = ends[ends > (starts[0] if starts.size else release[-1])]
     pairs = []
-    for start in starts[starts > release[-1]]:
+    for index, start in enumerate(starts):
         later = ends[ends > start]
-        if later.size:
+        following = starts[index + 1] if index + 1 < starts.size else numpy.inf
+        if later.size and later[0] < following:
             pairs.append((start, later[0]))
+        elif following < numpy.inf:
+            raise ValueError(f"p2 rises at {1e9 * start:.1f} ns and again at {1e9 * following:.1f} ns without falling")
+    if ends.size > len(pairs):
+        raise ValueError(f"p2 falls {ends.size} times after the reset but rises only {len(pairs)} times")
     if not pairs:
         raise ValueError("no complete phase 2 after the reset")
     return pairs
+
+
+def normal_width(pairs, step):
+    """Width of the narrowest phase 2 other than the stretched step phase.
+
+    Every phase 2 up to the step must start one period after the last, and every normal one must be as wide as
+    the others, so a missing or extra clock edge is refused rather than read as a width.
+    """
+    starts = numpy.array([start for start, _ in pairs if start <= step[0]])
+    if starts.size > 2:
+        spacing = numpy.diff(starts)
+        if spacing.max() - spacing.min() > WIDTH_SPREAD:
+            raise ValueError(f"phase 2 starts {1e9 * spacing.min():.1f} ns to {1e9 * spacing.max():.1f} ns apart")
+    widths = numpy.array([end - start for start, end in pairs if (start, end) != step])
+    if widths.size == 0:
+        raise ValueError("no phase 2 of normal width after the reset")
+    if widths.max() - widths.min() > WIDTH_SPREAD:
+        raise ValueError(f"normal phase 2 widths spread from {1e9 * widths.min():.1f} ns to {1e9 * widths.max():.1f} ns")
+    return float(widths.min())
 
 
 def settle_time(time, output, start, end, tolerance=TOLERANCE):
@@ -77,19 +107,23 @@ def settle_time(time, output, start, end, tolerance=TOLERANCE):
 
 
 def step_settling_ns(path):
+    """Settling time of the stretched step and the width of a normal phase 2, both in ns."""
     columns = dict(zip(SIGNALS, read_wrdata(path, len(SIGNALS))))
     vdd = float(numpy.median(columns["vdd"][1]))
     time = columns["outp"][0]
     outp, outn = columns["outp"][1], numpy.interp(time, *columns["outn"])
     output = outp - outn
     pairs = phases2(columns, vdd)
-    start, end = max(pairs, key=lambda pair: pair[1] - pair[0])
+    step = max(pairs, key=lambda pair: pair[1] - pair[0])
+    start, end = step
+    width = normal_width(pairs, step)
 
     # judge the levels that the outputs settle to, not the kick at the start of a phase
     settled = numpy.array([instant for first, last in pairs for instant in (first - MARGIN, last - MARGIN)])
     rail_guard({"outp": numpy.interp(settled, time, outp), "outn": numpy.interp(settled, time, outn)}, vdd)
-    print(f"step phase from {1e9 * start:.1f} ns, {1e9 * (end - start):.0f} ns long", file=sys.stderr)
-    return 1e9 * settle_time(time, output, start, end)
+    print(f"step phase from {1e9 * start:.1f} ns, {1e9 * (end - start):.0f} ns long; "
+          f"normal phase 2 {1e9 * width:.2f} ns wide", file=sys.stderr)
+    return 1e9 * settle_time(time, output, start, end), 1e9 * width
 
 
 def switch_resistances(path):
@@ -119,13 +153,15 @@ def main(argv=None):
     folder = Path(parser.parse_args(argv).folder)
     try:
         print(f"reading {folder / 'settling.dat'}", file=sys.stderr)
-        settle = step_settling_ns(folder / "settling.dat")
+        settle, width = step_settling_ns(folder / "settling.dat")
         print(f"reading {folder / 'switches.dat'}", file=sys.stderr)
         resistances = switch_resistances(folder / "switches.dat")
     except (ValueError, RailError) as error:
         print(f"settling_post: {error}", file=sys.stderr)
         return 1
     emit("settle_ns", settle)
+    emit("p2_width_ns", width)
+    emit("slack_ns", width - settle)
     for name in SWITCHES:
         emit(f"ron_{name}_ohm", resistances[name])
     return 0

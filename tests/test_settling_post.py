@@ -14,19 +14,27 @@ PERIOD = 244e-9
 STEP = 0.05e-9
 
 
-def write_steps(path, steps, vdd=1.8, common=0.9, hold=2, stretch=1e-6, stretched=None):
+def write_steps(path, steps, vdd=1.8, common=0.9, hold=2, stretch=1e-6, stretched=None, width=PERIOD / 2 - 1e-9,
+                stuck=None, skipped=None):
     """Write settling.dat: reset, then one exponential step (start, end, tau) in phase 2 of each cycle.
 
-    Phase 2 of the step numbered stretched (the last one unless given) lasts stretch instead of half a period.
+    Phase 2 of the step numbered stretched (the last one unless given) lasts stretch, the others width.
+    p2 of the step numbered stuck stays high into the next cycle, and that of skipped never rises.
     """
     stretched = len(steps) - 1 if stretched is None else stretched
     lengths = [PERIOD] * (hold + len(steps) + 1)
     lengths[hold + stretched] = PERIOD / 2 + stretch + 1e-9
     edges = numpy.concatenate([[0.0], numpy.cumsum(lengths)])
     time = numpy.arange(0, edges[-1], STEP)
+    time = time[time < edges[-1]]
     cycle = numpy.searchsorted(edges, time, side="right") - 1
     begin = edges[cycle] + PERIOD / 2
-    p2 = numpy.where((time > begin) & (time < edges[cycle + 1] - 1e-9), vdd, 0.0)
+    finish = numpy.where(cycle == hold + stretched, edges[cycle + 1] - 1e-9, begin + width)
+    p2 = numpy.where((time > begin) & (time < finish), vdd, 0.0)
+    if stuck is not None:
+        p2[((cycle == hold + stuck) & (time > begin)) | ((cycle == hold + stuck + 1) & (time < finish))] = vdd
+    if skipped is not None:
+        p2[cycle == hold + skipped] = 0.0
     rst = numpy.where(time < (hold - 0.25) * PERIOD, vdd, 0.0)
     output = numpy.zeros_like(time)
     level = 0.0
@@ -75,6 +83,8 @@ def test_exponential_step(tmp_path, capsys):
     assert settling_post.main([str(tmp_path)]) == 0
     found = figures(capsys)
     assert found["settle_ns"] == pytest.approx(expected_ns(-0.45, 0.45, 8e-9), abs=0.5)
+    assert found["p2_width_ns"] == pytest.approx(1e9 * PERIOD / 2 - 1, abs=0.1)
+    assert found["slack_ns"] == pytest.approx(1e9 * PERIOD / 2 - 1 - expected_ns(-0.45, 0.45, 8e-9), abs=0.5)
     for name, value in RESISTANCES.items():
         assert found[f"ron_{name}_ohm"] == pytest.approx(value, rel=1e-3)
 
@@ -95,9 +105,48 @@ def test_settling_after_the_phase_fails(tmp_path, capsys):
     write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 20e-9)])
     write_switches(tmp_path / "switches.dat", RESISTANCES)
     assert settling_post.main([str(tmp_path)]) == 0
-    settle = figures(capsys)["settle_ns"]
-    assert settle == pytest.approx(expected_ns(-0.45, 0.45, 20e-9), abs=1.0)
-    assert settle > 122.07
+    found = figures(capsys)
+    assert found["settle_ns"] == pytest.approx(expected_ns(-0.45, 0.45, 20e-9), abs=1.0)
+    assert found["settle_ns"] > 122.07
+    assert found["slack_ns"] < 0
+
+
+@pytest.mark.parametrize("width", [110e-9, 55e-9])
+def test_slack_follows_the_width(tmp_path, capsys, width):
+    print(f"phase 2 {1e9 * width:.0f} ns wide around a step that settles in about 60 ns")
+    steps = [(0.45, -0.45, 6.5e-9), (-0.45, 0.45, 6.5e-9), (0.45, -0.45, 6.5e-9)]
+    write_steps(tmp_path / "settling.dat", steps, width=width)
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["p2_width_ns"] == pytest.approx(1e9 * width, abs=0.1)
+    assert found["slack_ns"] == pytest.approx(1e9 * width - expected_ns(0.45, -0.45, 6.5e-9), abs=0.5)
+
+
+def test_phase_that_never_falls_fails(tmp_path, capsys):
+    print("p2 of a normal cycle held high into the next cycle")
+    steps = [(0.45, -0.45, 4e-9), (-0.45, 0.45, 4e-9), (0.45, -0.45, 8e-9)]
+    write_steps(tmp_path / "settling.dat", steps, stuck=0)
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 1
+    assert figures(capsys) == {}
+
+
+def test_missing_phase_fails(tmp_path, capsys):
+    print("p2 of a normal cycle never rises")
+    steps = [(0.45, -0.45, 4e-9), (-0.45, 0.45, 4e-9), (0.45, -0.45, 4e-9), (-0.45, 0.45, 8e-9)]
+    write_steps(tmp_path / "settling.dat", steps, skipped=1)
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 1
+    assert figures(capsys) == {}
+
+
+def test_no_normal_phase_fails(tmp_path, capsys):
+    print("p2 rises only in the stretched cycle")
+    write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 8e-9)], width=0.0)
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 1
+    assert figures(capsys) == {}
 
 
 def test_unsettled_step_is_refused(tmp_path, capsys):
