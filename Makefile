@@ -50,7 +50,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # Shortest bench of each block at the crossing corners, outside CI
-CROSSING_CORNERS := slow_cold,fast_hot,slow_low_rc,fast_high_rc
+CROSSING_CORNERS := slow_cold,fast_hot,slow_low_rc,fast_high_rc,fast_hot_high_rc
 CROSSING_BENCHES := gain loop settling startup offset clockgen_timing comparator_timing bootswitch_check
 crossings: extracted
 	@mkdir -p build
