@@ -6,17 +6,20 @@
 XIP speedb speed vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XIN speedb speed vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
-* Beta-multiplier core, 2.5 uA a branch at tt, K = 4
-XMP1 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long for mirror accuracy at 1.62 V
-XMP2A vng vpg ps vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ K = 4, one of four
-XMP2B vng vpg ps vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ K = 4, two of four
-XMP2C vng vpg ps vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ K = 4, three of four
-XMP2D vng vpg ps vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ K = 4, four of four
+* Beta-multiplier core, 2.7 uA a branch at tt, K = 4
+* The PMOS core and its copies are wide enough to run in weak inversion, so the current
+* follows UT/R rather than 1/(mu R^2). The input pairs sit near weak inversion too, so
+* their gm then holds at fast MOS with high resistors, hot, where fast-mode settling is slowest.
+XMP1 vpg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ long for mirror accuracy at 1.62 V
+XMP2A vng vpg ps vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ K = 4, one of four
+XMP2B vng vpg ps vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ K = 4, two of four
+XMP2C vng vpg ps vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ K = 4, three of four
+XMP2D vng vpg ps vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ K = 4, four of four
 XMNA vpg vng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
 XMNB vng vng vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror
-XRS1 vdd rs1 vss sky130_fd_pr__res_high_po_0p35 l=10.54 $ 34 kOhm in all, sets 2.5 uA at tt
-XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p35 l=10.54
-XRS3 rs2 ps vss sky130_fd_pr__res_high_po_0p35 l=10.54
+XRS1 vdd rs1 vss sky130_fd_pr__res_high_po_0p35 l=6.85 $ 22 kOhm in all, sets 2.7 uA at tt
+XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p35 l=6.85
+XRS3 rs2 ps vss sky130_fd_pr__res_high_po_0p35 l=6.85
 
 * Start-up leg
 * The core also rests with no current at all, so XST pulls vpg low until the
@@ -27,10 +30,10 @@ XSD start vng vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 XST vpg start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start kick
 
 * vbn leg, one slice in precise mode and four in fast mode
-XPN0 vbn vpg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ core copy, 2.5 uA
-XPN1 sn1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ core copy, fast only
-XPN2 sn2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ core copy, fast only
-XPN3 sn3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ core copy, fast only
+XPN0 vbn vpg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ core copy, 2.7 uA
+XPN1 sn1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ core copy, fast only
+XPN2 sn2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ core copy, fast only
+XPN3 sn3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ core copy, fast only
 XSN1 vbn speedb sn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, mV drop
 XSN2 vbn speedb sn2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, mV drop
 XSN3 vbn speedb sn3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, mV drop
@@ -51,11 +54,11 @@ XCP vdd vbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF to vdd
 * The resistor carries four half slices in both modes. The replica takes one
 * in precise mode and all four in fast mode, so it runs at a quarter of the
 * unit density and its source sits 0.3 V up, where the unit sink's drain must be.
-XPH1 ph vpg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half slice, two in series
-XPH2 vbnc vpg ph vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half slice, two in series
-XPF steern vpg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ core copy
-XPG1 pg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half slice, two in series
-XPG2 steern vpg pg vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half slice, two in series
+XPH1 ph vpg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ half slice, two in series
+XPH2 vbnc vpg ph vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ half slice, two in series
+XPF steern vpg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ core copy
+XPG1 pg vpg vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ half slice, two in series
+XPG2 steern vpg pg vdd sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ half slice, two in series
 XSNF vbnc speedb steern vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steer, fast
 XSNP nx speed steern vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ steer, precise
 XDNC vbnc vbnc nx vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ quarter cascode, widened for narrow-width Vt
