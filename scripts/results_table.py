@@ -38,6 +38,7 @@ def holds_core(bench):
 # Sources of the figures that no deck of their own makes
 SOURCES = {
     "model": "model, block runs on extracted integrator1",
+    "dac_ratio": "block runs on extracted integrator1",
     "modulator_precise.difference_pct_fs": "model against extracted integrator1",
     "decimator": "RTL",
     "reset": "RTL",
