@@ -1,5 +1,6 @@
 """integrator1 layout"""
 
+import math
 import sys
 
 import klayout.db as db
@@ -47,7 +48,7 @@ MOS = {
 # MIM sizes, W and L
 MIM = {
     "unit": (17.53, 17.53),
-    "dac": (17.14, 17.14),
+    "dac": (17.265, 17.265),
     "boost": (10, 10),
     "sense": (9.85, 9.85),
     "switched": (6.92, 6.92),
@@ -105,10 +106,15 @@ def mosfet(x, y, size, drain, gate, source, name=""):
     pitch = length + 0.4
     left = x + 1.0
     right = left + fingers * pitch + 0.4
+    centers = [left + 0.2 + column * pitch for column in range(fingers + 1)]
+    # A DAC plate's drain is cut to the least length round its contact, because its
+    # junction carries DAC charge that does not follow the MIM corner.
+    if fingers == 1 and drain in DAC_PLATES:
+        right = left + 0.4 + length + 0.285
+        centers[1] = right - 0.145
     rect("diff", left, y, right, y + finger)
     pins = []
-    for column in range(fingers + 1):
-        center = left + 0.2 + column * pitch
+    for column, center in enumerate(centers):
         low, high = contacts("licon", center, y + 0.04, y + finger - 0.04, 0.17, 0.5)
         contacts("mcon", center, y + 0.04, y + finger - 0.04, 0.17, 0.5)
         rect("li", center - 0.115, low - 0.08, center + 0.115, high + 0.08)
@@ -369,6 +375,7 @@ nmos_switch += [
     ("cleara", "clear", "suma", "rst", "vcmi"),
     ("clearb", "clear", "sumb", "rst", "vcmi"),
 ]
+# Each vrefp switch has a well of its own, which keeps the other's gate strap from its plate
 pmos_switch = [
     ("refp1", "refp", "dac1p", "p1b", "vrefp"),
     ("refp2", "refp", "dac2n", "p1b", "vrefp"),
@@ -392,7 +399,7 @@ ROWS = [
     + [("p", f"{name}_top", False, bootswitch_top(name)) for name, *_ in SWITCHES]
     + [("n", "vss", False, nmos_small)],
     [("p", "amp_tail", True, quad_top), ("p", "vdd", False, pmos_vdd), ("mim", None, False, cmfb_mims)],
-    [("n", "vss", False, nmos_switch), ("p", "vdd", False, pmos_switch)],
+    [("n", "vss", False, nmos_switch)] + [("p", "vdd", False, [device]) for device in pmos_switch],
 ]
 
 # Array of MIM units: columns left to right, rows bottom to top, plate and bottom nets
@@ -437,9 +444,15 @@ PARTNER = {"suma": "sumb", "sumb": "suma", "outp": "outn", "outn": "outp", "topa
 # Each summing node sits beside its own output, whose coupling only adds to Ci, and two
 # empty tracks keep the a side from the b side. The DAC plates take the highest tracks,
 # far from both summing nodes, so that they couple to them alike.
+# The plates precharged to vrefp swing about 0.95 V onto a summing node and those at vrefn
+# hardly move, so every stray on the vrefp pair counts. That pair shares the top two tracks,
+# because both plates go to the same summing node. Two empty tracks and vss keep it from
+# the vrefn pair, whose coupling across the DAC counts twice, and vrefn keeps that pair
+# from the clocks.
 FIRST = ["suma", "outp", "topa"]
 SECOND = ["topb", "outn", "sumb"]
-LAST = ["dac1p", "dac1n", "dac2p", "dac2n"]
+LAST = ["vrefn", "dac1n", "dac2p", "vss", None, None, "dac1p", "dac2n"]
+DAC_PLATES = {"dac1p", "dac1n", "dac2p", "dac2n"}
 
 
 def channel_order(pins, extra=()):
@@ -450,7 +463,7 @@ def channel_order(pins, extra=()):
     nets += [net for net in extra if net not in nets]
     first = [net for net in FIRST if net in nets]
     second = [net for net in SECOND if net in nets]
-    last = [net for net in LAST if net in nets]
+    last = [net for net in LAST if net is None or net in nets] if DAC_PLATES & set(nets) else []
     middle = [net for net in nets if net not in first + second + last]
     blanks = [None, None] if first and second else []
     return first + blanks + second + middle + last
@@ -504,54 +517,92 @@ unit_width, unit_length = MIM["unit"]
 plate_width = unit_width + 1.0
 
 
-# Inset of a unit's top plate inside its pad, nonzero for the smaller DAC units
-def inset(letter):
-    return (unit_width - MIM["dac"][0]) / 2 if letter in ("1", "2") else 0.0
+GRID = 0.005
+DAC_MARGIN = 0.15
 
+
+# Top plate of a unit as left, low, right, high, from the unit's corner
+# The smaller DAC plate is centred to the 5 nm grid.
+def plate_box(letter, x, y):
+    width, length = MIM["dac"] if letter in ("1", "2") else MIM["unit"]
+    left = x + 0.5 + math.floor((unit_width - width) / 2 / GRID + 1e-6) * GRID
+    low = y + 0.5 + math.floor((unit_length - length) / 2 / GRID + 1e-6) * GRID
+    return left, low, left + width, low + length
+
+
+# Bottom plate pad of a unit
+# A DAC unit's pad keeps a narrow margin round its plate, which cuts the fringe across
+# the unit and the pad's coupling to the substrate and to its neighbours.
+def pad_box(letter, x, y):
+    if letter not in ("1", "2"):
+        return x, y, x + plate_width, y + unit_length + 1.0
+    left, low, right, high = plate_box(letter, x, y)
+    return left - DAC_MARGIN, low - DAC_MARGIN, right + DAC_MARGIN, high + DAC_MARGIN
+
+
+# A grounded bottom plate is tied to the dummy beside it instead of running a trunk
+# down its gap, and its slot is kept empty, so the gap keeps its width and the DAC
+# plate trunks lose a grounded neighbour.
 requests = {gap: [] for gap in range(8)}
 for (column, row), letter in plan.items():
     plate, bottom = UNITS[letter]
     top_side, bottom_side = plate_sides(column, letter)
     requests[column + top_side].append(("met4", 1 - top_side, row, plate, (column, row)))
-    requests[column + bottom_side].append(("met3", 1 - bottom_side, row, bottom, (column, row)))
+    if bottom == "vss":
+        requests[column + bottom_side].append(("met3", 1 - bottom_side, row, None, ("empty", column)))
+    else:
+        requests[column + bottom_side].append(("met3", 1 - bottom_side, row, bottom, (column, row)))
 
 
 # Grounded met4 trunk between a return capacitor's trunk and a DAC plate's
 # The DAC plates swing every cycle and each return capacitor hands its coupled charge
 # to one summing node, so neither return capacitor may run beside a DAC plate.
 SHIELDED = {"returna", "returnb"}
-DAC_PLATES = {"dac1p", "dac1n", "dac2p", "dac2n"}
 
 
 def shielded(items):
     out = []
     for item in items:
         if out and {out[-1][3], item[3]} & SHIELDED and {out[-1][3], item[3]} & DAC_PLATES:
-            shorter = min(out[-1], item, key=lambda entry: trunk_top(entry[0], entry[2]))
-            out.append(("met4", item[1], shorter[2], "vss", ("shield", shorter[0])))
+            shorter = min(out[-1], item, key=lambda entry: trunk_top(entry[0], entry[2], entry[3]))
+            out.append(("met4", item[1], shorter[2], "vss", ("shield", shorter[0], shorter[3])))
         out.append(item)
     return out
 
 
-# Height of a unit's tab in the gap, by metal and row, above the row's base
-def tab_height(metal):
-    return 3.0 if metal == "met3" else unit_length - 2.0
+# Height of a unit's tab in the gap above the row's base
+# DAC plates leave low on either metal to keep their trunks short.
+def tab_height(metal, net=None):
+    return 3.0 if metal == "met3" or net in DAC_PLATES else unit_length - 2.0
 
 
-def trunk_top(metal, row):
-    return row * (unit_length + 2.0) + tab_height(metal) + 0.3
+def trunk_top(metal, row, net=None):
+    return row * (unit_length + 2.0) + tab_height(metal, net) + 0.3
 
 
-# Slot positions of each side of a gap, lowest row nearest its unit
+# Order of a gap side's trunks, lowest row nearest its unit
+# A met4 DAC plate trunk goes outside the next row's met3 one, which its tab crosses on
+# another metal, so the grounded shield beside the pair meets the met3 trunk only.
+def side_order(items):
+    chosen = sorted(items, key=lambda item: item[2])
+    for index in range(len(chosen) - 1):
+        first, second = chosen[index], chosen[index + 1]
+        if (first[3] in DAC_PLATES and second[3] in DAC_PLATES and first[0] == "met4" and second[0] == "met3"
+                and second[2] == first[2] + 1):
+            chosen[index], chosen[index + 1] = second, first
+    return chosen
+
+
+# Slot positions of each side of a gap
 # A slot is left empty between the trunks of partner nets, which would otherwise
 # run side by side for up to four unit rows.
 def gap_slots(items):
     sides = []
     for side in (0, 1):
-        chosen = shielded(sorted((item for item in items if item[1] == side), key=lambda item: item[2]))
+        chosen = shielded(side_order([item for item in items if item[1] == side]))
         placed, position = [], 0
         for index, item in enumerate(chosen):
-            if index and PARTNER.get(chosen[index - 1][3]) == item[3]:
+            if index and item[3] is not None and PARTNER.get(chosen[index - 1][3]) == item[3]:
                 position += 1
             placed.append((position, item))
             position += 1
@@ -559,7 +610,8 @@ def gap_slots(items):
     if not sides[0] or not sides[1]:
         count = sum(len(placed) and placed[-1][0] + 1 for placed in sides)
         return sides, 2.4 + max(count - 1, 0) * SLOT
-    meet = PARTNER.get(sides[0][-1][1][3]) == sides[1][-1][1][3]
+    ends = [placed[-1][1][3] for placed in sides]
+    meet = None not in ends and PARTNER.get(ends[0]) == ends[1]
     return sides, 2.4 + (sides[0][-1][0] + sides[1][-1][0] + 1 + meet) * SLOT
 
 
@@ -573,7 +625,6 @@ row_y = {row: array_bottom + 2.0 + (row + 1) * (unit_length + 2.0) for row in ra
 
 # Place the slots of each gap from its two sides, lowest row nearest its unit
 array_trunks = []
-shield_slots = set()
 for gap, items in requests.items():
     left_edge = column_x[gap - 1] + plate_width
     right_edge = column_x[gap]
@@ -581,21 +632,20 @@ for gap, items in requests.items():
         for index, (metal, _, row, net, unit) in placed:
             slot = left_edge + 1.2 + index * SLOT if side == 0 else right_edge - 1.2 - index * SLOT
             base = row_y[row]
+            if unit[0] == "empty":
+                continue
             if unit[0] == "shield":
-                rect("met4", slot - 0.2, array_bottom, slot + 0.2, base + tab_height(unit[1]) + 0.3)
+                rect("met4", slot - 0.2, array_bottom, slot + 0.2, base + tab_height(unit[1], unit[2]) + 0.3)
                 square("via3", slot, array_bottom + 0.2, 0.2)
                 array_trunks.append((slot, net))
-                shield_slots.add(slot)
                 continue
-            tab = base + tab_height(metal)
+            tab = base + tab_height(metal, net)
             unit_x = column_x[unit[0]]
-            trim = inset(plan[unit])
+            box = (pad_box if metal == "met3" else plate_box)(plan[unit], unit_x, base)
             if side == 0:
-                start = unit_x + plate_width if metal == "met3" else unit_x + plate_width - 0.5 - trim
-                rect(metal, start, tab - 0.3, slot + 0.2, tab + 0.3)
+                rect(metal, box[2], tab - 0.3, slot + 0.2, tab + 0.3)
             else:
-                start = unit_x if metal == "met3" else unit_x + 0.5 + trim
-                rect(metal, slot - 0.2, tab - 0.3, start, tab + 0.3)
+                rect(metal, slot - 0.2, tab - 0.3, box[0], tab + 0.3)
             rect(metal, slot - 0.2, array_bottom, slot + 0.2, tab + 0.3)
             if metal == "met4":
                 square("via3", slot, array_bottom + 0.2, 0.2)
@@ -605,17 +655,26 @@ for gap, items in requests.items():
 for column in range(-1, 8):
     for row in range(-1, 5):
         unit_x, unit_y = column_x[column], row_y[row]
-        rect("met3", unit_x, unit_y, unit_x + plate_width, unit_y + unit_length + 1.0)
-        trim = inset(plan.get((column, row), ""))
-        left, low = unit_x + 0.5 + trim, unit_y + 0.5 + trim
-        width, length = unit_width - 2 * trim, unit_length - 2 * trim
-        rect("capm", left, low, left + width, low + length)
-        rect("met4", left, low, left + width, low + length)
-        via_grid(left, low, width, length)
+        letter = plan.get((column, row), "")
+        rect("met3", *pad_box(letter, unit_x, unit_y))
+        left, low, right, high = plate_box(letter, unit_x, unit_y)
+        rect("capm", left, low, right, high)
+        rect("met4", left, low, right, high)
+        via_grid(left, low, right - left, high - low)
         if (column, row) in plan:
             continue
         rect("met4", unit_x + 0.05, unit_y + 2.0, unit_x + 0.5, unit_y + 3.0)
         square("via3", unit_x + 0.25, unit_y + 2.5, 0.2)
+
+# Tie the grounded bottom plates to the dummies above and below the array
+for (column, row), letter in plan.items():
+    if UNITS[letter][1] != "vss":
+        continue
+    if row not in (0, 3):
+        raise ValueError(f"grounded unit {letter} at row {row} has no dummy beside it")
+    unit_x = column_x[column]
+    low, high = (row_y[0] - 1.5, row_y[0] + 0.5) if row == 0 else (row_y[4] - 1.5, row_y[4] + 0.5)
+    rect("met3", unit_x + 7.0, low, unit_x + plate_width - 7.0, high)
 
 # Tie the dummy ring together and to vss
 ring_left, ring_right = column_x[-1], column_x[7] + plate_width
@@ -632,7 +691,8 @@ for column in range(-1, 8):
     square("via2", unit_x + 3.0, bar, 0.2)
 rect("met2", ring_left + 2.0, bar - 0.3, ring_right, bar + 0.3)
 for slot, net in array_trunks:
-    if net == "vss" and slot not in shield_slots:
+    if net == "vss":
+        rect("met3", slot - 0.2, array_bottom, slot + 0.2, bar + 0.3)
         square("via2", slot, bar, 0.2)
 
 # Allocate trunks of nets that span channels

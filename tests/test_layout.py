@@ -136,3 +136,61 @@ def test_unshielded_return_trunk_is_caught(drawn):
     assert [item[3] for item in guarded] == ["returna", "vss", "dac1p", "dac2n"]
     assert guarded[1][2] == 0
     assert exposed({3: ([[], list(enumerate(guarded))], 0.0)}) == []
+
+
+def test_dac_unit_matches_the_schematic(drawn):
+    text = (ROOT / "circuits" / "integrator1.spice").read_text()
+    width, length = drawn["MIM"]["dac"]
+    for instance in ("Xdac1", "Xdac2"):
+        line = re.search(rf"^{instance} .*$", text, re.MULTILINE).group(0)
+        print(f"{instance}: W and L in the schematic against {width} x {length} drawn")
+        assert float(re.search(r"\bW=([\d.]+)", line).group(1)) == pytest.approx(width, abs=1e-9)
+        assert float(re.search(r"\bL=([\d.]+)", line).group(1)) == pytest.approx(length, abs=1e-9)
+
+
+def test_dac_plate_sits_on_the_grid(drawn):
+    x, y = drawn["column_x"][3], drawn["row_y"][1]
+    left, low, right, high = drawn["plate_box"]("1", x, y)
+    print(f"DAC plate of unit 1: {left:.4f}, {low:.4f} to {right:.4f}, {high:.4f}")
+    assert (right - left, high - low) == pytest.approx(drawn["MIM"]["dac"])
+    for edge in (left, low, right, high):
+        assert edge / 0.005 == pytest.approx(round(edge / 0.005), abs=1e-6)
+    pad = drawn["pad_box"]("1", x, y)
+    assert pad[0] == pytest.approx(left - drawn["DAC_MARGIN"]) and pad[3] == pytest.approx(high + drawn["DAC_MARGIN"])
+
+
+def test_vrefp_plates_share_the_top_tracks(drawn):
+    order = drawn["channel_orders"][-1]
+    print(f"highest tracks under the array: {order[-8:]}")
+    assert order[-2:] == ["dac1p", "dac2n"]
+    assert not {"dac1n", "dac2p"} & set(order[-5:-2])
+    assert all("dac" not in str(net) for orders in drawn["channel_orders"][:-1] for net in orders)
+
+
+# vrefp plate trunks with a grounded trunk of the same metal in the next slot
+def grounded_beside_vrefp(gap_layout):
+    found = []
+    for gap, (sides, _) in gap_layout.items():
+        for placed in sides:
+            for (first, item), (second, other) in zip(placed, placed[1:]):
+                nets = {item[3], other[3]}
+                if second - first == 1 and item[0] == other[0] and "vss" in nets and nets & {"dac1p", "dac2n"}:
+                    found.append((gap, item[3], other[3]))
+    return found
+
+
+def test_vrefp_trunks_have_no_grounded_neighbour(drawn):
+    print(f"grounded trunks beside a vrefp plate: {grounded_beside_vrefp(drawn['gap_layout'])}")
+    assert grounded_beside_vrefp(drawn["gap_layout"]) == []
+    bare = {3: ([[], [(0, ("met3", 1, 2, "dac2n", (3, 2))), (1, ("met3", 1, 3, "vss", (3, 3)))]], 0.0)}
+    assert grounded_beside_vrefp(bare) == [(3, "dac2n", "vss")]
+
+
+def test_met4_dac_trunk_goes_outside_the_next_met3_one(drawn):
+    order = drawn["side_order"]
+    swapped = order([("met3", 1, 2, "dac2n", (3, 2)), ("met4", 1, 1, "dac1p", (3, 1)), ("met4", 1, 0, "returna", (3, 0))])
+    assert [item[3] for item in swapped] == ["returna", "dac2n", "dac1p"]
+    kept = order([("met4", 0, 2, "dac2p", (3, 2)), ("met3", 0, 1, "dac1n", (3, 1))])
+    assert [item[3] for item in kept] == ["dac1n", "dac2p"]
+    returns = order([("met4", 1, 1, "returna", (3, 1)), ("met3", 1, 2, "dac2n", (3, 2))])
+    assert [item[3] for item in returns] == ["returna", "dac2n"]
