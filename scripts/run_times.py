@@ -29,6 +29,14 @@ def printed_cpu(folder):
     return float(found[-1]) if found else None
 
 
+def cpu_model():
+    """The processor's model name, as lscpu gives it."""
+    for line in Path("/proc/cpuinfo").read_text().splitlines():
+        if line.startswith("model name"):
+            return line.split(":", 1)[1].strip()
+    raise ValueError("/proc/cpuinfo names no processor model")
+
+
 def span(values):
     if not values:
         return ""
@@ -47,18 +55,23 @@ def main(argv):
         return 1
     allowed = minutes_allowed(argv[2])
 
-    # One line a bench: its runs' wall time, and CPU where the bench prints it, against its minutes
-    print("| Bench | Runs | Wall seconds a run | CPU seconds a run | Minutes allowed | Longest run in minutes allowed |")
+    # One line a bench: CPU a run, printed by command benches, else the wall time of the one-thread ngspice run
+    print(f"CPU model: {cpu_model()}")
+    print()
+    print("| Bench | Runs | CPU seconds a run | Taken from | Minutes allowed | Longest run in minutes allowed |")
     print("|---|---|---|---|---|---|")
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         runs = [run for run in sorted(bench.iterdir()) if run.is_dir()]
         if not runs:
             continue
-        seconds = [run_seconds(run) for run in runs]
-        cpu = [value for value in map(printed_cpu, runs) if value is not None]
+        printed = [printed_cpu(run) for run in runs]
+        if all(value is not None for value in printed):
+            seconds, source = printed, "printed CPU"
+        else:
+            seconds, source = [run_seconds(run) for run in runs], "wall time of the run"
         limit = allowed.get(bench.name)
-        share = f"{100 * max(seconds + cpu) / (60 * limit):.0f} %" if limit else ""
-        print(f"| {bench.name} | {len(runs)} | {span(seconds)} | {span(cpu)} | {limit or ''} | {share} |")
+        share = f"{100 * max(seconds) / (60 * limit):.0f} %" if limit else ""
+        print(f"| {bench.name} | {len(runs)} | {span(seconds)} | {source} | {limit or ''} | {share} |")
     return 0
 
 
