@@ -22,7 +22,7 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
 | precise | low | 1.024 MHz | 4 kHz | 8 kS/s | 76 dB or more |
 | fast | high | 4.096 MHz | 16 kHz | 32 kS/s | 72 dB or more |
 
-Both modes run at an oversampling ratio of 128. The fast mode raises the OTA bias fourfold, so it settles within the shorter phase. Change speed and the clock only while rst is held, because a change while the loops run has not been simulated.
+Both modes run at an oversampling ratio of 128. The fast mode raises the OTA bias fourfold, so it settles within the shorter phase. You can change the mode while the loops run. Raise speed first and switch the clock to 4.096 MHz at the start of the next precise cycle, so that the bias has one precise cycle to settle before the first short phase. The recovery bench runs this sequence on transistors, and the common modes and outputs are back within their bands in 6 to 7 cycles at ss and ss_cold (limit 20). The change from fast to precise mode has not been simulated. An input beyond full scale drives both loops toward the rails, and they recover within 6 cycles of its return (limit 10). The sinc3 filter spans three output words, so discard the three words that follow either event.
 
 ## Pins
 
