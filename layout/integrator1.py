@@ -134,7 +134,9 @@ def mosfet(x, y, size, drain, gate, source, name=""):
 
 
 # Group of devices sharing one implant, well and body tap
-def group(x, y, kind, body, lvt, devices, row_width):
+# Devices of the amplifier rows hang from the row's top edge, so a short device's straps
+# to the channel stay short.
+def group(x, y, kind, body, lvt, devices, row_width, hang=False):
     pins = []
     start = x
     strips = []
@@ -142,7 +144,8 @@ def group(x, y, kind, body, lvt, devices, row_width):
         if row_width > TALL:
             strips.append(x)
             x += 1.1
-        x, device_pins = mosfet(x, y, MOS[size] if isinstance(size, str) else size, drain, gate, source, name)
+        low = y + row_width - finger_width(size) if hang else y
+        x, device_pins = mosfet(x, low, MOS[size] if isinstance(size, str) else size, drain, gate, source, name)
         pins += device_pins
         x += 0.4
     end = x - 0.4
@@ -260,22 +263,22 @@ def owner(name):
     return name.rsplit("_", 1)[0]
 
 
-# Mirror the halves of each pair about the middle of the run, outer pair first
-# Sizes then read the same from both ends, so every pair's two sides share one centroid.
-def common_centroid(*pairs):
-    left, right = [], []
+# First halves of every pair's A side, then of its B side, and the second halves mirrored
+# Each node's devices then sit together in two clusters, A B B A, and every pair keeps one
+# centroid because the run reads the same from both ends.
+def clustered(*pairs):
+    halves = {}
     for first, second in pairs:
-        halves = []
         for name, size, drain, gate, source in (first, second):
-            halves.append([(f"{name}_{index}", half(size), drain, gate, source) for index in (1, 2)])
-        left += [halves[0][0], halves[1][0]]
-        right = [halves[1][1], halves[0][1]] + right
-    return left + right
+            halves[name] = [(f"{name}_{index}", half(size), drain, gate, source) for index in (1, 2)]
+    sides = [[first[0] for first, _ in pairs], [second[0] for _, second in pairs][::-1]]
+    run = [halves[name][0] for name in sides[0] + sides[1]]
+    return run + [halves[name][1] for name in (sides[0] + sides[1])[::-1]]
 
 
 pmos_vdd = [
     ("tail_a", half("tail"), "amp_tail", "vbp", "vdd"),
-    *common_centroid(
+    *clustered(
         (("topp", "source", "amp_topp", "vbp", "vdd"), ("topn", "source", "amp_topn", "vbp", "vdd")),
         (("pcasp", "pcas", "outp", "vbpc", "amp_topp"), ("pcasn", "pcas", "outn", "vbpc", "amp_topn"))),
     ("tail_b", half("tail"), "amp_tail", "vbp", "vdd"),
@@ -301,7 +304,7 @@ for name, _, _, clk, _ in SWITCHES:
 
 pmos_bleed = [("bleed", "bleed", "hold", "outp", "outp")]
 
-nmos_main = common_centroid(
+nmos_main = clustered(
     (("sinkp_bias", "sink_bias", "amp_foldp", "vbn", "vss"), ("sinkn_bias", "sink_bias", "amp_foldn", "vbn", "vss")),
     (("steerp", "sink_cmfb", "amp_foldp", "cmfb", "vss"), ("steern", "sink_cmfb", "amp_foldn", "cmfb", "vss")),
     (("ncasp", "ncas", "outp", "vbnc", "amp_foldp"), ("ncasn", "ncas", "outn", "vbnc", "amp_foldn")))
@@ -309,11 +312,11 @@ nmos_main = common_centroid(
 # Matched groups of the amplifier: name, the two devices and their pattern
 MATCHED = [
     ("input pair", "inp", "inn", "cross-coupled quad over two rows"),
-    ("sinks", "sinkp_bias", "sinkn_bias", "ABBA, outermost in the NMOS row"),
-    ("steered sinks", "steerp", "steern", "ABBA, inside the sinks"),
-    ("NMOS cascodes", "ncasp", "ncasn", "ABBA, innermost in the NMOS row"),
-    ("PMOS sources", "topp", "topn", "ABBA, inside the tail halves"),
-    ("PMOS cascodes", "pcasp", "pcasn", "ABBA, innermost in the PMOS row"),
+    ("sinks", "sinkp_bias", "sinkn_bias", "ABBA, foldp halves at the ends of the NMOS run"),
+    ("steered sinks", "steerp", "steern", "ABBA, beside their own sinks"),
+    ("NMOS cascodes", "ncasp", "ncasn", "ABBA, where the foldp and foldn clusters meet"),
+    ("PMOS sources", "topp", "topn", "ABBA, topp halves beside the tail halves"),
+    ("PMOS cascodes", "pcasp", "pcasn", "ABBA, where the topp and topn clusters meet"),
 ]
 
 
@@ -402,6 +405,9 @@ ROWS = [
     [("n", "vss", False, nmos_switch)] + [("p", "vdd", False, [device]) for device in pmos_switch],
 ]
 
+# Rows that hold the amplifier's sinks, cascodes, sources and upper quad half
+AMPLIFIER_ROWS = (0, 2)
+
 # Array of MIM units: columns left to right, rows bottom to top, plate and bottom nets
 UNITS = {
     "A": ("suma", "outp"), "B": ("sumb", "outn"), "S": ("topa", "bottoma"), "T": ("topb", "bottomb"),
@@ -437,7 +443,8 @@ row_mims = []
 y = 0.0
 
 # Nets whose coupling to each other slows the differential settling
-PARTNER = {"suma": "sumb", "sumb": "suma", "outp": "outn", "outn": "outp", "topa": "topb", "topb": "topa"}
+PARTNER = {"suma": "sumb", "sumb": "suma", "outp": "outn", "outn": "outp", "topa": "topb", "topb": "topa",
+           "amp_foldp": "amp_foldn", "amp_foldn": "amp_foldp", "amp_topp": "amp_topn", "amp_topn": "amp_topp"}
 
 
 # Track order of a channel, None for an empty track
@@ -448,7 +455,7 @@ PARTNER = {"suma": "sumb", "sumb": "suma", "outp": "outn", "outn": "outp", "topa
 # hardly move, so every stray on the vrefp pair counts. That pair shares the top two tracks,
 # because both plates go to the same summing node. Two empty tracks and vss keep it from
 # the vrefn pair, whose coupling across the DAC counts twice, and vrefn keeps that pair
-# from the clocks.
+# from the clocks. Partner nets among the other tracks get an empty track between them.
 FIRST = ["suma", "outp", "topa"]
 SECOND = ["topb", "outn", "sumb"]
 LAST = ["vrefn", "dac1n", "dac2p", "vss", None, None, "dac1p", "dac2n"]
@@ -464,7 +471,13 @@ def channel_order(pins, extra=()):
     first = [net for net in FIRST if net in nets]
     second = [net for net in SECOND if net in nets]
     last = [net for net in LAST if net is None or net in nets] if DAC_PLATES & set(nets) else []
-    middle = [net for net in nets if net not in first + second + last]
+    middle = []
+    for net in nets:
+        if net in first + second + last:
+            continue
+        if middle and PARTNER.get(middle[-1]) == net:
+            middle.append(None)
+        middle.append(net)
     blanks = [None, None] if first and second else []
     return first + blanks + second + middle + last
 
@@ -478,14 +491,14 @@ array_nets = {net for letter in plan.values() for net in UNITS[letter]}
 channel_orders = []
 
 # Draw the transistor rows
-for row in ROWS:
+for number, row in enumerate(ROWS):
     row_width = max(finger_width(size) for kind, _, _, devices in row if kind != "mim" for _, size, *_ in devices)
     x = 0.0
     row_pins = []
     for kind, body, lvt, devices in row:
         if kind == "mim":
             continue
-        x, pins, tap_high = group(x, y, kind, body, lvt, devices, row_width)
+        x, pins, tap_high = group(x, y, kind, body, lvt, devices, row_width, number in AMPLIFIER_ROWS)
         row_pins += pins
         x += 3.0
     # capacitors just under the row's channel

@@ -194,3 +194,50 @@ def test_met4_dac_trunk_goes_outside_the_next_met3_one(drawn):
     assert [item[3] for item in kept] == ["dac1n", "dac2p"]
     returns = order([("met4", 1, 1, "returna", (3, 1)), ("met3", 1, 2, "dac2n", (3, 2))])
     assert [item[3] for item in returns] == ["returna", "dac2n"]
+
+
+# Pairs of partner nets on neighbouring tracks of one channel
+def touching(script, orders):
+    return [(first, second) for order in orders for first, second in zip(order, order[1:])
+            if None not in (first, second) and script["PARTNER"].get(first) == second]
+
+
+def test_partner_tracks_are_kept_apart(drawn):
+    print(f"partner nets on neighbouring tracks: {touching(drawn, drawn['channel_orders'])}")
+    assert touching(drawn, drawn["channel_orders"]) == []
+    pins = [(1.0, 0.0, "amp_foldp"), (2.0, 0.0, "amp_foldn"), (3.0, 0.0, "vbn")]
+    order = drawn["channel_order"](pins)
+    assert order == ["amp_foldp", None, "amp_foldn", "vbn"]
+    assert touching(drawn, [["amp_foldp", "amp_foldn"]]) == [("amp_foldp", "amp_foldn")]
+
+
+# Runs of neighbouring devices in a row that touch a net
+def runs(devices, net):
+    touched = [net in (drain, source) for _, _, drain, _, source in devices]
+    return sum(1 for index, flag in enumerate(touched) if flag and (index == 0 or not touched[index - 1]))
+
+
+def test_each_fold_node_sits_in_two_clusters(drawn):
+    for devices, nets in ((drawn["nmos_main"], ("amp_foldp", "amp_foldn")),
+                          (drawn["pmos_vdd"], ("amp_topp", "amp_topn"))):
+        for net in nets:
+            print(f"{net}: {runs(devices, net)} runs of devices")
+            assert runs(devices, net) <= 2
+    mixed = [("a", None, "amp_foldp", "g", "vss"), ("b", None, "amp_foldn", "g", "vss"), ("c", None, "amp_foldp", "g", "vss")]
+    assert runs(mixed, "amp_foldp") == 2 and runs(mixed[:1] + mixed[2:], "amp_foldp") == 1
+
+
+def test_clustered_halves_mirror_about_the_middle(drawn):
+    pairs = ((("sa", (4, 1, 2), "x", "g", "s"), ("sb", (4, 1, 2), "y", "g", "s")),
+             (("ta", (2, 1, 2), "x", "g", "s"), ("tb", (2, 1, 2), "y", "g", "s")))
+    names = [name for name, *_ in drawn["clustered"](*pairs)]
+    assert names == ["sa_1", "ta_1", "tb_1", "sb_1", "sb_2", "tb_2", "ta_2", "sa_2"]
+
+
+def test_amplifier_devices_hang_from_the_row_top(drawn):
+    tops = {}
+    for name, (x0, y0, x1, y1) in drawn["gates"]:
+        if drawn["owner"](name) in ("sinkp_bias", "steerp", "ncasp"):
+            tops.setdefault(drawn["owner"](name), set()).add(round(y1, 3))
+    print(f"top edges of the foldp devices: {tops}")
+    assert len(set.union(*tops.values())) == 1
