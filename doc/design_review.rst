@@ -226,3 +226,102 @@ not catch, and its ``.ci/run`` was repeated on a clean clone of another 8-core m
        printed beside it.
      - ``modulator_dc`` and ``modulator_fast_dc``. Unit tests with words 3 % of full scale
        above and below their inputs (``tests/test_modulator_post.py``).
+
+Review of the drawn core
+------------------------
+
+The landing with integrator1 drawn and extracted was reviewed by repeating its ``.ci/run``
+on a clean clone, by runs of its own benches at further corners and seeds, and by reading
+the as-built circuits, benches and layout script. The status column says whether a case
+is fixed, was already handled, is still open (and listed in ``signoff/pending``) or was
+wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 27 19 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - D1
+     - Settling on the extracted integrator1 took 124.56 ns with ff transistors, high
+       resistors and capacitors, 100 C and 1.62 V, against 122.07 ns, with a slack of
+       -8.19 ns against p2. The constant-gm current falls as 1/(mu R^2) and the
+       low-threshold pair's gm follows it near weak inversion.
+     - Blocks the settling row on real parts
+     - The bias core runs in weak inversion (PMOS copies W=60 L=2, 22 kOhm), so its
+       current follows UT/R. Fast-mode current rises 13 % at that corner and is unchanged
+       at ss transistors with low resistors and capacitors, where more current costs
+       fast-mode gain (0.9 dB for every 4 %). Power in fast mode is 1.31 mW at tt.
+     - The fifth crossing ``fast_hot_high_rc`` in ``make crossings``: 116.64 ns, so the row
+       is met, but the slack is -0.27 ns (settling bench of the crossing configuration on the
+       extracted integrator1). ``settling`` and ``settling_slack`` at every corner.
+     - Row fixed. The slack at the fifth crossing is still open after three recorded
+       attempts, listed as ``settling_crossing``
+   * - D2
+     - The settling row compared against half a period, but charge transfer ends when p2
+       opens, which is 115 ns to 119 ns wide.
+     - A check weaker than the circuit needs
+     - The settling bench reads the width of the normal p2 phases of the same run and
+       prints ``slack_ns``, that width less the settling time.
+     - Own row ``settling_slack`` (at least 0 ns, every corner) and the crossing sweep.
+       Unit tests with known widths and a skipped or stretched p2.
+     - Fixed
+   * - D3
+     - Loop 2's DAC gain was 4.3 % to 5.6 % above its input gain (Cd2 had no allowance
+       for its plate strays), and loop 1's moved by 1.0 % between ff and ss, because the
+       fixed wiring strays do not follow the kit's MIM corner (+-13 %).
+     - Eats the SNDR rows' margin and the DC accuracy near full scale
+     - Every capacitor of integrator2 and OTA2 doubled, which halves the strays' share,
+       and Cd2 drawn 2.5 % small. In integrator1 the plates precharged to vrefp (the only
+       ones that swing far) share the top channel tracks, the return capacitors' bottoms
+       tie straight to the dummies, the DAC pads and drains are trimmed and the unit is
+       redrawn at W=L=17.265 um. The model takes both loops' gains from the same
+       precise-mode integrator run as the bench.
+     - Own rows ``dac_ratio_loop1`` and ``dac_ratio_loop2`` (bench ``dac_ratio``, within
+       +-0.5 % at every corner): @D3_RATIO@.
+     - Fixed
+   * - D4
+     - The sinks, steered sinks and PMOS sources of OTA1 were one block a side, with
+       centres 65 um, 31 um and 39 um apart, so a threshold gradient of 1 to 5 mV/mm gave
+       0.03 % to 0.17 % of full scale from the sinks alone.
+     - Risk to modulator_dc on real parts
+     - Each matched pair split into halves placed mirror-image in its row (ABBA), the
+       steered sinks and sources on fingers of half width, the tail's halves at both ends
+       of the PMOS row. A grounded met4 trunk separates each return capacitor's trunk
+       from the DAC plates, whose couplings (4.7 fF and 7.9 fF) added rather than
+       cancelled, because dac1p and dac2p swing in opposite directions.
+       Each folding node's halves are then clustered and the short devices hang from their
+       row tops, which shortened the straps that the interleaving had lengthened.
+     - The layout script prints each group's centroid offset (0.55 um for the quad, zero
+       for the others). ``tests/test_layout.py`` fails above 1 um and on an unshielded
+       return trunk.
+     - Fixed
+   * - D5
+     - A SPEED change while running and an input beyond full scale were never simulated.
+     - Risk in normal use
+     - The bench ``recovery`` runs the whole modulator for 93 cycles: precise mode, SPEED
+       raised while running with the clock following one precise cycle later, then 16
+       cycles at 1.2 of full scale and back to +0.3 of full scale.
+     - Own rows ``mode_change_recovery`` (at most 20 cycles) and ``overload_recovery``
+       (at most 10 cycles after the input returns), at ss and ss_cold: @D5_RECOVERY@.
+     - Fixed
+   * - D6
+     - Sixteen seeds at tt on the extracted core gave a sigma of 0.30 % of full scale,
+       two of them outside +-0.5 %, so a real part's 3-sigma DC error could reach about
+       1.1 %.
+     - Risk to modulator_dc on real parts
+     - One attempt was recorded: an input pair of four times the area (W=240 L=2), on the
+       schematic integrator1 with 16 seeds at tt, cut the sigma from 0.349 % to 0.220 %
+       but cost 6.9 ns of settling at the fifth crossing, where the slack is under 1 ns,
+       so it was not taken. The rest of the spread (sinks, sources, charge injection) is
+       about as large as the larger pair's share, so the 0.17 % goal needs offset
+       cancellation in the first integrator.
+     - ``integrator_offset``'s three seeds at every corner, and a 16-seed run at tt on the
+       extracted core of the interleaved layout: mean -0.015 %, sigma 0.421 %, four seeds
+       outside +-0.5 %. On the final extraction the row's third seed gives +0.52 % to
+       +0.53 % at every corner.
+     - Still open, listed as ``offset_spread`` and as the row ``integrator_offset``

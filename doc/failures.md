@@ -62,6 +62,11 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - The return capacitors' trunks ran beside DAC plate trunks in the array gaps, returna beside dac1p (4.7 fF) and returnb beside dac2p (7.9 fF). Those plates swing in opposite directions, so the two couplings added rather than cancelled, about 0.5 % of full scale by a static charge estimate. A grounded met4 trunk now separates any return trunk from a DAC plate trunk (0.7 fF and 0.6 fF left at unit level, mirrored between the sides), and with the interleaved OTA1 in place the shield moved the offset without mismatch at tt from +0.135 % to -0.016 % of full scale (offset deck run by hand with mismatch off, extracted integrator1). A unit test fails on an unshielded return trunk.
 - The sinks, steered sinks and PMOS sources of OTA1 were drawn as one block a side, with centres 65 um, 31 um and 39 um apart. Each matched pair is now split into halves placed mirror-image in its row (ABBA), and the steered sinks (nf=6) and sources (nf=10) take fingers of half width to allow it. The layout script prints each group's centroid offset, 0.55 um for the input quad and zero for the others, and a unit test fails above 1 um.
 
+- Settling at ff transistors with high resistors and capacitors, 100 C and 1.62 V (the fifth crossing) took 124.56 ns against 122.07 ns. The constant-gm current falls as 1/(mu R^2) and the low-threshold pair's gm follows it near weak inversion. Raising the core current 15 % (118.97 ns) or adding a fifth fast-mode slice (114.69 ns) cut the fast-mode gain at ss transistors with low resistors and capacitors to 52.35 dB and 51.86 dB against 54 dB, because that corner already carries the most current. The bias core now runs in weak inversion (PMOS copies W=60 L=2, 22 kOhm), so its current follows UT/R: 115.59 ns and 54.63 dB there (settling bench of the crossing configuration, extracted integrator1 of that time).
+- The interleaved OTA1 took the same crossing back to 125.41 ns and fast and hot at 1.62 V from 105.6 ns to 116.2 ns, while tt barely moved. Removing every extracted capacitance on the folding nodes from the netlist moved the figure by only 0.2 ns. Splicing capacitance subsets from a layout with shorter straps showed that the couplings on the CMFB node and on the clocks cost most of it, and hanging the short devices from their row tops gave 116.64 ns. p2 is 116.37 ns wide there, so the slack is -0.27 ns and stays open. The slow part of the tail (about 0.006 % to 0.009 % of the step at 200 ns, decaying over about 0.5 us) also appears on the schematic at ff and 100 C, and its cause has not been found.
+- An input pair of four times the area (W=240 L=2 a side) cut the offset sigma over 16 seeds at tt from 0.349 % to 0.220 % of full scale on the schematic integrator1, but cost 6.9 ns of settling at the fifth crossing, so it was not taken. Open, listed as `offset_spread`.
+- After the last layout changes the third fixed seed of the offset row gives +0.52 % to +0.53 % of full scale at every corner. Magic numbers the devices differently after each layout change, so the fixed seeds land on different devices, and the spread itself is the cause. Open, listed against the row.
+
 ## Bias
 
 - A start-up pull-up of W=0.42 L=20 stopped ngspice at ss with a BSIM4 fatal error (negative Pclm in that bin). Two W=0.42 L=10 devices in series replace it.
@@ -79,6 +84,8 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - At ff the first decision after the operating point went the wrong way for +1 mV, because the latch's internal nodes start from a DC point that no clock has set. The comparator bench takes a first decision under rst as a warm-up and times only the later ones. In the modulator the first decisions fall inside reset.
 - Driven by the real clock generator, the bootstrapped switch's shield device saw 2.03 V at turn-off at ss_cold. The bottom-plate pull-down is now 4 um wide, so the top plate drops first, and the gate pull-down is 1 um. The peak is 1.98 V or less at every corner.
 
+- bootswitch_check gives 2.119 V across the delayed ground driver's output and the supply at ff, because the clock edge kicks that node 0.14 V below ground through its gate-drain capacitance. 20 fF of MIM from that node to ground, tried on a scratch copy, removed the kick and left 2.065 V (the small switch's cascode against the gate node) and 2.040 V (the gate node kicked below ground at turn-off). It was not taken, because the switch is drawn inside integrator1 and the row would still be missed. Open, listed against the row.
+
 ## Model and its block runs
 
 These entries come from single `signoff sim` runs of the model bench on the extracted integrator1 (other blocks schematic) and from the unit tests of the model's scripts.
@@ -89,7 +96,7 @@ These entries come from single `signoff sim` runs of the model bench on the extr
 - Icarus 13 writes a task's output argument `array[i]` to the wrong element, so the model reads its error curves through a local variable.
 - Under the planted fault the block runs refused at ss and ss_cold, because the fast-mode step was 6.5e-4 and 7.6e-4 of its size from its final value at the end of phase 2, beyond the 3e-4 that the fit accepted. Three iterations of the final-value correction had left tau 5 % low at 7e-4, and a step 2e-3 short gave a self-consistent fit with tau 20 % low. The fit now iterates to convergence, accepts up to 1e-3, and refuses a tail whose middle point lies more than 0.15 tau from the fitted exponential. Unit tests cover 7e-4 (accepted, tau within 3 %) and 2e-3 (refused). Every clean run's tau was unchanged.
 - Loop 2's DAC gain was 4.3 % to 5.6 % above its input gain at every corner, because Cd2 was Cs2/4 with no allowance for its plate strays. Its estimated wiring (8 fF a plate) gave 3.2 % of that at tt and the switch junctions and charge injection the rest, measured by a dac_ratio run at tt with the wire loads removed (1.76 %). The wiring does not follow the kit's MIM corner (the unit's capacitance moves by -13 % at ff and +13 % at ss), so sizing Cd2 for the strays at tt alone would have left -0.7 % to +0.7 % at the corners. Every capacitor of integrator2 was doubled (0.25 pF units), which halves the strays' share, OTA2 was doubled with it, and the DAC unit was drawn 2.5 % smaller (W=L=10.89 um). The dac_ratio bench now gives -0.34 % to +0.29 % for loop 2 at the four corners. Doubling the capacitors alone left loop 2's fast-mode step unsettled at the end of phase 2 (tau about 17 ns at tt), which the doubled OTA2 brings back to 8.8 ns. The model gives sndr_precise 79.7 dB and THD -91.8 dB at tt (from 77.8 dB and -89.2 dB), and the whole-modulator runs at tt give 0.016 % and 0.105 % of full scale and 1.33 mW in fast mode.
-- Loop 1's DAC gain moves with the corner by the same mechanism: the effective plate stray is about 3.8 % of a DAC unit, so the ratio spans about 1.0 % between ff and ss, more than the +-0.5 % row allows even when centred.
+- Loop 1's DAC gain moved with the corner by the same mechanism: the effective plate stray was about 3.8 % of a DAC unit, so the ratio spanned 1.04 % between ff and ss (-0.45 % to +0.59 %), more than the +-0.5 % row allows even when centred. Only the plates precharged to vrefp swing far (about 0.95 V onto a summing node, against 0.05 V for the vrefn plates), so their strays count. They now share the top channel tracks, away from the vrefn pair and the clocks, the return capacitors' grounded bottoms tie straight to the dummies, the DAC pads and the switch drains on the plates are trimmed, and the vrefp switches have wells of their own. The span fell to 0.73 %, and the unit was redrawn at W=L=17.265 um to centre it (-0.39 % to +0.34 %, dac_ratio bench on the extracted integrator1). Putting the vrefp plate of Xdac2 on the MIM's top plate would move its largest stray (18 fF to the substrate) onto a plate that hardly swings, which has not been tried.
 - At ff the comparator ramp of the block runs gives erratic decisions between -6 mV and +10 mV (for example -1 at +0.25 mV to +3.75 mV and at +7.75 mV on the rising ramp), which the ramp reader takes as an offset of 3 mV and a hysteresis of -15.5 mV. tt, ss and ss_cold show a clean trip. The cause has not been found, and the whole-modulator run at ff meets its DC row. Open, listed as `comparator_memory`.
 - The .noise estimate of loop 1's input-referred noise is -86.3 dBFS to -87.6 dBFS in band, 5 dB above the plan's budget for all circuit noise together: OTA flicker noise gives about -90 dBFS and the sampled thermal noise of the OTA and switches about -91 dBFS, against -96 dBFS each in the plan, while kT/C is about -97 dBFS as planned. sndr_precise is met with 0.56 dB to spare at its worst sample. Open, listed as `noise_budget`.
 
