@@ -255,7 +255,7 @@ wrong.
      - The bias core runs in weak inversion (PMOS copies W=60 L=2, 22 kOhm), so its
        current follows UT/R. Fast-mode current rises 13 % at that corner and is unchanged
        at ss transistors with low resistors and capacitors, where more current costs
-       fast-mode gain (0.9 dB for every 4 %). Power in fast mode is 1.31 mW at tt.
+       fast-mode gain (0.9 dB for every 4 %). Power in fast mode is 1.47 mW at tt, with OTA2 doubled.
      - The fifth crossing ``fast_hot_high_rc`` in ``make crossings``: 116.64 ns, so the row
        is met, but the slack is -0.27 ns (settling bench of the crossing configuration on the
        extracted integrator1). ``settling`` and ``settling_slack`` at every corner.
@@ -282,7 +282,7 @@ wrong.
        redrawn at W=L=17.265 um. The model takes both loops' gains from the same
        precise-mode integrator run as the bench.
      - Own rows ``dac_ratio_loop1`` and ``dac_ratio_loop2`` (bench ``dac_ratio``, within
-       +-0.5 % at every corner): @D3_RATIO@.
+       +-0.5 % at every corner): loop 1 -0.37 % to +0.34 %, loop 2 -0.33 % to +0.29 % in the CI run of commit ae41372.
      - Fixed
    * - D4
      - The sinks, steered sinks and PMOS sources of OTA1 were one block a side, with
@@ -307,7 +307,7 @@ wrong.
        raised while running with the clock following one precise cycle later, then 16
        cycles at 1.2 of full scale and back to +0.3 of full scale.
      - Own rows ``mode_change_recovery`` (at most 20 cycles) and ``overload_recovery``
-       (at most 10 cycles after the input returns), at ss and ss_cold: @D5_RECOVERY@.
+       (at most 10 cycles after the input returns), at ss and ss_cold: 7 and 6 cycles from the mode change and 8 and 6 cycles from the overload at ss and ss_cold in the CI run of commit ae41372.
      - Fixed
    * - D6
      - Sixteen seeds at tt on the extracted core gave a sigma of 0.30 % of full scale,

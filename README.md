@@ -17,24 +17,24 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
 
 ## Results
 
-The table below was printed by `scripts/results_table.py` from the `values.csv` files of the two `signoff run`s inside one `.ci/run` on a clean clone of commit f639094 (2026-12-24), with an empty HOME. Both configurations ended in SIGNOFF PASS. The netlist column gives each figure's source. "extracted integrator1" means that the bench simulates Magic's extraction of the drawn first integrator (parallel fingers merged, `make extracted`) with every other block from its schematic. The model rows come from the real-number model, whose parameters the model bench measures in block runs on that same netlist at each corner and mismatch sample, and the agreement row compares the model with the transistor run. The loop deck holds the schematic OTAs. `modulator_dc` and `modulator_fast_dc` are the distance of the first complete word from the input, `agreement` is the distance of the model's word from the transistors' word, and rows with samples list each of their three mismatch samples.
+The table below was printed by `scripts/results_table.py` from the `values.csv` files of the two `signoff run`s inside one `.ci/run` on a clean clone of commit ae41372 (2026-12-24), with an empty HOME. integrator1 ended in SIGNOFF PASS, and jescascadeadc in SIGNOFF OPEN, because its two missed rows stand in `signoff/pending`. The netlist column gives each figure's source. "extracted integrator1" means that the bench simulates Magic's extraction of the drawn first integrator (parallel fingers merged, `make extracted`) with every other block from its schematic. The model rows come from the real-number model, whose parameters the model bench measures in block runs on that same netlist at each corner and mismatch sample, and the agreement row compares the model with the transistor run. The loop deck holds the schematic OTAs. `modulator_dc` and `modulator_fast_dc` are the distance of the first complete word from the input, `agreement` is the distance of the model's word from the transistors' word, and rows with samples list each of their three mismatch samples.
 
 | Row | Limit | tt | ss | ff | ss_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| modulator_dc | at most 1.0 | 0.01266 | 0.1263 | 0.1771 | 0.1342 | % of full scale | extracted integrator1 |
-| agreement | at most 0.3 | 0.1264 | 0.09899 | 0.1433 | 0.1018 | % of full scale | model against extracted integrator1 |
-| modulator_fast_dc | at most 1.0 | 0.1047 |  |  |  | % of full scale | extracted integrator1 |
-| power_fast | at most 2.4 | 1.188 |  |  |  | mW | extracted integrator1 |
-| sndr_precise | at least 76 | 77.82 / 77.94 / 76.62 | 77.48 / 76.73 / 77.67 | 76.56 / 77.57 / 77.5 | 77.82 / 77.76 / 77.53 | dB | model, block runs on extracted integrator1 |
-| sndr_fast | at least 72 | 76.69 | 76.03 | 76.39 | 76.28 | dB | model, block runs on extracted integrator1 |
-| dynamic_range | at least 84 | 73.08 | 72.87 | 73.41 | 72.99 | dB | model, block runs on extracted integrator1 |
-| thd | at most -90 | -89.23 | -87.41 | -87.18 | -86.47 | dB | model, block runs on extracted integrator1 |
-| ota_gain_precise | at least 60 | 67.96 | 65.55 | 68.54 | 67.12 | dB | extracted integrator1 |
-| ota_gain_fast | at least 54 | 64.31 | 59.76 | 65.05 | 63.9 | dB | extracted integrator1 |
-| settling | at most 122.07 | 78.28 | 98.5 | 62.63 | 100.9 | ns | extracted integrator1 |
-| phase_margin_precise | at least 60 | 72.05 | 73.05 | 71.03 | 72.5 | deg | schematic |
-| phase_margin_fast | at least 60 | 73.83 | 74.61 | 72.5 | 71.79 | deg | schematic |
-| bias_startup | at most 20 | 9.425 | 9.626 | 9.461 | 10.99 | us | schematic |
+| modulator_dc | at most 1.0 | 0.01228 | 0.08337 | 0.1267 | 0.09148 | % of full scale | extracted integrator1 |
+| agreement | at most 0.3 | 0.02518 | 0.02518 | 0.04129 | 0.01688 | % of full scale | model against extracted integrator1 |
+| modulator_fast_dc | at most 1.0 | 0.003691 |  |  |  | % of full scale | extracted integrator1 |
+| power_fast | at most 2.4 | 1.474 |  |  |  | mW | extracted integrator1 |
+| sndr_precise | at least 76 | 79.86 / 78.27 / 78.25 | 79.52 / 79.05 / 78.05 | 79.78 / 79.43 / 79.04 | 79.87 / 79.36 / 79.24 | dB | model, block runs on extracted integrator1 |
+| sndr_fast | at least 72 | 78.25 | 76.97 | 78.81 | 78.8 | dB | model, block runs on extracted integrator1 |
+| dynamic_range | at least 84 | 76.58 | 75.62 | 76.85 | 76.36 | dB | model, block runs on extracted integrator1 |
+| thd | at most -90 | -93.48 | -86.22 | -89.79 | -91.57 | dB | model, block runs on extracted integrator1 |
+| ota_gain_precise | at least 60 | 68.15 | 64.41 | 68.88 | 67.59 | dB | extracted integrator1 |
+| ota_gain_fast | at least 54 | 65 | 58.51 | 65.84 | 64.89 | dB | extracted integrator1 |
+| settling | at most 122.07 | 72.17 | 92.47 | 58.53 | 88.84 | ns | extracted integrator1 |
+| phase_margin_precise | at least 60 | 77.39 | 78.09 | 76.45 | 78.38 | deg | schematic |
+| phase_margin_fast | at least 60 | 78.55 | 79.5 | 77.25 | 78.23 | deg | schematic |
+| bias_startup | at most 20 | 10.07 | 9.438 | 10.09 | 10.33 | us | schematic |
 | decimator_bench | at most 0 | 0 |  |  |  |  | RTL |
 | decimator_compared | at least 200 | 278 |  |  |  |  | RTL |
 | reset_unknowns | at most 0 | 0 |  |  |  |  | RTL |
@@ -42,20 +42,28 @@ The table below was printed by `scripts/results_table.py` from the `values.csv` 
 | flow_setup | at least 0 | 42.28 |  |  |  | ns | routed netlist |
 | flow_hold | at least 0 | 0.1208 |  |  |  | ns | routed netlist |
 | flow_route | at most 0 | 0 |  |  |  |  | routed netlist |
-| summing_cm | at most 50 | 37.23 | 36.32 | 38.23 | 35.71 | mV | extracted integrator1 |
+| summing_cm | at most 50 | 36.13 | 28.75 | 45.03 | 29.43 | mV | extracted integrator1 |
 | clock_gap | at least 2 | 3.818 | 5.671 | 2.569 | 5.405 | ns | schematic |
-| integrator_offset | -0.5 to 0.5 | 0.03437 / -0.3076 / 0.03113 | 0.05894 / -0.29 / 0.04528 | 0.01206 / -0.3185 / 0.02015 | 0.05542 / -0.2967 / 0.04135 | % of full scale | extracted integrator1 |
-| integrator1 settling | at most 122.07 | 78.28 | 98.5 | 62.63 | 100.9 | ns | extracted integrator1 |
+| settling_slack | at least 0 | 45.02 | 22.46 | 60.09 | 26.18 | ns | extracted integrator1 |
+| integrator_offset | -0.5 to 0.5 | -0.3551 / 0.09482 / 0.5252 | -0.3281 / 0.1213 / 0.5326 | -0.3777 / 0.07172 / 0.5166 | -0.3432 / 0.1262 / 0.5343 | % of full scale | extracted integrator1 |
+| dac_ratio_loop1 | -0.5 to 0.5 | -0.04469 | -0.3434 | 0.3423 | -0.3743 | % | block runs on extracted integrator1 |
+| dac_ratio_loop2 | -0.5 to 0.5 | -0.0159 | -0.2585 | 0.2912 | -0.3342 | % | block runs on extracted integrator1 |
+| bootswitch_stress | at most 1.98 | 1.963 | 1.888 | 2.119 | 1.83 | V | schematic |
+| mode_change_recovery | at most 20 |  | 7 |  | 6 | cycles | extracted integrator1 |
+| overload_recovery | at most 10 |  | 8 |  | 6 | cycles | extracted integrator1 |
+| integrator1 settling | at most 122.07 | 72.17 | 92.47 | 58.53 | 88.84 | ns | extracted integrator1 |
 
-Every binding row and every own row is met. The two stretch rows are missed and gate nothing: the dynamic range is 72.9 dB to 73.4 dB against 84 dB and THD -86.5 dB to -89.2 dB against -90 dB, both on the model. The dynamic range is taken as full scale against the in-band noise of a zero-input record, where tones of loop 1's quantization error leak into the output because loop 2's DAC gain is 4.3 % to 5.6 % above its input gain (the block runs' `loop2_dac_ratio_pct`). sndr_precise is met with 0.56 dB to spare at its worst sample (ff, sample 1), and the .noise estimate of loop 1's noise (-86.3 dBFS to -87.4 dBFS in band) is its largest term. The signed DC errors are -0.013 %, +0.126 %, -0.177 % and +0.134 % of full scale (tt, ss, ff, ss_cold) in precise mode and +0.105 % in fast mode, and the model reads 0.099 % to 0.143 % of full scale above the transistors at every corner. The planted faults `bias_no_startup` (caught by bias_startup), `vbnc_short_shift` (by sndr_fast), `cancel_c2_late` (by decimator_bench) and `quad_gates_swapped` (by lvs of the drawn core) are each caught. These findings, the offset spread and the bootstrapped switch's stress at ff stay open in `signoff/pending`.
+Two rows are missed and listed in `signoff/pending`: the third fixed seed of `integrator_offset` (+0.52 % to +0.53 % of full scale, the offset spread below) and `bootswitch_stress` at ff (2.119 V against 1.98 V). Every other binding and own row is met. The stretch rows gate nothing: the dynamic range is 75.6 dB to 76.9 dB against 84 dB, and THD -86.2 dB to -93.5 dB against -90 dB, met at tt and ss_cold and missed on one sample at ss and ff (model). Loop 2's DAC gain now lies within 0.34 % of its input gain, which raised sndr_precise to 78.1 dB to 79.9 dB, and the dynamic range is now set by loop 1's finite OTA gain. Both loops' DAC ratios hold within +-0.38 % at every corner (`dac_ratio`), and the model takes both loops' gains from the same precise-mode integrator run. The recovery bench switches SPEED while the modulator runs and then overloads it at 1.2 of full scale: it recovers in 6 to 7 cycles from the mode change and in 6 to 8 cycles from the overload. The planted faults `bias_no_startup` (caught by bias_startup), `vbnc_short_shift` (by sndr_fast), `cancel_c2_late` (by decimator_bench) and `quad_gates_swapped` (by lvs of the drawn core) are each caught.
+
+A 16-seed offset run at tt (`signoff sim ... offset --corner tt --samples 16`) on the extracted core of the interleaved layout, one layout change before this revision, gave a mean of -0.015 % and a sigma of 0.421 % of full scale, four seeds outside +-0.5 %. An input pair of four times the area gave 0.220 % against 0.349 % on the schematic integrator1 over 16 seeds but cost 6.9 ns of settling at the fifth crossing, so it was not taken. The 0.17 % goal needs offset cancellation in the first integrator.
 
 ### Crossing corners
 
-`make crossings` runs the block benches at four corners that the specification's corners leave out (slow and cold, fast and hot, both at 1.62 V, and slow or fast transistors against low or high resistors and capacitors). On the netlists of commit e31828c, whose circuits are those of this revision, every row is met there. The thinnest margins are the fast-mode gain at ss transistors with low resistors and capacitors (54.69 dB against 54 dB), the settling at ff, 1.62 V and 100 C (111.5 ns against 122.07 ns) and the clock gap at ff transistors with high resistors (2.64 ns against 2 ns). Every figure is in `doc/crossings.md`. The model and the logic have not been run at the crossings.
+`make crossings` runs the block benches at five corners that the specification's corners leave out (slow and cold, fast and hot, both at 1.62 V, slow or fast transistors against low or high resistors and capacitors, and fast transistors with high resistors and capacitors, hot, at 1.62 V). `doc/crossings.md` was written from the sweep on the netlists of commit 2ec52da, one layout change before this revision. There every row is met except settling at the fifth crossing (125.4 ns, slack -9.0 ns) and the switch stress at fast_high_rc (2.103 V). The layout of this revision shortened OTA1's straps, and single settling runs of the crossing configuration on it give 116.64 ns with a slack of -0.27 ns at the fifth crossing and 106.52 ns at fast and hot, so the row is met there and the slack stays open (`settling_crossing`). The fast-mode gain at ss transistors with low resistors and capacitors is 55.35 dB against 54 dB (single run, this revision).
 
 ### Drawn core
 
-integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `signoff/integrator1.toml` (`make core`, also run by `make test`): zero DRC errors in KLayout and Magic, an LVS match, a capacitance-only extraction, the settling row above, and the planted fault `tests/faults/quad_gates_swapped.patch` (the input quad's cross-connection swapped), which lvs catches. Its area is 83,113 um^2 (247.7 um x 335.6 um). The picture `doc/integrator1_layout.png` is made from the GDS by `layout/plot.py`.
+integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `signoff/integrator1.toml` (`make core`, also run by `make test`): zero DRC errors in KLayout and Magic, an LVS match, a capacitance-only extraction, the settling row above, and the planted fault `tests/faults/quad_gates_swapped.patch` (the input quad's cross-connection swapped), which lvs catches. Its area is 84,515 um^2 (249.5 um x 338.8 um). OTA1's matched groups (sinks, steered sinks, NMOS and PMOS cascodes and PMOS sources) are split into halves placed mirror-image about a common centroid, and the input pair is a cross-coupled quad. The layout script prints each group's centroid offset (0.55 um for the quad, zero for the others), and `tests/test_layout.py` fails above 1 um. The picture `doc/integrator1_layout.png` is made from the GDS by `layout/plot.py`.
 
 ### Decimator
 
@@ -77,36 +85,39 @@ You need the tools of this machine: ngspice 45, Icarus Verilog, Yosys, OpenROAD 
 | `make spectrum MODE=precise` | Makes the model's block runs at tt once, then runs the model on a 262144-sample -6 dBFS sine record and a zero-input record, prints SNDR, THD and dynamic range, and writes `build/spectrum_precise.png`. `PARAMS=file` takes other parameters, for example `model/ideal.json`. |
 | `make decim` | Runs the decimator bench, the reset test and the OpenROAD flow. |
 | `make core` | Draws, checks and extracts integrator1 (`signoff run signoff/integrator1.toml`). |
-| `make crossings` | Runs each block's shortest benches at the four crossing corners (`doc/crossings.md`). |
+| `make crossings` | Runs each block's shortest benches at the five crossing corners (`doc/crossings.md`). |
 | `make plots` | Makes the datasheet's plots in `doc/`. |
 
 ## Run time
 
-The clean-clone `.ci/run` of commit f639094 took 28 min of wall time and 173.6 CPU-minutes (10337 s user and 82 s system) on this machine (AMD EPYC, 8 cores, one thread a core), with no other work running. The five whole-modulator runs took 85 of those CPU-minutes in ngspice, and the model block runs of the four precise runs about 5 more. The 16 model runs took 27 CPU-minutes, and the flow, which runs on 2 cores, took 4.9 CPU-minutes in a run of its own. The table gives each bench's runs in that CI run, as wall time from each run's folder and, for the model bench, the CPU that it printed (its two integrator decks run side by side). Each bench's `minutes` is at least four times its longest run.
+The clean-clone `.ci/run` of commit ae41372 took 27 min 18 s of wall time and 175.0 CPU-minutes (10420 s user and 81 s system, `/usr/bin/time`) on this machine (CPU model AMD EPYC, 8 cores), with no other work running. The table gives each bench's runs in that CI run. Command benches print their CPU. For deck benches the figure is the wall time of the one-thread ngspice run from its folder, which bounds its CPU, and the flow runs on 2 cores, so its CPU is up to twice its wall time. Each bench's `minutes` is at least four times its longest run.
 
-| Bench | Runs | Wall seconds a run | CPU seconds a run | Minutes allowed | Longest run in minutes allowed |
+| Bench | Runs | CPU seconds a run | Taken from | Minutes allowed | Longest run in minutes allowed |
 |---|---|---|---|---|---|
-| clockgen_timing | 4 | 18 to 20 |  | 5 | 7 % |
-| decimator | 1 | 3 to 3 |  | 5 | 1 % |
-| flow | 1 | 227 to 227 |  | 16 | 24 % |
-| gain | 4 | 126 to 201 |  | 18 | 19 % |
-| loop | 4 | 92 to 125 |  | 13 | 16 % |
-| model | 16 | 63 to 115 | 85 to 136 | 10 | 23 % |
-| modulator_fast | 1 | 1032 to 1032 |  | 100 | 17 % |
-| modulator_precise | 4 | 1016 to 1389 |  | 120 | 19 % |
-| offset | 12 | 83 to 135 |  | 12 | 19 % |
-| reset | 1 | under 1 |  | 5 | 0 % |
-| settling | 4 | 37 to 49 |  | 7 | 12 % |
-| startup | 4 | 2 to 2 |  | 5 | 1 % |
-| settling (`signoff/integrator1.toml`) | 4 | 43 to 56 |  | 10 | 9 % |
+| bootswitch_check | 4 | 19 to 22 | wall time of the run | 5 | 7 % |
+| clockgen_timing | 4 | 17 to 20 | wall time of the run | 5 | 7 % |
+| dac_ratio | 4 | 34 to 49 | printed CPU | 4 | 21 % |
+| decimator | 1 | 2 to 2 | wall time of the run | 5 | 1 % |
+| flow | 1 | 200 to 200 | wall time of the run | 16 | 21 % |
+| gain | 4 | 122 to 190 | wall time of the run | 18 | 18 % |
+| loop | 4 | 95 to 132 | wall time of the run | 13 | 17 % |
+| model | 16 | 70 to 142 | printed CPU | 10 | 24 % |
+| modulator_fast | 1 | 952 to 952 | wall time of the run | 100 | 16 % |
+| modulator_precise | 4 | 904 to 1283 | printed CPU | 120 | 18 % |
+| offset | 12 | 81 to 118 | wall time of the run | 12 | 16 % |
+| recovery | 2 | 191 to 205 | wall time of the run | 14 | 24 % |
+| reset | 1 | under 1 | wall time of the run | 5 | 0 % |
+| settling | 4 | 34 to 53 | wall time of the run | 7 | 13 % |
+| startup | 4 | 2 to 2 | wall time of the run | 5 | 1 % |
+| settling (`signoff/integrator1.toml`) | 4 | 40 to 58 | wall time of the run | 10 | 10 % |
 
-A second clean-clone `.ci/run`, of commit ebdd226 (the same circuits, benches and RTL, with the decimator bench and reset test sharing one Icarus function), ended in SIGNOFF PASS for both configurations with every figure identical, in 26 min 50 s of wall time and 169.4 CPU-minutes (10088 s user and 77 s system). Its precise runs printed 961 to 1267 CPU-seconds each, model block runs included, and its model runs 86 to 139. Under the CI's load the model runs took 85 to 139 CPU-seconds. On the idle machine a model run at ff took 96 CPU-seconds (`signoff sim ... model --corner ff`), so the 2 CPU-minute goal of a model run holds on an idle machine and is missed by up to 16 % under load. On 2 cores of this speed the whole run would need about 87 minutes of wall time (half its CPU), inside CI's 120 minutes, but a machine whose ngspice is twice as slow, as one earlier review machine was, would exceed it. The run time stays open in `signoff/pending`.
+The benches this revision adds (dac_ratio, bootswitch_check and recovery at their corners) take about 10 CPU-minutes. On 2 cores of this speed the whole run would need about 88 minutes of wall time (half its CPU), inside CI's 120 minutes, but a machine whose ngspice is twice as slow would exceed it. A precise run takes 904 s to 1283 s of CPU against its 6-minute goal, and the whole run 175 CPU-minutes against the 50-minute goal, so the run time stays open in `signoff/pending`.
 
 ## How it works
 
 Each loop samples its input on Cs in phase 1 with bootstrapped switches, while the top plates sit at vcmi (about 0.4 V). In phase 2 the bottom plates of the pair are shorted, the top plates go to the summing nodes, and the DAC pair, precharged across vrefp and vrefn, is connected straight or crossed by the comparator's last decision. The OTA is a folded cascode with a low-threshold PMOS input pair at vcmi and a switched-capacitor CMFB to vocm = vdd/2. A small switched capacitor on each summing node returns its common mode to vcmi every cycle. The comparators are StrongARM latches clocked by p1, which rises only after p2d has opened the DAC switches, so a new decision never reverses a connected DAC pair. Loop 2 samples u1 directly in phase 1, so the cancellation needs no analog subtractor.
 
-A constant-gm bias on res_high_po, with a start-up leg, makes the OTA bias voltages, vocm and vcmi. During reset the integrators short their outputs and tie the CMFB node to them, which defines the operating point, and the switched-capacitor CMFB takes over after the release.
+A beta-multiplier bias on res_high_po, whose core runs in weak inversion so that its current follows UT/R and holds the input pair's gm at fast, hot, high-resistance corners, makes the OTA bias voltages, vocm and vcmi with a start-up leg. During reset the integrators short their outputs and tie the CMFB node to them, which defines the operating point, and the switched-capacitor CMFB takes over after the release.
 
 The model (`model/modulator.sv`) steps both loops once a clock cycle with the charge equation of each integrator: the input and DAC charge gains, the integrator's offset, the OTA's summing-node error as a function of its output (which gives the leak and the gain compression), incomplete settling with slewing, the comparators' offset and hysteresis, and each loop's input-referred noise as a seeded random sequence. Every parameter comes from short block runs at the run's corner and mismatch sample (`scripts/model_blocks.py`): one clocked deck of both integrators per mode, which steps each input and each DAC, walks each output over +-0.75 V and idles at zero input, one comparator ramp and one .noise deck. The kit's MIM capacitors carry mismatch and every unit is a separate instance, so each mismatch sample's block runs see that sample's capacitor ratios. The model's bitstreams go through the same RTL as the transistor runs' bitstreams, and SNDR, THD and dynamic range are measured on y over the band of a coherent 65536-sample record with a 4-term Blackman-Harris window. A unit test compares that SNDR measure with the delta-sigma toolbox's SNR formula (Hann window, three signal bins, pydsm's `dbv`) on the ideal model's record and on a record of pydsm's own second-order modulator (`simulateDSM`), and requires agreement within 0.5 dB (84.91 against 84.84 dB, and 80.91 against 80.96 dB). The ideal parameters give 84.9 dB at -6 dBFS in precise mode, inside the plan's 83 dB to 85 dB, and a leak of 1/A at A = 60 dB gives 79.2 dB.
 
@@ -124,6 +135,8 @@ The blocks are hand-written SPICE, one block a file, in `circuits/`. The benches
 | `rtl/` | cancellation, sinc3 and decimator |
 | `model/` | real-number SystemVerilog model of both loops, its testbench and two parameter sets (ideal, and ideal with the plan's noise budget) |
 | `scripts/model_blocks.py`, `benches/model_*.sp` | the model's block runs and their deck templates |
+| `scripts/dac_ratio.py` | DAC gain against input gain of both integrators, from the block runs' own integrator deck |
+| `benches/recovery.sp`, `scripts/recovery_post.py` | whole modulator through a mode change and a 1.2 full-scale overload |
 | `scripts/model.py`, `scripts/spectrum.py`, `scripts/model_bench.py` | model runs in Icarus, SNDR, THD and dynamic range, and the model bench |
 | `scripts/decimator_bench.py`, `scripts/decimator_reference.py`, `benches/decimator_tb.sv` | self-checking decimator bench and its reference |
 | `scripts/reset_test.py`, `benches/reset_tb.sv` | reset test in Icarus |

@@ -76,24 +76,24 @@ A word of 629146 is +0.3 of full scale (+270 mV). Inputs beyond +-FS overload th
 
 The table below lists every row of the specification and the project's own rows at each corner. Each figure names its source: the whole modulator on transistors, a block bench on the extracted integrator1 or on a schematic, or the real-number model whose parameters come from block runs at the same corner and mismatch sample. The corners are tt (1.8 V, 27 C), ss (1.62 V, 100 C, high R and C), ff (1.98 V, -20 C, low R and C) and ss_cold (1.62 V, -20 C, high R and C).
 
-The figures come from one `.ci/run` on a clean clone of commit f639094 (2026-12-24), printed by `scripts/results_table.py`. Rows with mismatch samples list their three samples. The stretch rows dynamic_range and thd are missed and gate nothing. Every other row is met.
+The figures come from one `.ci/run` on a clean clone of commit ae41372 (2026-12-24), printed by `scripts/results_table.py`. Rows with mismatch samples list their three samples. The stretch rows dynamic_range and thd gate nothing. The third offset seed and the switch stress at ff are missed and stand in `signoff/pending`. Every other row is met.
 
 | Row | Limit | tt | ss | ff | ss_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| modulator_dc | at most 1.0 | 0.01266 | 0.1263 | 0.1771 | 0.1342 | % of full scale | extracted integrator1 |
-| agreement | at most 0.3 | 0.1264 | 0.09899 | 0.1433 | 0.1018 | % of full scale | model against extracted integrator1 |
-| modulator_fast_dc | at most 1.0 | 0.1047 |  |  |  | % of full scale | extracted integrator1 |
-| power_fast | at most 2.4 | 1.188 |  |  |  | mW | extracted integrator1 |
-| sndr_precise | at least 76 | 77.82 / 77.94 / 76.62 | 77.48 / 76.73 / 77.67 | 76.56 / 77.57 / 77.5 | 77.82 / 77.76 / 77.53 | dB | model, block runs on extracted integrator1 |
-| sndr_fast | at least 72 | 76.69 | 76.03 | 76.39 | 76.28 | dB | model, block runs on extracted integrator1 |
-| dynamic_range | at least 84 | 73.08 | 72.87 | 73.41 | 72.99 | dB | model, block runs on extracted integrator1 |
-| thd | at most -90 | -89.23 | -87.41 | -87.18 | -86.47 | dB | model, block runs on extracted integrator1 |
-| ota_gain_precise | at least 60 | 67.96 | 65.55 | 68.54 | 67.12 | dB | extracted integrator1 |
-| ota_gain_fast | at least 54 | 64.31 | 59.76 | 65.05 | 63.9 | dB | extracted integrator1 |
-| settling | at most 122.07 | 78.28 | 98.5 | 62.63 | 100.9 | ns | extracted integrator1 |
-| phase_margin_precise | at least 60 | 72.05 | 73.05 | 71.03 | 72.5 | deg | schematic |
-| phase_margin_fast | at least 60 | 73.83 | 74.61 | 72.5 | 71.79 | deg | schematic |
-| bias_startup | at most 20 | 9.425 | 9.626 | 9.461 | 10.99 | us | schematic |
+| modulator_dc | at most 1.0 | 0.01228 | 0.08337 | 0.1267 | 0.09148 | % of full scale | extracted integrator1 |
+| agreement | at most 0.3 | 0.02518 | 0.02518 | 0.04129 | 0.01688 | % of full scale | model against extracted integrator1 |
+| modulator_fast_dc | at most 1.0 | 0.003691 |  |  |  | % of full scale | extracted integrator1 |
+| power_fast | at most 2.4 | 1.474 |  |  |  | mW | extracted integrator1 |
+| sndr_precise | at least 76 | 79.86 / 78.27 / 78.25 | 79.52 / 79.05 / 78.05 | 79.78 / 79.43 / 79.04 | 79.87 / 79.36 / 79.24 | dB | model, block runs on extracted integrator1 |
+| sndr_fast | at least 72 | 78.25 | 76.97 | 78.81 | 78.8 | dB | model, block runs on extracted integrator1 |
+| dynamic_range | at least 84 | 76.58 | 75.62 | 76.85 | 76.36 | dB | model, block runs on extracted integrator1 |
+| thd | at most -90 | -93.48 | -86.22 | -89.79 | -91.57 | dB | model, block runs on extracted integrator1 |
+| ota_gain_precise | at least 60 | 68.15 | 64.41 | 68.88 | 67.59 | dB | extracted integrator1 |
+| ota_gain_fast | at least 54 | 65 | 58.51 | 65.84 | 64.89 | dB | extracted integrator1 |
+| settling | at most 122.07 | 72.17 | 92.47 | 58.53 | 88.84 | ns | extracted integrator1 |
+| phase_margin_precise | at least 60 | 77.39 | 78.09 | 76.45 | 78.38 | deg | schematic |
+| phase_margin_fast | at least 60 | 78.55 | 79.5 | 77.25 | 78.23 | deg | schematic |
+| bias_startup | at most 20 | 10.07 | 9.438 | 10.09 | 10.33 | us | schematic |
 | decimator_bench | at most 0 | 0 |  |  |  |  | RTL |
 | decimator_compared | at least 200 | 278 |  |  |  |  | RTL |
 | reset_unknowns | at most 0 | 0 |  |  |  |  | RTL |
@@ -101,10 +101,16 @@ The figures come from one `.ci/run` on a clean clone of commit f639094 (2026-12-
 | flow_setup | at least 0 | 42.28 |  |  |  | ns | routed netlist |
 | flow_hold | at least 0 | 0.1208 |  |  |  | ns | routed netlist |
 | flow_route | at most 0 | 0 |  |  |  |  | routed netlist |
-| summing_cm | at most 50 | 37.23 | 36.32 | 38.23 | 35.71 | mV | extracted integrator1 |
+| summing_cm | at most 50 | 36.13 | 28.75 | 45.03 | 29.43 | mV | extracted integrator1 |
 | clock_gap | at least 2 | 3.818 | 5.671 | 2.569 | 5.405 | ns | schematic |
-| integrator_offset | -0.5 to 0.5 | 0.03437 / -0.3076 / 0.03113 | 0.05894 / -0.29 / 0.04528 | 0.01206 / -0.3185 / 0.02015 | 0.05542 / -0.2967 / 0.04135 | % of full scale | extracted integrator1 |
-| integrator1 settling | at most 122.07 | 78.28 | 98.5 | 62.63 | 100.9 | ns | extracted integrator1 |
+| settling_slack | at least 0 | 45.02 | 22.46 | 60.09 | 26.18 | ns | extracted integrator1 |
+| integrator_offset | -0.5 to 0.5 | -0.3551 / 0.09482 / 0.5252 | -0.3281 / 0.1213 / 0.5326 | -0.3777 / 0.07172 / 0.5166 | -0.3432 / 0.1262 / 0.5343 | % of full scale | extracted integrator1 |
+| dac_ratio_loop1 | -0.5 to 0.5 | -0.04469 | -0.3434 | 0.3423 | -0.3743 | % | block runs on extracted integrator1 |
+| dac_ratio_loop2 | -0.5 to 0.5 | -0.0159 | -0.2585 | 0.2912 | -0.3342 | % | block runs on extracted integrator1 |
+| bootswitch_stress | at most 1.98 | 1.963 | 1.888 | 2.119 | 1.83 | V | schematic |
+| mode_change_recovery | at most 20 |  | 7 |  | 6 | cycles | extracted integrator1 |
+| overload_recovery | at most 10 |  | 8 |  | 6 | cycles | extracted integrator1 |
+| integrator1 settling | at most 122.07 | 72.17 | 92.47 | 58.53 | 88.84 | ns | extracted integrator1 |
 
 The noise figures are estimates from ngspice's .noise analysis folded into the band, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model takes each loop's input-referred noise per sample from these estimates and applies it as a seeded random sequence.
 
@@ -113,24 +119,22 @@ The noise figures are estimates from ngspice's .noise analysis folded into the b
 | loop 1 input-referred noise in band, precise mode (dBFS) | -86.4 | -86.3 | -86.5 | -87.4 |
 | loop 1 input-referred noise in band, fast mode (dBFS) | -84.6 | -84.4 | -84.6 | -85.7 |
 | loop 2 input-referred noise in band, precise mode (dBFS) | -77.6 | -77.6 | -77.6 | -78.1 |
-| loop 1 DAC gain against input gain (%) | -0.18 | -0.56 | +0.30 | -0.60 |
-| loop 2 DAC gain against input gain (%) | +4.95 | +4.41 | +5.63 | +4.26 |
 | loop 1 integrator offset, without mismatch (% of FS) | -0.014 | -0.011 | -0.020 | -0.009 |
 | comparator offset and hysteresis, without mismatch (mV) | 0, 0 | 0, 0 | 3, -15.5 | 0, 0 |
 
-These figures are the block runs' own, printed by the model bench without mismatch in the same CI run (block runs on the extracted integrator1, other blocks schematic). At ff the comparator ramp gives erratic decisions between -6 mV and +10 mV, read as an offset of 3 mV and a negative hysteresis (a decision that tends to flip) of 15.5 mV. Its cause has not been found, and the model carries it as measured. Loop 2's noise is shaped by the cancellation before it reaches the output, so it adds little to the output noise. Loop 2's DAC gain lies above its input gain because Cd2 has no allowance for its plate strays, which leaks tones of loop 1's error into the output at small inputs and limits the dynamic range.
+These figures are the block runs' own, printed by the model bench without mismatch in the same CI run (block runs on the extracted integrator1, other blocks schematic). At ff the comparator ramp gives erratic decisions between -6 mV and +10 mV, read as an offset of 3 mV and a negative hysteresis (a decision that tends to flip) of 15.5 mV. Its cause has not been found, and the model carries it as measured. Loop 2's noise is shaped by the cancellation before it reaches the output, so it adds little to the output noise. The DAC gains against the input gains are the dac_ratio rows above. The noise and offset rows of this table come from the CI run of commit f639094 and were not printed again.
 
 ## Power and area
 
 | Quantity | Value | Source |
 |---|---|---|
-| Supply power, fast mode, tt | 1.19 mW | modulator_fast, whole modulator on transistors, extracted integrator1 |
-| Supply power, precise mode | 0.33 mW (tt), 0.30 mW (ss), 0.39 mW (ff), 0.22 mW (ss_cold) | modulator_precise, same netlists |
-| Area of integrator1 | 83,113 um^2 (247.7 um x 335.6 um) | drawn layout |
+| Supply power, fast mode, tt | 1.47 mW | modulator_fast, whole modulator on transistors, extracted integrator1 |
+| Supply power, precise mode | 0.41 mW (tt), 0.36 mW (ss), 0.46 mW (ff), 0.28 mW (ss_cold) | modulator_precise, same netlists |
+| Area of integrator1 | 84,515 um^2 (249.5 um x 338.8 um) | drawn layout |
 | Area of the other analog blocks | about 56,000 um^2 | estimate, below |
 | Area of the decimator | 15,059 um^2, 1912 cells | stock OpenROAD flow on sky130_fd_sc_hd |
 
-Both power figures are averaged over the whole 420-cycle run, reset included, from the same CI run. The analog blocks other than integrator1 are not drawn yet. Their area is estimated from the capacitor and gate areas of their schematics, scaled by the ratio between the drawn integrator1 and the same estimate of it (1.66): integrator2 with its OTA about 18,000 um^2, the bias about 31,000 um^2, both comparators about 5,300 um^2 and the clock generator about 2,200 um^2.
+Both power figures are averaged over the whole 420-cycle run, reset included, from the same CI run. The analog blocks other than integrator1 are not drawn yet. Their area is estimated from the capacitor and gate areas of their schematics, scaled by the ratio between the drawn integrator1 and the same estimate of it (1.66): integrator2 with its OTA about 30,000 um^2 (its capacitors and OTA2 were doubled), the bias about 31,000 um^2, both comparators about 5,300 um^2 and the clock generator about 2,200 um^2.
 
 ## Curves
 
