@@ -22,10 +22,10 @@ Xbiasf speedf vbpf vbpcf vbnf vbncf vocmf vcmif vdd 0 bias
 * their dc values freeze those phases for op and ac.
 Vclkh clksh 0 dc {vdd} pulse(0 {vdd} 10.0000n 0.5n 0.5n 121.0703n 244.1406n)
 Rclkh clksh clkh 100
-Xclockh clkh p1h p1dh p2h p2dh p1bh p1dbh p2bh p2dbh vdd 0 clockgen
+Xclockh clkh vdd p1h p1dh p2h p2dh p1bh p1dbh p2bh p2dbh choph chopbh vdd 0 clockgen
 Vclki clksi 0 dc 0 pulse(0 {vdd} 132.0703n 0.5n 0.5n 121.0703n 244.1406n)
 Rclki clksi clki 100
-Xclocki clki p1i p1di p2i p2di p1bi p1dbi p2bi p2dbi vdd 0 clockgen
+Xclocki clki vdd p1i p1di p2i p2di p1bi p1dbi p2bi p2dbi chopi chopbi vdd 0 clockgen
 
 * CMFB reset, released after 0.5 us
 Vrst rsts 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)
@@ -39,7 +39,7 @@ Rrst rsts rst 100
 * from the output common mode.
 
 * OTA1, integrating phase, precise bias
-Xota1 xp1 xn1 op1 on1 vocmp c1 vbpp vbpcp vbnp vbncp p1i p2i p1bi p2bi vdd 0 ota
+Xota1 xp1 xn1 op1 on1 vocmp c1 vbpp vbpcp vbnp vbncp p1i p2i p1bi p2bi 0 vdd vdd 0 ota
 Vjp1 xp1 yp1 dc 0 ac 1
 Vjn1 yn1 xn1 dc 0 ac 1
 Ijp1 0 xp1 dc 0 ac 0
@@ -61,7 +61,7 @@ Rsn1 on1 m1 1e15
 Vh1 m1 c1 dc 0
 
 * OTA1, holding phase, precise bias
-Xota2 xp2 xn2 op2 on2 vocmp c2 vbpp vbpcp vbnp vbncp p1h p2h p1bh p2bh vdd 0 ota
+Xota2 xp2 xn2 op2 on2 vocmp c2 vbpp vbpcp vbnp vbncp p1h p2h p1bh p2bh 0 vdd vdd 0 ota
 Vjp2 xp2 yp2 dc 0 ac 1
 Vjn2 yn2 xn2 dc 0 ac 1
 Ijp2 0 xp2 dc 0 ac 0
@@ -116,7 +116,7 @@ Rsn4 on4 m4 1e15
 Vh4 m4 c4 dc 0
 
 * OTA1, integrating phase, fast bias
-Xota5 xp5 xn5 op5 on5 vocmf c5 vbpf vbpcf vbnf vbncf p1i p2i p1bi p2bi vdd 0 ota
+Xota5 xp5 xn5 op5 on5 vocmf c5 vbpf vbpcf vbnf vbncf p1i p2i p1bi p2bi 0 vdd vdd 0 ota
 Vjp5 xp5 yp5 dc 0 ac 1
 Vjn5 yn5 xn5 dc 0 ac 1
 Ijp5 0 xp5 dc 0 ac 0
@@ -137,7 +137,7 @@ Rsn5 on5 m5 1e15
 Vh5 m5 c5 dc 0
 
 * OTA1, holding phase, fast bias
-Xota6 xp6 xn6 op6 on6 vocmf c6 vbpf vbpcf vbnf vbncf p1h p2h p1bh p2bh vdd 0 ota
+Xota6 xp6 xn6 op6 on6 vocmf c6 vbpf vbpcf vbnf vbncf p1h p2h p1bh p2bh 0 vdd vdd 0 ota
 Vjp6 xp6 yp6 dc 0 ac 1
 Vjn6 yn6 xn6 dc 0 ac 1
 Ijp6 0 xp6 dc 0 ac 0

@@ -54,7 +54,7 @@ for kind, dc, delay in (("h", "{vdd}", DELAY), ("i", "0", DELAY + PERIOD / 2)):
     width = PERIOD / 2 - 1e-9
     add(f"Vclk{kind} clks{kind} 0 dc {dc} pulse(0 {{vdd}} {delay * 1e9:.4f}n 0.5n 0.5n {width * 1e9:.4f}n {PERIOD * 1e9:.4f}n)")
     add(f"Rclk{kind} clks{kind} clk{kind} 100")
-    add(f"Xclock{kind} clk{kind} p1{kind} p1d{kind} p2{kind} p2d{kind} p1b{kind} p1db{kind} p2b{kind} p2db{kind} vdd 0 clockgen")
+    add(f"Xclock{kind} clk{kind} vdd p1{kind} p1d{kind} p2{kind} p2d{kind} p1b{kind} p1db{kind} p2b{kind} p2db{kind} chop{kind} chopb{kind} vdd 0 clockgen")
 add("")
 add("* CMFB reset, released after 0.5 us")
 add("Vrst rsts 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)")
@@ -73,7 +73,9 @@ for index, (mode, tag, stage, phase) in enumerate(CASES, 1):
     dom = "h" if phase == "holding" else "i"
     cell = "ota" if stage == 1 else OTA2
     add(f"* OTA{stage}, {phase} phase, {mode} bias")
-    add(f"Xota{k} xp{k} xn{k} op{k} on{k} vocm{tag} c{k} vbp{tag} vbpc{tag} vbn{tag} vbnc{tag} p1{dom} p2{dom} p1b{dom} p2b{dom} vdd 0 {cell}")
+    # Reset holds the chop phase low, and OTA1 is measured with its choppers straight
+    chop = " 0 vdd" if cell == "ota" else ""
+    add(f"Xota{k} xp{k} xn{k} op{k} on{k} vocm{tag} c{k} vbp{tag} vbpc{tag} vbn{tag} vbnc{tag} p1{dom} p2{dom} p1b{dom} p2b{dom}{chop} vdd 0 {cell}")
     add(f"Vjp{k} xp{k} yp{k} dc 0 ac 1")
     add(f"Vjn{k} yn{k} xn{k} dc 0 ac 1")
     add(f"Ijp{k} 0 xp{k} dc 0 ac 0")

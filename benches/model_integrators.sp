@@ -22,7 +22,7 @@ Rrefn refn_source vrefn 20
 * clock, phase 1 first
 Vclk clk_source 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
 Rclk clk_source clk 50
-xclock clk p1 p1d p2 p2d p1b p1db p2b p2db vdd 0 clockgen
+xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd 0 clockgen
 
 * bias
 Vspeed speed_source 0 {speedlevel*vdd}
@@ -75,7 +75,7 @@ Xnegseries22 dneg2 p2db negmid2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1
 Xnegpull21 dneg2 decision2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnegpull22 dneg2 p2db 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xint1 vinp1 vinn1 u1p u1n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db
+xint1 vinp1 vinn1 u1p u1n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db chop chopb
 + dpos1 dneg1 rst vdd 0 integrator1
 xint2 vinp2 vinn2 u2p u2n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db
 + dpos2 dneg2 rst vdd 0 integrator2

@@ -18,7 +18,7 @@ xbiasfast speedfast vbpfast vbpcfast vbnfast vbncfast vocmfast vcmifast vdd 0 bi
 
 * integrating phase of loop1, d = +1
 .subckt phase2loop1 bottom outp outn cms cmfb boost vocm vbp vbpc vbn vbnc vdd vss
-Xamp sumb suma outp outn vocm cmfb vbp vbpc vbn vbnc vss vdd vdd vss vdd vss ota
+Xamp sumb suma outp outn vocm cmfb vbp vbpc vbn vbnc vss vdd vdd vss vss vdd vdd vss ota
 Xsamplea1 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53
 Xsamplea2 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53
 Xsamplea3 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53
@@ -79,7 +79,7 @@ Rsensen outn cms 1e9 noisy=0
 
 * integrating phase of loop2, d = +1
 .subckt phase2loop2 bottom outp outn cms cmfb boost vocm vbp vbpc vbn vbnc vdd vss
-Xamp sumb suma outp outn vocm cmfb vbp vbpc vbn vbnc vss vdd vdd vss vdd vss ota2
+Xamp sumb suma outp outn vocm cmfb vbp vbpc vbn vbnc vss vdd vdd vss vss vdd vdd vss ota2
 Xsamplea1 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 Xsamplea2 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03
 Xsamplea3 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03

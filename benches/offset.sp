@@ -26,7 +26,7 @@ Rrefn refn_source vrefn 20
 * clock, phase 1 first
 Vclk clk_source 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
 Rclk clk_source clk 50
-xclock clk p1 p1d p2 p2d p1b p1db p2b p2db vdd 0 clockgen
+xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd 0 clockgen
 
 * bias, precise mode
 Vspeed speed_source 0 0
@@ -50,7 +50,7 @@ Vdecn decn_source 0 pulse(0.95 0.85 {release} 1n 1n {period-1n} {2*period})
 Rdecn decn_source decn 1k
 xdecide decp decn p1 p2d rst d dpos dneg vdd 0 comparator
 
-xint1 vinp vinn u1p u1n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db
+xint1 vinp vinn u1p u1n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db chop chopb
 + dpos dneg rst vdd 0 integrator1
 
 * next stage, held in reset so that it only samples u1

@@ -27,7 +27,7 @@ Rrefn refn_source vrefn 20
 Vclk clk_source clk_stretch pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period} {hold+rest+4})
 Vstretch clk_stretch 0 pwl(0 0 {step+period/2} 0 {step+period/2+1n} {-vdd} {step+period/2+stretch} {-vdd} {step+period/2+stretch+1n} 0)
 Rclk clk_source clk 50
-xclock clk p1 p1d p2 p2d p1b p1db p2b p2db vdd 0 clockgen
+xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd 0 clockgen
 
 * fast bias
 Vspeed speed_source 0 {vdd}
@@ -60,7 +60,7 @@ Xnegseries2 dneg p2db negmid vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16
 Xnegpull1 dneg decision 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnegpull2 dneg p2db 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xint1 vinp vinn u1p u1n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db
+xint1 vinp vinn u1p u1n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db chop chopb
 + dpos dneg rst vdd 0 integrator1
 
 * next stage, held in reset so that it only samples u1

@@ -51,7 +51,25 @@ Xn5 outb second vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 
 .ends clockgen_driver
 
-.subckt clockgen clk p1 p1d p2 p2d p1b p1db p2b p2db vdd vss
+* transmission gate, on while gn is high
+.subckt clockgen_pass a b gn gp vdd vss
+Xn a gn b vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum, drives one gate
+Xp a gp b vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, drives one gate
+.ends clockgen_pass
+
+* inverter
+.subckt clockgen_inv in out vdd vss
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum
+.ends clockgen_inv
+
+* chopper driver into about 0.2 pF of switch gates
+.subckt clockgen_chop_driver in out vdd vss
+Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ edges under 0.5 ns, short break at the current-carrying switches
+Xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ edges under 0.5 ns, short break at the current-carrying switches
+.ends clockgen_chop_driver
+
+.subckt clockgen clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd vss
 
 * buffer the clock input
 Xpin clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the clock net
@@ -87,5 +105,22 @@ Xrestoren2 twod twod_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0
 * drive phase 2
 Xdrive2 two p2 p2b vdd vss clockgen_driver
 Xdrive2d twod p2d p2db vdd vss clockgen_driver
+
+* chop phase, divide by two on the falling clock edge
+* The first integrator's OTA changes its chopper state there, after loop 2 has sampled u1 in
+* phase 1 and before phase 2 transfers charge. Reset holds the master at one and the output
+* low, and the output goes high as reset falls, so every run chops in the same order.
+Xmaster chopnext master clkbuf clkb vdd vss clockgen_pass
+Xmasternor master rst masterb vdd vss clockgen_nor
+Xmasterkeep masterb masterkeep vdd vss clockgen_inv
+Xmasterhold masterkeep master clkb clkbuf vdd vss clockgen_pass
+Xslave masterb slave clkb clkbuf vdd vss clockgen_pass
+Xslavenor slave rst chopstate vdd vss clockgen_nor
+Xslavekeep chopstate chopnext vdd vss clockgen_inv
+Xslavehold chopnext slave clkbuf clkb vdd vss clockgen_pass
+
+* drive the chopper switches
+Xdrivechop chopnext chop vdd vss clockgen_chop_driver
+Xdrivechopb chopstate chopb vdd vss clockgen_chop_driver
 
 .ends clockgen

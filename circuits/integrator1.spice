@@ -1,9 +1,9 @@
 * First integrator, gain 0.5
 .subckt integrator1 vinp vinn outp outn vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d
-+ p1b p1db p2b p2db dpos dneg rst vdd vss
++ p1b p1db p2b p2db chop chopb dpos dneg rst vdd vss
 
 * Amplifier
-Xamp sumb suma outp outn vocm cmfb vbp vbpc vbn vbnc p1 p2 p1b p2b vdd vss ota
+Xamp sumb suma outp outn vocm cmfb vbp vbpc vbn vbnc p1 p2 p1b p2b chop chopb vdd vss ota
 
 * Sampling capacitors, 4 units per side
 Xsamplea1 topa bottoma sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53 $ 0.625 pF unit

@@ -1,5 +1,5 @@
 * Folded cascode OTA
-.subckt ota inp inn outp outn vocm cmfb vbp vbpc vbn vbnc p1 p2 p1b p2b vdd vss
+.subckt ota inp inn outp outn vocm cmfb vbp vbpc vbn vbnc p1 p2 p1b p2b chop chopb vdd vss
 
 * Tail
 * Each unit is W=60 L=2 for PMOS and W=24 L=2 for NMOS, one finger in the tail and
@@ -8,9 +8,16 @@
 * share of the offset.
 Xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=960 nf=16 ad=139.2 as=156.6 pd=966.96 ps=1087.83 $ 16 Iu, gm for fast-mode settling with the drawn wiring at ss_cold
 
+* Input chopper, straight while chop is low
+* It carries no DC current, so its only cost is the pole of its resistance with the pair's gates.
+Xgatepp gatep chopb inp vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as the sum switches, pole far above the loop's crossover
+Xgatenn gaten chopb inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches Xgatepp
+Xgatepn gatep chop inn vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches Xgatepp
+Xgatenp gaten chop inp vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches Xgatepp
+
 * Input pair
-Xinp foldn inp tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ wide and long for gm near weak inversion and low gds
-Xinn foldp inn tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ matches Xinp
+Xinp foldn gatep tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ wide and long for gm near weak inversion and low gds
+Xinn foldp gaten tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=120 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5 $ matches Xinp
 
 * Sinks, 10 units on vbn and 3 on cmfb per side
 * The steered sinks keep L=1 at the unit's W/L, so the CMFB node stays near the
@@ -21,16 +28,30 @@ Xsteerp foldp cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=6 ad=5.22 as=6.96
 Xsinkn foldn vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=240 nf=10 ad=34.8 as=41.76 pd=244.35 ps=293.22 $ 10 Iu, with the 3 steered Iu half the tail and the cascode's 5 Iu
 Xsteern foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=6 ad=5.22 as=6.96 pd=38.61 ps=51.48 $ 3 Iu
 
+* Folding-node chopper, between the sinks and the NMOS cascodes
+* The pair, the sinks and the steered sinks sit between this chopper and the input one,
+* so their offset and flicker alternate with chop. It carries the cascode current.
+Xfoldpp foldp chopb lowp vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 100 Ohm, a few mV at the cascode current
+Xfoldnn foldn chopb lown vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches Xfoldpp
+Xfoldpn foldp chop lown vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches Xfoldpp
+Xfoldnp foldn chop lowp vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches Xfoldpp
+
 * NMOS cascodes
 * The cascodes run at half the unit current density, which lowers their saturation voltage.
-Xncasp outp vbnc foldp vss sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=10 ad=17.4 as=20.88 pd=124.35 ps=149.22 $ 5 Iu
-Xncasn outn vbnc foldn vss sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=10 ad=17.4 as=20.88 pd=124.35 ps=149.22 $ 5 Iu
+Xncasp outp vbnc lowp vss sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=10 ad=17.4 as=20.88 pd=124.35 ps=149.22 $ 5 Iu
+Xncasn outn vbnc lown vss sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=10 ad=17.4 as=20.88 pd=124.35 ps=149.22 $ 5 Iu
+
+* Source chopper, between the PMOS sources and their cascodes
+Xtoppp topp chop highp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 200 Ohm at ss_cold, 10 mV at the source current
+Xtopnn topn chop highn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches Xtoppp
+Xtoppn topp chopb highn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches Xtoppp
+Xtopnp topn chopb highp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches Xtoppp
 
 * PMOS cascodes and sources
 * The sources take half-unit fingers for the same reason as the steered sinks.
-Xpcasp outp vbpc topp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu
+Xpcasp outp vbpc highp vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu
 Xtopp topp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu, the output's slewing current, and no more for gain at slow MOS with low resistors
-Xpcasn outn vbpc topn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu
+Xpcasn outn vbpc highn vdd sky130_fd_pr__pfet_01v8 L=0.5 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu
 Xtopn topn vbp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=300 nf=10 ad=43.5 as=52.2 pd=304.35 ps=365.22 $ 5 Iu, the output's slewing current, and no more for gain at slow MOS with low resistors
 
 * Common-mode sense capacitors
