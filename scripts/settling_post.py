@@ -21,7 +21,8 @@ TOLERANCE = 2e-4
 MARGIN = 1e-9
 # The step phase is stretched so that the response can settle fully within it.
 STRETCH = 600e-9
-FINAL_SPAN = 50e-9
+DRIFT_SHARE = 0.25
+DRIFT_SPREAD = 0.1
 LEAST_STEP = 0.45
 WIDTH_SPREAD = 1e-9
 
@@ -73,11 +74,30 @@ def normal_width(pairs, step):
     return float(widths.min())
 
 
-def settle_time(time, output, start, end, tolerance=TOLERANCE):
-    """Time from start until the output stays within tolerance of the level it reaches at the end of a long phase.
+def settled_line(time, output, start, stop):
+    """Level and drift of the settled output, from a straight line through the last half of the step phase.
 
-    The final level is the time average over the last FINAL_SPAN of the phase. A response still moving by more
-    than half the tolerance over the last quarter of the phase has not settled and is refused.
+    Off-switch leakage into the integrating capacitors drifts the output almost linearly at fast, hot corners,
+    so the line follows the drift instead of taking it as unsettled response. Wherever the drift matters, that of
+    the last quarter must not fall below that of the third by more than DRIFT_SPREAD, because a decaying tail is
+    unsettled response that the line would hide.
+    """
+    middle = start + (stop - start) / 2
+    grid = numpy.linspace(middle, stop, 1001)
+    level = numpy.interp(grid, time, output)
+    slope, intercept = numpy.polyfit(grid, level, 1)
+    quarter = start + 3 * (stop - start) / 4
+    third = numpy.polyfit(grid[grid <= quarter], level[grid <= quarter], 1)[0]
+    last = numpy.polyfit(grid[grid >= quarter], level[grid >= quarter], 1)[0]
+    return slope, intercept, third, last
+
+
+def settle_time(time, output, start, end, width=None, tolerance=TOLERANCE):
+    """Time from start until the output stays within tolerance of its settled line, and the drift of that line.
+
+    A response still curving away from the line by more than half the tolerance over the last quarter of the phase
+    has not settled and is refused, and so is a drift whose share of a normal phase 2 exceeds DRIFT_SHARE of the
+    tolerance, because that is charge lost in every cycle rather than a reading artefact.
     """
     stop = end - MARGIN
     if stop - start < STRETCH:
@@ -86,28 +106,39 @@ def settle_time(time, output, start, end, tolerance=TOLERANCE):
     if inside.sum() < 10:
         raise ValueError("too few points in the step phase")
     stretch_time, stretch_output = time[inside], output[inside]
-    # average over time, because the time points are not evenly spaced
-    grid = numpy.linspace(stop - FINAL_SPAN, stop, 501)
-    final = float(numpy.mean(numpy.interp(grid, stretch_time, stretch_output)))
+    slope, intercept, third, last = settled_line(time, output, start, stop)
+    line = intercept + slope * stretch_time
+    final = float(intercept + slope * stop)
     limit = tolerance * abs(final)
     if limit == 0:
         raise ValueError("the output settles to zero, so no relative tolerance applies")
-    quarter = stretch_output[stretch_time >= stop - (stop - start) / 4]
-    if quarter.max() - quarter.min() > limit / 2:
-        raise ValueError(f"the output still moves by {1e6 * (quarter.max() - quarter.min()):.0f} uV in the last quarter of the step phase")
     if abs(final - numpy.interp(start, time, output)) < LEAST_STEP:
         raise ValueError("the step phase holds no full-scale step")
-    error = numpy.abs(stretch_output - final)
+    residual = stretch_output - line
+    quarter = residual[stretch_time >= stop - (stop - start) / 4]
+    if quarter.max() - quarter.min() > limit / 2:
+        raise ValueError(f"the output still moves by {1e6 * (quarter.max() - quarter.min()):.0f} uV about its settled line "
+                         "in the last quarter of the step phase")
+
+    # Judge the drift over a normal phase 2
+    span = width if width is not None else stop - start
+    drift = abs(slope) * span
+    if drift > DRIFT_SHARE * limit:
+        raise ValueError(f"the output drifts by {1e6 * drift:.1f} uV over a phase 2, more than {DRIFT_SHARE:g} of the tolerance")
+    if drift > DRIFT_SHARE * limit / 5 and abs(last) < (1 - DRIFT_SPREAD) * abs(third):
+        raise ValueError(f"the drift changes from {third:.3g} V/s to {last:.3g} V/s over the step phase, so it is a "
+                         "decaying tail and not a leak")
+    error = numpy.abs(residual)
     outside = numpy.nonzero(error > limit)[0]
-    last = outside[-1]
+    last_out = outside[-1]
     # interpolate the instant the error falls through the limit
-    before, after = error[last], error[last + 1]
+    before, after = error[last_out], error[last_out + 1]
     share = (before - limit) / (before - after)
-    return stretch_time[last] + share * (stretch_time[last + 1] - stretch_time[last]) - start
+    return stretch_time[last_out] + share * (stretch_time[last_out + 1] - stretch_time[last_out]) - start, slope
 
 
 def step_settling_ns(path):
-    """Settling time of the stretched step and the width of a normal phase 2, both in ns."""
+    """Settling time of the stretched step and the width of a normal phase 2, both in ns, and the settled drift in V/s."""
     columns = dict(zip(SIGNALS, read_wrdata(path, len(SIGNALS))))
     vdd = float(numpy.median(columns["vdd"][1]))
     time = columns["outp"][0]
@@ -123,7 +154,8 @@ def step_settling_ns(path):
     rail_guard({"outp": numpy.interp(settled, time, outp), "outn": numpy.interp(settled, time, outn)}, vdd)
     print(f"step phase from {1e9 * start:.1f} ns, {1e9 * (end - start):.0f} ns long; "
           f"normal phase 2 {1e9 * width:.2f} ns wide", file=sys.stderr)
-    return 1e9 * settle_time(time, output, start, end), 1e9 * width
+    settle, slope = settle_time(time, output, start, end, width)
+    return 1e9 * settle, 1e9 * width, slope
 
 
 def switch_resistances(path):
@@ -153,7 +185,7 @@ def main(argv=None):
     folder = Path(parser.parse_args(argv).folder)
     try:
         print(f"reading {folder / 'settling.dat'}", file=sys.stderr)
-        settle, width = step_settling_ns(folder / "settling.dat")
+        settle, width, slope = step_settling_ns(folder / "settling.dat")
         print(f"reading {folder / 'switches.dat'}", file=sys.stderr)
         resistances = switch_resistances(folder / "switches.dat")
     except (ValueError, RailError) as error:
@@ -162,6 +194,8 @@ def main(argv=None):
     emit("settle_ns", settle)
     emit("p2_width_ns", width)
     emit("slack_ns", width - settle)
+    emit("drift_v_per_s", slope)
+    emit("drift_per_phase_uv", 1e-3 * slope * width)
     for name in SWITCHES:
         emit(f"ron_{name}_ohm", resistances[name])
     return 0

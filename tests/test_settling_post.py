@@ -15,11 +15,12 @@ STEP = 0.05e-9
 
 
 def write_steps(path, steps, vdd=1.8, common=0.9, hold=2, stretch=1e-6, stretched=None, width=PERIOD / 2 - 1e-9,
-                stuck=None, skipped=None):
+                stuck=None, skipped=None, drift=0.0, tail=None):
     """Write settling.dat: reset, then one exponential step (start, end, tau) in phase 2 of each cycle.
 
     Phase 2 of the step numbered stretched (the last one unless given) lasts stretch, the others width.
     p2 of the step numbered stuck stays high into the next cycle, and that of skipped never rises.
+    The stretched phase adds a straight drift in V/s and a slow tail (amplitude, tau) to its step.
     """
     stretched = len(steps) - 1 if stretched is None else stretched
     lengths = [PERIOD] * (hold + len(steps) + 1)
@@ -44,8 +45,14 @@ def write_steps(path, steps, vdd=1.8, common=0.9, hold=2, stretch=1e-6, stretche
         before = here & (time < begin)
         output[before] = first
         phase = here & (time >= begin)
-        output[phase] = last - (last - first) * numpy.exp(-(time[phase] - begin[phase]) / tau)
+        elapsed = time[phase] - begin[phase]
+        output[phase] = last - (last - first) * numpy.exp(-elapsed / tau)
         level = last
+        if index == stretched:
+            output[phase] += drift * elapsed
+            if tail is not None:
+                output[phase] -= tail[0] * numpy.exp(-elapsed / tail[1])
+            level = output[phase][-1]
     output[cycle >= hold + len(steps)] = level
     columns = [p2, rst, common + output / 2, common - output / 2, numpy.full_like(time, vdd)]
     numpy.savetxt(path, numpy.column_stack([numpy.column_stack([time, column]) for column in columns]))
@@ -198,3 +205,31 @@ def test_garbled_settling_fails(tmp_path, capsys):
     path.write_text("\n".join(lines) + "\n")
     assert settling_post.main([str(tmp_path)]) == 1
     assert figures(capsys) == {}
+
+
+@pytest.mark.parametrize("drift", [30.0, -30.0])
+def test_leak_drift_is_not_settling(tmp_path, capsys, drift):
+    print(f"0.9 V step with an 8 ns time constant and a {drift:g} V/s leak")
+    write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 8e-9)], drift=drift)
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 0
+    found = figures(capsys)
+    assert found["settle_ns"] == pytest.approx(expected_ns(-0.45, 0.45, 8e-9), abs=0.5)
+    assert found["drift_v_per_s"] == pytest.approx(drift, rel=0.02)
+    assert found["drift_per_phase_uv"] == pytest.approx(drift * (PERIOD / 2 - 1e-9) * 1e6, rel=0.02)
+
+
+def test_large_leak_is_refused(tmp_path, capsys):
+    print("a leak of 400 V/s, 48 uV over a normal phase 2")
+    write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 8e-9)], drift=400.0)
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 1
+    assert "settle_ns" not in figures(capsys)
+
+
+def test_slow_tail_is_refused(tmp_path, capsys):
+    print("a 300 uV tail decaying over 1.3 us, which a straight line would hide")
+    write_steps(tmp_path / "settling.dat", [(-0.45, 0.45, 8e-9)], tail=(300e-6, 1.3e-6))
+    write_switches(tmp_path / "switches.dat", RESISTANCES)
+    assert settling_post.main([str(tmp_path)]) == 1
+    assert "settle_ns" not in figures(capsys)
