@@ -30,8 +30,12 @@ XCp1db p1db 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 XCp2b p2b 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 XCp2db p2db 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
+* chopper switch gates, about 0.6 pF each
+XCchop chop 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCchopb chopb 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
 .control
-save v(vdd) v(p1) v(p1d) v(p2) v(p2d) v(p1b) v(p1db) v(p2b) v(p2db)
+save v(vdd) v(p1) v(p1d) v(p2) v(p2d) v(p1b) v(p1db) v(p2b) v(p2db) v(chop) v(chopb)
 tran 20p 760n
 
 * set levels from the supply
@@ -41,7 +45,7 @@ let high = v(vdd)[0]*9/10
 
 * measure the third cycle, p1 falling after 300 ns and rising after 450 ns
 * Every result starts at -1 because a failed meas keeps the value it had.
-foreach name gap12 gap21 gap12b gap21b delay1 delay2 width2 rise1 fall1 rise2 fall2 rise1d fall1d rise2d fall2d rise1b fall1b rise2b fall2b
+foreach name gap12 gap21 gap12b gap21b delay1 delay2 width2 rise1 fall1 rise2 fall2 rise1d fall1d rise2d fall2d rise1b fall1b rise2b fall2b chop1 chop2 chopb1 chopb2
   let $name = -1
 end
 meas tran gap12 trig v(p1d) val=$&half fall=1 td=300n targ v(p2) val=$&half rise=1 td=300n
@@ -51,6 +55,12 @@ meas tran gap21b trig v(p2db) val=$&half rise=1 td=450n targ v(p1b) val=$&half f
 meas tran delay1 trig v(p1) val=$&half fall=1 td=300n targ v(p1d) val=$&half fall=1 td=300n
 meas tran delay2 trig v(p2) val=$&half fall=1 td=450n targ v(p2d) val=$&half fall=1 td=450n
 meas tran width2 trig v(p2) val=$&half rise=1 td=300n targ v(p2) val=$&half fall=1 td=300n
+
+* place the chop edges against the end of p1 and the start of p2
+meas tran chop1 trig v(p1) val=$&half fall=1 td=300n targ v(chop) val=$&half cross=1 td=300n
+meas tran chop2 trig v(chop) val=$&half cross=1 td=300n targ v(p2) val=$&half rise=1 td=300n
+meas tran chopb1 trig v(p1) val=$&half fall=1 td=300n targ v(chopb) val=$&half cross=1 td=300n
+meas tran chopb2 trig v(chopb) val=$&half cross=1 td=300n targ v(p2) val=$&half rise=1 td=300n
 
 * measure edges from 10 to 90 percent
 meas tran rise1 trig v(p1) val=$&low rise=1 td=450n targ v(p1) val=$&high rise=1 td=450n
@@ -68,7 +78,7 @@ meas tran fall2b trig v(p2b) val=$&high fall=1 td=300n targ v(p2b) val=$&low fal
 
 * check that every measurement succeeded
 let failed = 0
-foreach name gap12 gap21 gap12b gap21b delay1 delay2 width2 rise1 fall1 rise2 fall2 rise1d fall1d rise2d fall2d rise1b fall1b rise2b fall2b
+foreach name gap12 gap21 gap12b gap21b delay1 delay2 width2 rise1 fall1 rise2 fall2 rise1d fall1d rise2d fall2d rise1b fall1b rise2b fall2b chop1 chop2 chopb1 chopb2
   if $name = -1
     echo "$name failed"
     let failed = failed + 1
@@ -109,6 +119,14 @@ if failed = 0
   echo "phase2_loss_ns = $&phase2_loss_ns"
   echo "rise_max_ns = $&rise_max_ns"
   echo "fall_max_ns = $&fall_max_ns"
+  let chop_after_p1_ns = chop1*1e9
+  let chop_before_p2_ns = chop2*1e9
+  let chopb_after_p1_ns = chopb1*1e9
+  let chopb_before_p2_ns = chopb2*1e9
+  echo "chop_after_p1_ns = $&chop_after_p1_ns"
+  echo "chop_before_p2_ns = $&chop_before_p2_ns"
+  echo "chopb_after_p1_ns = $&chopb_after_p1_ns"
+  echo "chopb_before_p2_ns = $&chopb_before_p2_ns"
 end
 .endc
 

@@ -63,10 +63,12 @@ Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 Xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ minimum
 .ends clockgen_inv
 
-* chopper driver into about 0.2 pF of switch gates
+* chopper driver into about 0.6 pF of switch gates, true output
 .subckt clockgen_chop_driver in out vdd vss
-Xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ edges under 0.5 ns, short break at the current-carrying switches
-Xn out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ edges under 0.5 ns, short break at the current-carrying switches
+Xp1 middle in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fan-out of four
+Xn1 middle in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 $ fan-out of four
+Xp2 out middle vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ edges under 1 ns, a short break at the current-carrying switches
+Xn2 out middle vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ edges under 1 ns, a short break at the current-carrying switches
 .ends clockgen_chop_driver
 
 .subckt clockgen clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd vss
@@ -106,21 +108,22 @@ Xrestoren2 twod twod_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0
 Xdrive2 two p2 p2b vdd vss clockgen_driver
 Xdrive2d twod p2d p2db vdd vss clockgen_driver
 
-* chop phase, divide by two on the falling clock edge
-* The first integrator's OTA changes its chopper state there, after loop 2 has sampled u1 in
-* phase 1 and before phase 2 transfers charge. Reset holds the master at one and the output
-* low, and the output goes high as reset falls, so every run chops in the same order.
-Xmaster chopnext master clkbuf clkb vdd vss clockgen_pass
+* chop phase, divide by two as p1d falls
+* The first integrator's OTA changes its chopper state in the gap before phase 2, after p1
+* has ended loop 2's sampling of u1 and before phase 2 transfers charge. Reset holds the
+* master at one and the output low, and the output goes high as reset falls, so every run
+* chops in the same order.
+Xmaster chopnext master oned oned_b vdd vss clockgen_pass
 Xmasternor master rst masterb vdd vss clockgen_nor
 Xmasterkeep masterb masterkeep vdd vss clockgen_inv
-Xmasterhold masterkeep master clkb clkbuf vdd vss clockgen_pass
-Xslave masterb slave clkb clkbuf vdd vss clockgen_pass
+Xmasterhold masterkeep master oned_b oned vdd vss clockgen_pass
+Xslave masterb slave oned_b oned vdd vss clockgen_pass
 Xslavenor slave rst chopstate vdd vss clockgen_nor
 Xslavekeep chopstate chopnext vdd vss clockgen_inv
-Xslavehold chopnext slave clkbuf clkb vdd vss clockgen_pass
+Xslavehold chopnext slave oned oned_b vdd vss clockgen_pass
 
 * drive the chopper switches
-Xdrivechop chopnext chop vdd vss clockgen_chop_driver
-Xdrivechopb chopstate chopb vdd vss clockgen_chop_driver
+Xdrivechop chopstate chop vdd vss clockgen_chop_driver
+Xdrivechopb chopnext chopb vdd vss clockgen_chop_driver
 
 .ends clockgen

@@ -31,10 +31,10 @@ Xsteern foldn cmfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=36 nf=6 ad=5.22 as=6.96
 * Folding-node chopper, between the sinks and the NMOS cascodes
 * The pair, the sinks and the steered sinks sit between this chopper and the input one,
 * so their offset and flicker alternate with chop. It carries the cascode current.
-Xfoldpp foldp chopb lowp vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 100 Ohm, a few mV at the cascode current
-Xfoldnn foldn chopb lown vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches Xfoldpp
-Xfoldpn foldp chop lown vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches Xfoldpp
-Xfoldnp foldn chop lowp vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches Xfoldpp
+Xfoldpp foldp chopb lowp vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ about 50 Ohm, cascode-height fingers
+Xfoldnn foldn chopb lown vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ matches Xfoldpp
+Xfoldpn foldp chop lown vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ matches Xfoldpp
+Xfoldnp foldn chop lowp vss sky130_fd_pr__nfet_01v8 L=0.15 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ matches Xfoldpp
 
 * NMOS cascodes
 * The cascodes run at half the unit current density, which lowers their saturation voltage.
@@ -42,10 +42,10 @@ Xncasp outp vbnc lowp vss sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=10 ad=17.4 as=2
 Xncasn outn vbnc lown vss sky130_fd_pr__nfet_01v8 L=0.5 W=120 nf=10 ad=17.4 as=20.88 pd=124.35 ps=149.22 $ 5 Iu
 
 * Source chopper, between the PMOS sources and their cascodes
-Xtoppp topp chop highp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 200 Ohm at ss_cold, 10 mV at the source current
-Xtopnn topn chop highn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches Xtoppp
-Xtoppn topp chopb highn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches Xtoppp
-Xtopnp topn chopb highp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches Xtoppp
+Xtoppp topp chop highp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.74 $ its drop comes off the sources' headroom, which sets the fast-mode gain at ss with low resistors
+Xtopnn topn chop highn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.74 $ matches Xtoppp
+Xtoppn topp chopb highn vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.74 $ matches Xtoppp
+Xtopnp topn chopb highp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=120 nf=4 ad=17.4 as=26.1 pd=121.16 ps=181.74 $ matches Xtoppp
 
 * PMOS cascodes and sources
 * The sources take half-unit fingers for the same reason as the steered sinks.
