@@ -67,6 +67,12 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - An input pair of four times the area (W=240 L=2 a side) cut the offset sigma over 16 seeds at tt from 0.349 % to 0.220 % of full scale on the schematic integrator1, but cost 6.9 ns of settling at the fifth crossing, so it was not taken. Open, listed as `offset_spread`.
 - After the last layout changes the third fixed seed of the offset row gives +0.52 % to +0.53 % of full scale at every corner. Magic numbers the devices differently after each layout change, so the fixed seeds land on different devices, and the spread itself is the cause. Open, listed against the row.
 
+## Chopped first integrator
+
+- With the first chopper sizes (folding-node switches W=10, source switches W=20), the fast-mode gain at slow transistors with low resistors and capacitors, 100 C and 1.62 V fell to 51.96 dB against 54 dB (gain bench of the crossing configuration, schematic), from 55.35 dB before chopping (extracted). The source chopper's drop comes straight off the PMOS sources' headroom. Doubling both choppers gave 53.63 dB, four times the folding switches 53.77 dB and four times the source switches 54.19 dB. The source switches are now W=120 in four fingers and the folding switches W=24 in two, which gives 54.42 dB there.
+- The first chop phase toggled on the falling clock edge, which put its edge within 60 ps of p1's fall at tt, ff and ss_cold (clockgen_timing), so OTA1's output stepped by its chopped offset while loop 2 was still sampling u1. The divider is now clocked from p1d's driver input, and its edges lie 1.1 ns to 2.3 ns after p1 falls and 2.7 ns to 5.8 ns before p2 rises at the four corners. The own rows chop_after_p1 and chop_before_p2 hold them there.
+- The slow tail of the settling step at ff and 100 C was a straight drift, not a decaying response. On the schematic at the fifth crossing the output moved by 3.0 uV to 3.3 uV every 100 ns from 300 ns to 990 ns into the stretched phase, with a slope that grew slightly (30.5 V/s in the third quarter, 32.2 V/s in the last), which is off-switch leakage of about 160 pA into Ci. Over a normal phase 2 it moves the output by 3.7 uV, 4 % of the 0.02 % tolerance. The settling script took the final level as the average of the last 50 ns of the stretched phase, so the drift shifted the level that the step was judged against. It now fits a straight line through the last half of the stretched phase and judges the step against that line. It refuses a drift worth more than a quarter of the tolerance over a phase 2, and a drift that slows by more than 10 % between the third and last quarters, because that is a decaying tail. The fifth crossing's schematic figure moved from 86.13 ns to 83.34 ns.
+
 ## Bias
 
 - A start-up pull-up of W=0.42 L=20 stopped ngspice at ss with a BSIM4 fatal error (negative Pclm in that bin). Two W=0.42 L=10 devices in series replace it.
