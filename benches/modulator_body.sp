@@ -19,7 +19,9 @@ Rinn inn_source vinn 100
 Vclk clk_source 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
 Rclk clk_source clk 50
 
-* reset for the first 32 cycles, released in phase 2 of cycle 31
+* reset for the first hold cycles, released in phase 2 of the last
+* 20 cycles settle the common-mode feedback, and the post script refuses a run whose
+* common modes still move at the release.
 Vrst rst_source 0 pwl(0 {vdd} {(hold-0.25)*period} {vdd} {(hold-0.25)*period+1n} 0)
 Rrst rst_source rst 1k
 Vspeed speed_source 0 {speedlevel*vdd}

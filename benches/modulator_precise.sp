@@ -11,13 +11,21 @@ jescascadeadc modulator, precise mode, +0.3 of full scale
 .include ../circuits/comparator.spice
 .include modulator_body.sp
 
-.param fclk=1.024e6 period={1/fclk} cycles=420 hold=32 xin=0.3 speedlevel=0
+.param fclk=1.024e6 period={1/fclk} cycles=408 hold=20 xin=0.3 speedlevel=0
 
 .options method=gear klu
 
 .control
-* check that every OTA branch carries current at t = 0
 op
+
+* write the operating point for OTA1's headroom check
+* OTA2's currents prove the shared bias alive, so each current source of OTA1 conducts once it
+* has 50 mV across it. Its nets are named xamp_tail in the extraction and xamp.tail in the
+* schematic, and naming a missing vector is an error, so the post script reads them from here.
+set filetype=ascii
+write operating_point.raw
+
+* check that every OTA branch carries current at t = 0
 let branch = vector(11)
 let branch[0] = abs(@m.xdut.xint2.xamp.xtail.msky130_fd_pr__pfet_01v8[id])
 let branch[1] = abs(@m.xdut.xint2.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -36,27 +44,12 @@ if branch_min_ua < 0.5
   echo "Error: an OTA branch carries no current at t = 0"
 end
 
-* integrator1 runs from its extracted layout, whose devices have no stable names.
-* OTA2's currents prove the shared bias alive, so each current source of OTA1
-* conducts once it has 50 mV across it. Its nets carry the extracted names.
-let headroom = vector(5)
-let headroom[0] = v(vdd) - v(xdut.xint1.xamp_tail)
-let headroom[1] = v(vdd) - v(xdut.xint1.xamp_topp)
-let headroom[2] = v(vdd) - v(xdut.xint1.xamp_topn)
-let headroom[3] = v(xdut.xint1.xamp_foldp)
-let headroom[4] = v(xdut.xint1.xamp_foldn)
-let headroom_min_mv = vecmin(headroom)*1e3
-echo "headroom_min_mv = $&headroom_min_mv"
-if headroom_min_mv < 50
-  echo "Error: a current source of OTA1 has no headroom at t = 0"
-end
-
 * Run the whole modulator, saving only what the post script reads. The first complete word
-* ends 385 samples after the release (sample 417), so the run stops three cycles later.
+* ends 385 samples after the release (sample 405), so the run stops three cycles later.
 save v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) i(vdd) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
 set nostepsizelimit
-tran 61.03515625n 410.15625u
-meas tran supply_current avg i(vdd) from=0 to=410.15625u
+tran 61.03515625n 398.4375u
+meas tran supply_current avg i(vdd) from=0 to=398.4375u
 echo "$&supply_current" > supply.txt
 linearize v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)
 wrdata modulator.dat v(clk) v(c1) v(c2) v(rst) v(vinp) v(vinn) v(xdut.u1p) v(xdut.u1n) v(xdut.u2p) v(xdut.u2n) v(xdut.vcmi) v(xdut.xint1.suma) v(xdut.xint1.sumb) v(xdut.xint2.suma) v(xdut.xint2.sumb)

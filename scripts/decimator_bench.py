@@ -26,6 +26,7 @@ RANDOM_SAMPLES = 4096
 SEED = 20261223
 TIME_LIMIT = 600
 SHOWN = 5
+EVENT_LENGTHS = (1, 2, 8)
 
 
 class BenchError(RuntimeError):
@@ -87,15 +88,18 @@ def assemble(parts):
 
 
 def stimulus(model, folder):
-    """Model sine, a reset, the ramp's first half, a one-sample reset, its second half, a reset, random bits."""
+    """Model sine, a reset, the ramp's first half, a one-sample reset, its second half, a reset, random bits.
+
+    The sine record comes back on its own too, because it leads the whole record and the event case reuses it."""
     generator = numpy.random.default_rng(SEED)
     sine = model_record(model, SINE_SAMPLES, folder)
     ramp = ramp_record(RAMP_STEPS, RAMP_STEP_SAMPLES, generator)
     half = len(ramp[0]) // 2 + 77
     first = tuple(column[:half] for column in ramp)
     second = tuple(column[half:] for column in ramp)
-    return assemble([sine, reset_gap(5), first, reset_gap(1), second, reset_gap(3),
-                     random_record(RANDOM_SAMPLES, generator)])
+    record = assemble([sine, reset_gap(5), first, reset_gap(1), second, reset_gap(3),
+                       random_record(RANDOM_SAMPLES, generator)])
+    return record, sine
 
 
 def simulate(bits, folder, root=ROOT):
@@ -103,6 +107,12 @@ def simulate(bits, folder, root=ROOT):
     folder = Path(folder)
     sources = [Path(root) / path for path in RTL] + [ROOT / BENCH]
     return icarus.run(sources, folder / "decimator_tb.vvp", [f"+bits={Path(bits).resolve()}"], TIME_LIMIT, BenchError)
+
+
+def rtl_words(path, folder, root=ROOT):
+    """Words and unknown outputs of the RTL under root on a record file."""
+    samples = len(Path(path).read_text().splitlines())
+    return parse_output(simulate(path, folder, root), samples)
 
 
 def parse_output(text, samples):
@@ -147,9 +157,10 @@ def compare(expected, words, unknown):
 
 
 def run(folder, model=MODEL, root=ROOT):
+    """Failures and words compared on the whole record, then the event case on its sine record."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    rst, c1, c2 = stimulus(model, folder)
+    (rst, c1, c2), sine = stimulus(model, folder)
     path = folder / "bits.txt"
     reference.write_bits(path, rst, c1, c2)
     print(f"record of {len(rst)} samples with {len(reference.releases(rst))} releases of reset", flush=True)
@@ -163,19 +174,177 @@ def run(folder, model=MODEL, root=ROOT):
     print(f"the triple sum of y after the first release reaches {numpy.abs(triple).max() / 2 ** 24:.0f} "
           "times the 25-bit range, so the integrators wrap", flush=True)
 
-    return check(path, expected, folder, root)
+    failures, compared, words = check_words(path, expected, folder, root)
+
+    # Reuse the words of the sine record, which leads the whole record, as the clean run
+    clean = [(sample, value) for sample, value in words if sample < len(sine[0])]
+    events = event_case(sine, folder, root, clean=clean)
+    return failures, compared, events
 
 
 def check(path, expected, folder, root=ROOT):
     """Failures and words compared for the RTL under root on a record file."""
+    failures, compared, _ = check_words(path, expected, folder, root)
+    return failures, compared
+
+
+def check_words(path, expected, folder, root=ROOT):
     print("simulating the RTL in Icarus", flush=True)
-    samples = len(Path(path).read_text().splitlines())
-    words, unknown = parse_output(simulate(path, folder, root), samples)
+    words, unknown = rtl_words(path, folder, root)
     failures, problems = compare(expected, words, unknown)
     print(f"RTL: {len(words)} words, {len(unknown)} samples with unknown outputs", flush=True)
     for problem in problems[:SHOWN]:
         print(f"mismatch {problem}", flush=True)
-    return failures, len(expected)
+    return failures, len(expected), words
+
+
+def reach_bound(length):
+    """Most words that a disturbance of `length` consecutive cycles can change."""
+    return -(-(length + reference.SPAN - 1) // reference.RATE)
+
+
+def event_stride(length):
+    """Distance between disturbances of one length: odd, so 128 in a row meet every alignment."""
+    stride = length + reference.SPAN - 1
+    return stride + 1 - stride % 2
+
+
+def first_strobe(release):
+    return release + reference.REACH + reference.RATE - 1
+
+
+def alignment(sample, release):
+    """Cycles from a disturbance's first cycle to the next word strobe at or after it."""
+    return (first_strobe(release) - sample) % reference.RATE
+
+
+def plan_events(samples, release, lengths=EVENT_LENGTHS):
+    """Cases as (length, alignment, copy, first disturbed sample in the copy), every alignment once a length.
+
+    Every word that a case can change must be valid and lie in its own copy of the record."""
+    earliest = first_strobe(release) + reference.RATE + 1
+    cases, copy, cursor = [], 0, earliest
+    for length in lengths:
+        stride = event_stride(length)
+        latest = samples - length - reference.SPAN + 1
+        if latest < earliest:
+            raise BenchError(f"a record of {samples} samples holds no disturbance of {length} cycles")
+        wanted = alignment(cursor, release)
+        for _ in range(reference.RATE):
+            start = cursor + (alignment(cursor, release) - wanted) % reference.RATE
+            if start > latest:
+                copy, cursor = copy + 1, earliest
+                start = cursor + (alignment(cursor, release) - wanted) % reference.RATE
+            cases.append((length, wanted, copy, start))
+            cursor = start + stride
+            wanted = (wanted - stride) % reference.RATE
+    return cases
+
+
+def disturbed_record(record, cases):
+    """Copies of the record, each one's cases with c1 and c2 inverted, cut after the reach of the last case."""
+    rst, c1, c2 = (numpy.asarray(column) for column in record)
+    samples = len(rst)
+    copies = cases[-1][2] + 1
+    rst, c1, c2 = (numpy.tile(column, copies) for column in (rst, c1, c2))
+    for length, _, copy, start in cases:
+        span = slice(copy * samples + start, copy * samples + start + length)
+        c1[span] ^= 1
+        c2[span] ^= 1
+    length, _, copy, start = cases[-1]
+    end = copy * samples + start + event_stride(length)
+    return rst[:end], c1[:end], c2[:end]
+
+
+def words_changed(clean, disturbed, cases, samples):
+    """Words changed by each case, and the changes outside every case's reach.
+
+    A case owns the words from its first disturbed cycle up to the next case of its copy.
+    Clean words are given within one copy of the record, disturbed ones over the whole disturbed record."""
+    clean = dict(clean)
+    copies = cases[-1][2] + 1
+    length, _, copy, start = cases[-1]
+    end = copy * samples + start + event_stride(length)
+    expected = {index * samples + sample: value for index in range(copies) for sample, value in clean.items()
+                if index * samples + sample < end}
+    given = dict(disturbed)
+    if len(given) != len(disturbed) or set(given) != set(expected):
+        raise BenchError(f"the disturbed run strobed {len(disturbed)} words where the clean record gives {len(expected)}")
+    changed = sorted(sample for sample in expected if given[sample] != expected[sample])
+
+    bounds = [copy * samples + start for _, _, copy, start in cases]
+    limits = bounds[1:] + [end]
+    counts = []
+    for index, (length, _, copy, start) in enumerate(cases):
+        if index + 1 < len(cases) and cases[index + 1][2] != copy:
+            limits[index] = (copy + 1) * samples
+        counts.append(sum(bounds[index] <= sample < limits[index] for sample in changed))
+    stray = len(changed) - sum(counts)
+    return counts, stray
+
+
+def event_summary(cases, counts, lengths=EVENT_LENGTHS):
+    """Most words changed over the alignments of each length, and how many alignments reach it."""
+    summary = {}
+    for length in lengths:
+        taken = [count for (case_length, _, _, _), count in zip(cases, counts) if case_length == length]
+        alignments = sorted(case[1] for case in cases if case[0] == length)
+        if alignments != list(range(reference.RATE)):
+            raise BenchError(f"the cases of {length} cycles do not meet every alignment once")
+        most = max(taken)
+        summary[length] = (most, taken.count(most))
+    return summary
+
+
+def event_case(record, folder, root=ROOT, lengths=EVENT_LENGTHS, clean=None):
+    """Words changed by L inverted cycles of c1 and c2 at every alignment, from the RTL on clean and disturbed records."""
+    folder = Path(folder)
+    rst = numpy.asarray(record[0])
+    stretches = reference.releases(rst)
+    if len(stretches) != 1 or stretches[0][1] != len(rst):
+        raise BenchError("the event case needs a record with one release of reset, out of reset to its end")
+    release = stretches[0][0]
+    samples = len(rst)
+    if clean is None:
+        path = folder / "event_clean.txt"
+        reference.write_bits(path, *record)
+        print("simulating the clean record for the event case", flush=True)
+        clean, unknown = rtl_words(path, folder, root)
+        if unknown:
+            raise BenchError(f"the clean record gave {len(unknown)} samples with unknown outputs")
+    if any(sample % reference.RATE != first_strobe(release) % reference.RATE for sample, _ in clean):
+        raise BenchError("the clean run strobes words off the decimation phase")
+
+    cases = plan_events(samples, release, lengths)
+    disturbed = disturbed_record(record, cases)
+    path = folder / "event_bits.txt"
+    reference.write_bits(path, *disturbed)
+    print(f"event case: {len(cases)} disturbances of {', '.join(map(str, lengths))} cycles in "
+          f"{cases[-1][2] + 1} copies of the sine record, {len(disturbed[0])} samples", flush=True)
+    print("simulating the disturbed record in Icarus", flush=True)
+    words, unknown = rtl_words(path, folder, root)
+    if unknown:
+        raise BenchError(f"the disturbed record gave {len(unknown)} samples with unknown outputs")
+    counts, stray = words_changed(clean, words, cases, samples)
+    summary = event_summary(cases, counts, lengths)
+    for length, (most, reaching) in summary.items():
+        print(f"{length} disturbed cycles: at most {most} words changed (bound {reach_bound(length)}), "
+              f"at {reaching} of {reference.RATE} alignments", flush=True)
+    return summary, stray
+
+
+def event_problems(summary, stray):
+    """Reasons for which the event case fails: a word beyond the bound, a bound never reached or a stray change."""
+    problems = []
+    for length, (most, _) in summary.items():
+        bound = reach_bound(length)
+        if most > bound:
+            problems.append(f"{length} disturbed cycles changed {most} words, more than {bound}")
+        elif most < bound:
+            problems.append(f"{length} disturbed cycles changed at most {most} words, and no alignment reached {bound}")
+    if stray:
+        problems.append(f"{stray} words changed outside the reach of every disturbance")
+    return problems
 
 
 def main(argv=None):
@@ -185,12 +354,19 @@ def main(argv=None):
     parser.add_argument("--root", default=str(ROOT), help="project root whose rtl/ is simulated")
     args = parser.parse_args(argv)
     try:
-        failures, compared = run(args.dir, args.model, Path(args.root))
+        failures, compared, (summary, stray) = run(args.dir, args.model, Path(args.root))
     except (BenchError, ValueError, OSError, subprocess.TimeoutExpired) as error:
         print(f"no figure: {error}", file=sys.stderr)
         return 1
     emit("failures", failures)
     emit("compared", compared)
+    for length, (most, reaching) in summary.items():
+        emit(f"words_changed_l{length}", most)
+        emit(f"worst_alignments_l{length}", reaching)
+    if problems := event_problems(summary, stray):
+        for problem in problems:
+            print(f"event case failed: {problem}", file=sys.stderr)
+        return 1
     return 0
 
 

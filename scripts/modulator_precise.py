@@ -16,10 +16,20 @@ from waves import RailError, emit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "modulator_precise.sp"
-# The deck runs 420 cycles with the reset held for the first 32
-CYCLES = 420
-HOLD = 32
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix|no such vector", re.I | re.M)
+
+
+def run_length(text):
+    """Cycles of the run and cycles of reset, from the deck's own .param line, so the model follows the deck."""
+    found = {}
+    for name in ("cycles", "hold"):
+        match = re.search(rf"^\.param\b.*\b{name}=(\d+)\b", text, re.I | re.M)
+        if not match:
+            raise ValueError(f"the deck gives no {name}= on a .param line")
+        found[name] = int(match[1])
+    if not 0 < found["hold"] < found["cycles"]:
+        raise ValueError(f"the deck holds the reset for {found['hold']} of {found['cycles']} cycles")
+    return found["cycles"], found["hold"]
 
 
 def compose(header, netlist):
@@ -41,9 +51,15 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = folder / "modulator_precise.sp"
     deck.write_text(compose(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    try:
+        cycles, hold = run_length(DECK.read_text())
+    except ValueError as error:
+        print(f"no figure: {error}", file=sys.stderr)
+        return 1
 
     # Run the transistor-level modulator
-    print(f"running 420 precise-mode cycles at {os.environ.get('SIGNOFF_CORNER', '?')}", flush=True)
+    print(f"running {cycles} precise-mode cycles, {hold} of them in reset, at {os.environ.get('SIGNOFF_CORNER', '?')}",
+          flush=True)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = folder / "ngspice.log"
     log.write_text(done.stdout + done.stderr)
@@ -63,7 +79,7 @@ def main():
 
     # Run the model's block runs at this corner, then the model on the same stimulus and start
     try:
-        modelled = model_word(folder, results["input_fs"], int(os.environ.get("SIGNOFF_SEED") or 0))
+        modelled = model_word(folder, results["input_fs"], int(os.environ.get("SIGNOFF_SEED") or 0), cycles, hold)
     except Exception as error:  # noqa: BLE001 - a failed block run or model run must leave no figure
         print(f"no figure: the model run failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
@@ -83,7 +99,7 @@ def main():
     return 0
 
 
-def model_word(folder, applied_fs, seed):
+def model_word(folder, applied_fs, seed, cycles, hold):
     """First complete word of the model fed the transistor run's input, reset and length."""
     import model_blocks
 
@@ -99,7 +115,7 @@ def model_word(folder, applied_fs, seed):
     for loop in quiet["loops"]:
         for mode in model.MODES:
             loop[mode]["noise_v_rms"] = 0.0
-    record = model.simulate(quiet, "precise", CYCLES - HOLD, model.dc(applied_fs), seed, blocks, reset_cycles=HOLD)
+    record = model.simulate(quiet, "precise", cycles - hold, model.dc(applied_fs), seed, blocks, reset_cycles=hold)
     bits = {"rst": record.rst, "c1": record.c1, "c2": record.c2}
     release = modulator_post.release_index(bits["rst"])
     index, value = modulator_post.first_complete(modulator_post.replay(bits, blocks), release)
