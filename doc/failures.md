@@ -13,6 +13,9 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 
 ## Run time
 
+- The whole-modulator decks checked OTA1's headroom at t = 0 by the extracted net names (xamp_tail), so a `--schematic` run ended in ngspice's "RHS invalid" and signoff voided it. The decks now write the operating point to a file, and the post script finds either naming and refuses a missing, doubly named or garbled file. The recovery deck still names the extracted nets, so it runs on the extraction only.
+- Reset held for 32 of 420 cycles. 20 cycles leave the common modes moving by at most 1.74 mV a cycle in fast mode at tt (schematic) against 5 mV to 75 mV a cycle over the first eight cycles, so the runs now hold 20 of 408 cycles, and the post script refuses a run whose output or summing-node common mode moves by more than 3 mV in a cycle over the last three cycles of reset. A fast run at tt on the same circuits took 2382 CPU-s against 2632 CPU-s with the longer hold, under load, and its word moved by 0.0006 % of full scale.
+
 - A 450-cycle precise-mode run at tt took 714 s of analysis time at one thread (133,018 accepted and 55,263 rejected time points, about 4.5 iterations each, 72 % of the time in device evaluation). About 92 % of the points fall in the first 8 ns after each clock edge, where the clock phases, the comparators and the switches move, so the step limit (tstep 61 ns) sets few of them. These solver changes were tried on scratch copies of the deck at tt and rejected:
   1. trtol=20 halved the run (390 s) but moved the first complete word from 0.29372 to 0.29056 of full scale (-0.32 % of full scale), far beyond the 0.02 % allowed for a solver change. The loop-1 part of the word moved, so the looser truncation control leaks charge in the integrators.
   2. reltol=2e-3 with trtol=20, trtol=40 and chgtol=1e-13 each changed c1 decisions within the first 27 cycles after the release of reset.
