@@ -27,7 +27,7 @@ spectrum: $(PARAMS)
 	@case "$(MODE)" in precise|fast) ;; *) echo "MODE is precise or fast"; exit 2;; esac
 	@mkdir -p build
 	$(PYTHON) scripts/model.py --params $(PARAMS) --mode $(MODE) --stimulus sine --amplitude-dbfs -6 \
-	  --samples $(RECORD) --dynamic-range --plot build/spectrum_$(MODE).png
+	  --samples $(RECORD) --parts 4 --dynamic-range --plot build/spectrum_$(MODE).png
 
 # Datasheet curves in doc/, outside CI
 plots: $(TT_PARAMS)

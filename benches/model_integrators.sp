@@ -93,11 +93,13 @@ cwire_u2p u2p 0 15f
 cwire_u2n u2n 0 15f
 
 * Gear integration, to keep trapezoidal ringing at the switch edges out of the readings
+* Keep the default tolerances: with trtol=20, or with reltol=2e-3 and trtol=10, the clock generator's
+* chop divider toggles at both clock edges.
 .options method=gear klu
 
 .control
 set num_threads=1
-save v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(u2p) v(u2n) v(xint2.suma) v(xint2.sumb) v(vdd)
+save v(p2) v(rst) v(chop) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(u2p) v(u2n) v(xint2.suma) v(xint2.sumb) v(vdd)
 
 * Limit the step only over the phase 2 of the full-scale DAC step, whose response gives
 * tau and slew. Elsewhere the readings are levels held at phase ends.
@@ -109,7 +111,7 @@ unset nostepsizelimit
 resume
 set nostepsizelimit
 resume
-wrdata <<OUTPUT>> v(p2) v(rst) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(u2p) v(u2n) v(xint2.suma) v(xint2.sumb) v(vdd)
+wrdata <<OUTPUT>> v(p2) v(rst) v(chop) v(u1p) v(u1n) v(xint1.suma) v(xint1.sumb) v(u2p) v(u2n) v(xint2.suma) v(xint2.sumb) v(vdd)
 .endc
 
 .end

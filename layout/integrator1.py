@@ -14,6 +14,9 @@ MOS = {
     "ncas": (120, 0.5, 10),
     "pcas": (300, 0.5, 10),
     "source": (300, 2, 10),
+    "chop_gate": (5, 0.15, 1),
+    "chop_fold": (24, 0.15, 2),
+    "chop_source": (120, 0.15, 4),
     "cmfb_n": (1, 0.15, 1),
     "cmfb_p": (1, 0.35, 1),
     "vcmi": (5, 0.15, 1),
@@ -62,10 +65,11 @@ LAYERS = {
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "met2_label": (69, 5),
 }
 
-# Channel and trunk pitches
+# Channel and trunk pitches, and the drawing grid
 TRACK = 0.8
 TRUNK = 1.0
 SLOT = 0.9
+GRID = 0.005
 
 # Rows with fingers taller than this get a body tap strip beside every device
 TALL = 10
@@ -100,7 +104,9 @@ def contacts(cut, x, y0, y1, size, pitch):
 
 
 # MOSFET of nf fingers, gate contact on the left, source and drain straps upward
-def mosfet(x, y, size, drain, gate, source, name=""):
+# A mirrored device is the same drawing flipped within its own extent, from x + 0.2 to
+# the returned right edge, with its gate contact on the right.
+def mosfet(x, y, size, drain, gate, source, name="", mirror=False):
     width, length, fingers = size
     finger = width / fingers
     pitch = length + 0.4
@@ -112,50 +118,69 @@ def mosfet(x, y, size, drain, gate, source, name=""):
     if fingers == 1 and drain in DAC_PLATES:
         right = left + 0.4 + length + 0.285
         centers[1] = right - 0.145
-    rect("diff", left, y, right, y + finger)
+
+    def flip(value):
+        return x + 0.2 + right - value if mirror else value
+
+    rect("diff", flip(left), y, flip(right), y + finger)
     pins = []
     for column, center in enumerate(centers):
-        low, high = contacts("licon", center, y + 0.04, y + finger - 0.04, 0.17, 0.5)
-        contacts("mcon", center, y + 0.04, y + finger - 0.04, 0.17, 0.5)
-        rect("li", center - 0.115, low - 0.08, center + 0.115, high + 0.08)
-        pins.append((center, low - 0.06, source if column % 2 == 0 else drain))
+        low, high = contacts("licon", flip(center), y + 0.04, y + finger - 0.04, 0.17, 0.5)
+        contacts("mcon", flip(center), y + 0.04, y + finger - 0.04, 0.17, 0.5)
+        rect("li", flip(center) - 0.115, low - 0.08, flip(center) + 0.115, high + 0.08)
+        pins.append((flip(center), low - 0.06, source if column % 2 == 0 else drain))
     bar = y + finger + 0.3
     for index in range(fingers):
-        gate_left = left + 0.4 + index * pitch
-        rect("poly", gate_left, y - 0.13, gate_left + length, bar + 0.33)
-        gates.append((name, (gate_left, y, gate_left + length, y + finger)))
-    rect("poly", x + 0.22, bar, left + fingers * pitch, bar + 0.33)
-    square("licon", x + 0.385, bar + 0.165, 0.17)
-    square("npc", x + 0.385, bar + 0.165, 0.37)
-    square("li", x + 0.385, bar + 0.165, 0.33)
-    square("mcon", x + 0.385, bar + 0.165, 0.17)
-    pins.append((x + 0.385, bar, gate))
+        gate_left, gate_right = sorted((flip(left + 0.4 + index * pitch), flip(left + 0.4 + index * pitch + length)))
+        rect("poly", gate_left, y - 0.13, gate_right, bar + 0.33)
+        gates.append((name, (gate_left, y, gate_right, y + finger)))
+    rect("poly", flip(x + 0.22), bar, flip(left + fingers * pitch), bar + 0.33)
+    square("licon", flip(x + 0.385), bar + 0.165, 0.17)
+    square("npc", flip(x + 0.385), bar + 0.165, 0.37)
+    square("li", flip(x + 0.385), bar + 0.165, 0.33)
+    square("mcon", flip(x + 0.385), bar + 0.165, 0.17)
+    pins.append((flip(x + 0.385), bar, gate))
     return right, pins
 
 
 # Group of devices sharing one implant, well and body tap
 # Devices of the amplifier rows hang from the row's top edge, so a short device's straps
 # to the channel stay short.
-def group(x, y, kind, body, lvt, devices, row_width, hang=False):
+# A mirrored device takes the mirror image of the usual place, gap first and its strip after,
+# and a strip that would abut the one before it is shared. A lead adds space before a device,
+# and one before the first device moves the whole group.
+def group(x, y, kind, body, lvt, devices, row_width, hang=False, lead=None):
     pins = []
+    lead = dict(lead or {})
+    x += lead.pop(devices[0][0], 0.0)
     start = x
     strips = []
+    tall = row_width > TALL
+    end = x
     for name, size, drain, gate, source in devices:
-        if row_width > TALL:
+        x += lead.get(name, 0.0)
+        mirror = name in MIRRORED
+        if mirror:
+            x += 0.2
+        elif tall and not (strips and abs(strips[-1] + 1.1 - x) < 1e-6):
             strips.append(x)
             x += 1.1
         low = y + row_width - finger_width(size) if hang else y
-        x, device_pins = mosfet(x, low, MOS[size] if isinstance(size, str) else size, drain, gate, source, name)
+        end, device_pins = mosfet(x, low, MOS[size] if isinstance(size, str) else size, drain, gate, source, name,
+                                  mirror)
         pins += device_pins
-        x += 0.4
-    end = x - 0.4
+        x = end + (0.2 if mirror else 0.4)
+        if mirror and tall:
+            strips.append(x)
+            x += 1.1
     tap_low = y + row_width + 1.3
     tap_high = tap_low + 0.5
     boundary = tap_low - 0.25
     device_implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
     if strips:
-        strips.append(x)
-        end = x + 0.4
+        if abs(strips[-1] + 1.1 - x) > 1e-6:
+            strips.append(x)
+        end = strips[-1] + 0.4
         for left, right in zip(strips, strips[1:]):
             rect(device_implant, left + 0.95, y - 0.3, right + 0.15, boundary)
         for left in strips:
@@ -251,10 +276,10 @@ SWITCHES = [("inputa", "vinp", "bottoma", "p1d", "p1db"),
             ("inputb", "vinn", "bottomb", "p1d", "p1db"),
             ("share", "bottoma", "bottomb", "p2d", "p2db")]
 
-quad_top = [("inp_a", half("input"), "amp_foldn", "sumb", "amp_tail"),
-            ("inn_a", half("input"), "amp_foldp", "suma", "amp_tail")]
-quad_bottom = [("inn_b", half("input"), "amp_foldp", "suma", "amp_tail"),
-               ("inp_b", half("input"), "amp_foldn", "sumb", "amp_tail")]
+quad_top = [("inp_a", half("input"), "amp_foldn", "amp_gatep", "amp_tail"),
+            ("inn_a", half("input"), "amp_foldp", "amp_gaten", "amp_tail")]
+quad_bottom = [("inn_b", half("input"), "amp_foldp", "amp_gaten", "amp_tail"),
+               ("inp_b", half("input"), "amp_foldn", "amp_gatep", "amp_tail")]
 
 
 
@@ -276,11 +301,32 @@ def clustered(*pairs):
     return run + [halves[name][1] for name in (sides[0] + sides[1])[::-1]]
 
 
+# Chopper of four switches between the p and n nets of first and second, in row order
+# The right pair is drawn mirrored, so it is the mirror image of the left pair with p and n
+# exchanged.
+def chopper(name, size, first, second, straight, crossed):
+    (first_p, first_n), (second_p, second_n) = first, second
+    return [
+        (f"{name}pp", size, first_p, straight, second_p),
+        (f"{name}pn", size, first_p, crossed, second_n),
+        (f"{name}np", size, first_n, crossed, second_p),
+        (f"{name}nn", size, first_n, straight, second_n),
+    ]
+
+
+# Run with a chopper placed on its axis
+def centred(run, switches):
+    middle = len(run) // 2
+    return run[:middle] + switches + run[middle:]
+
+
+source_chopper = chopper("top", "chop_source", ("amp_topp", "amp_topn"), ("amp_highp", "amp_highn"), "chop", "chopb")
 pmos_vdd = [
     ("tail_a", half("tail"), "amp_tail", "vbp", "vdd"),
-    *clustered(
+    *centred(clustered(
         (("topp", "source", "amp_topp", "vbp", "vdd"), ("topn", "source", "amp_topn", "vbp", "vdd")),
-        (("pcasp", "pcas", "outp", "vbpc", "amp_topp"), ("pcasn", "pcas", "outn", "vbpc", "amp_topn"))),
+        (("pcasp", "pcas", "outp", "vbpc", "amp_highp"), ("pcasn", "pcas", "outn", "vbpc", "amp_highn"))),
+        source_chopper),
     ("tail_b", half("tail"), "amp_tail", "vbp", "vdd"),
     ("resetp", "reset_p", "rstb", "rst", "vdd"),
 ]
@@ -304,10 +350,12 @@ for name, _, _, clk, _ in SWITCHES:
 
 pmos_bleed = [("bleed", "bleed", "hold", "outp", "outp")]
 
-nmos_main = clustered(
+fold_chopper = chopper("fold", "chop_fold", ("amp_foldp", "amp_foldn"), ("amp_lowp", "amp_lown"), "chopb", "chop")
+nmos_main = centred(clustered(
     (("sinkp_bias", "sink_bias", "amp_foldp", "vbn", "vss"), ("sinkn_bias", "sink_bias", "amp_foldn", "vbn", "vss")),
     (("steerp", "sink_cmfb", "amp_foldp", "cmfb", "vss"), ("steern", "sink_cmfb", "amp_foldn", "cmfb", "vss")),
-    (("ncasp", "ncas", "outp", "vbnc", "amp_foldp"), ("ncasn", "ncas", "outn", "vbnc", "amp_foldn")))
+    (("ncasp", "ncas", "outp", "vbnc", "amp_lowp"), ("ncasn", "ncas", "outn", "vbnc", "amp_lown"))),
+    fold_chopper)
 
 # Matched groups of the amplifier: name, the two devices and their pattern
 MATCHED = [
@@ -340,12 +388,45 @@ def centroid_offset(boxes, first, second):
     (x0, y0), (x1, y1) = centroid(boxes, first), centroid(boxes, second)
     return ((x1 - x0) ** 2 + (y1 - y0) ** 2) ** 0.5
 
+
+# Vertical axis of a matched pair, through the mean of its two centroids
+def axis(boxes, first, second):
+    return (centroid(boxes, first)[0] + centroid(boxes, second)[0]) / 2
+
+
+# Distance from one switch's centroid to the other's mirror image about the axis, in um
+def mirror_offset(boxes, first, second, line):
+    (x0, y0), (x1, y1) = centroid(boxes, first), centroid(boxes, second)
+    return ((x0 + x1 - 2 * line) ** 2 + (y1 - y0) ** 2) ** 0.5
+
+
+# Choppers: name, switch prefix and the matched pair whose axis they share
+# Each chopper's straight pair (pp, nn) and crossed pair (pn, np) must be mirror images
+# about that axis, so both sides of the amplifier see the same switch in either state.
+CHOPPERS = [
+    ("input chopper", "gate", ("inp", "inn")),
+    ("folding-node chopper", "fold", ("sinkp_bias", "sinkn_bias")),
+    ("source chopper", "top", ("topp", "topn")),
+]
+
+
+def chopper_pairs(prefix):
+    return [("straight", f"{prefix}pp", f"{prefix}nn"), ("crossed", f"{prefix}pn", f"{prefix}np")]
+
 # Switches on the summing nodes and DAC plates, in the row under the array
-nmos_switch = [
+nmos_sample = [
     ("vcmia", "vcmi", "topa", "p1", "vcmi"),
     ("vcmib", "vcmi", "topb", "p1", "vcmi"),
     ("suma", "sum", "topa", "p2", "suma"),
     ("sumb", "sum", "topb", "p2", "sumb"),
+]
+
+# The input chopper sits beside the summing-node switches, straight over the quad's axis, so
+# the summing nodes stay in the channel under the array and only the pair's gates run down.
+gate_chopper = chopper("gate", "chop_gate", ("amp_gatep", "amp_gaten"), ("sumb", "suma"), "chopb", "chop")
+MIRRORED = {name for switches in (gate_chopper, fold_chopper, source_chopper) for name, *_ in switches[2:]}
+
+nmos_switch = [
     ("refn1", "refn", "dac1n", "p1", "vrefn"),
     ("refn2", "refn", "dac2p", "p1", "vrefn"),
     ("dpos1p", "dac", "dac1p", "dpos", "suma"),
@@ -402,8 +483,45 @@ ROWS = [
     + [("p", f"{name}_top", False, bootswitch_top(name)) for name, *_ in SWITCHES]
     + [("n", "vss", False, nmos_small)],
     [("p", "amp_tail", True, quad_top), ("p", "vdd", False, pmos_vdd), ("mim", None, False, cmfb_mims)],
-    [("n", "vss", False, nmos_switch)] + [("p", "vdd", False, [device]) for device in pmos_switch],
+    [("n", "vss", False, nmos_sample), ("n", "vss", False, gate_chopper), ("n", "vss", False, nmos_switch)]
+    + [("p", "vdd", False, [device]) for device in pmos_switch],
 ]
+
+# First switch of each chopper, with its prefix and the matched pair whose axis it takes
+ON_AXIS = {f"{prefix}pp": (prefix, pair) for _, prefix, pair in CHOPPERS}
+
+
+# Distance from a chopper's centre to its matched pair's axis, with the group drawn into a scratch cell
+def axis_gap(prefix, pair, x, lead, *drawing):
+    global top
+    kept, count = top, len(gates)
+    top = layout.create_cell("probe")
+    group(x, *drawing, lead=lead)
+    switches = [centroid(gates, f"{prefix}{kind}")[0] for kind in ("pp", "pn", "np", "nn")]
+    gap = axis(gates, *pair) - sum(switches) / 4
+    del gates[count:]
+    layout.delete_cell(top.cell_index())
+    top = kept
+    return gap
+
+
+# Space before a chopper's first switch that puts its centre on its matched pair's axis
+# The gap is linear in the lead: with the pair elsewhere it closes by the lead, and with the
+# pair's second halves after the chopper by half of it.
+def lead_on_axis(x, *drawing):
+    devices = drawing[4]
+    names = [name for name, *_ in devices if name in ON_AXIS]
+    if not names:
+        return {}
+    first = names[0]
+    prefix, pair = ON_AXIS[first]
+    gap = axis_gap(prefix, pair, x, {}, *drawing)
+    slope = gap - axis_gap(prefix, pair, x, {first: 1.0}, *drawing)
+    lead = round(gap / slope / GRID) * GRID
+    if lead < 0:
+        raise ValueError(f"the {prefix} chopper lies {-gap:.3f} um past its axis and cannot reach it")
+    return {first: lead}
+
 
 # Rows that hold the amplifier's sinks, cascodes, sources and upper quad half
 AMPLIFIER_ROWS = (0, 2)
@@ -444,7 +562,18 @@ y = 0.0
 
 # Nets whose coupling to each other slows the differential settling
 PARTNER = {"suma": "sumb", "sumb": "suma", "outp": "outn", "outn": "outp", "topa": "topb", "topb": "topa",
-           "amp_foldp": "amp_foldn", "amp_foldn": "amp_foldp", "amp_topp": "amp_topn", "amp_topn": "amp_topp"}
+           "amp_foldp": "amp_foldn", "amp_foldn": "amp_foldp", "amp_topp": "amp_topn", "amp_topn": "amp_topp",
+           "amp_lowp": "amp_lown", "amp_lown": "amp_lowp", "amp_highp": "amp_highn", "amp_highn": "amp_highp",
+           "amp_gatep": "amp_gaten", "amp_gaten": "amp_gatep"}
+
+# The pair's gates change summing node at every chop edge, so a differential kick that is
+# still on the gates or summing nodes at that edge moves to the other side each cycle and
+# adds up to an offset. The gate tracks get an empty track on each side and their trunks
+# keep the wider spacing. Under the array vcmi, which holds still, lies between sumb and the
+# clocks, because p1 falls just before the chop edge: sumb beside p1 took 4 fF more of p1
+# than suma did, which gave about 0.2 % of full scale of offset. rst closes the gates' group.
+GUARDED = {"amp_gatep", "amp_gaten"}
+QUIET = ["vcmi", "rst"]
 
 
 # Track order of a channel, None for an empty track
@@ -471,15 +600,23 @@ def channel_order(pins, extra=()):
     first = [net for net in FIRST if net in nets]
     second = [net for net in SECOND if net in nets]
     last = [net for net in LAST if net is None or net in nets] if DAC_PLATES & set(nets) else []
-    middle = []
-    for net in nets:
-        if net in first + second + last:
-            continue
-        if middle and PARTNER.get(middle[-1]) == net:
-            middle.append(None)
-        middle.append(net)
+    middle = [net for net in nets if net not in first + second + last]
+    if "sumb" in second:
+        guarded = [net for net in middle if net in GUARDED]
+        quiet = [net for net in QUIET if net in middle]
+        middle = quiet[:1] + guarded + quiet[1:] + [net for net in middle if net not in guarded + quiet]
+    spaced = []
+    for net in middle:
+        if spaced and PARTNER.get(spaced[-1]) == net:
+            spaced.append(None)
+        spaced.append(net)
     blanks = [None, None] if first and second else []
-    return first + blanks + second + middle + last
+    order = []
+    for net in first + blanks + second + spaced + last:
+        if order and None not in (order[-1], net) and GUARDED & {order[-1], net}:
+            order.append(None)
+        order.append(net)
+    return order
 
 
 def channel_height(order):
@@ -498,7 +635,8 @@ for number, row in enumerate(ROWS):
     for kind, body, lvt, devices in row:
         if kind == "mim":
             continue
-        x, pins, tap_high = group(x, y, kind, body, lvt, devices, row_width, number in AMPLIFIER_ROWS)
+        drawing = (y, kind, body, lvt, devices, row_width, number in AMPLIFIER_ROWS)
+        x, pins, tap_high = group(x, *drawing, lead=lead_on_axis(x, *drawing))
         row_pins += pins
         x += 3.0
     # capacitors just under the row's channel
@@ -519,18 +657,25 @@ for number, row in enumerate(ROWS):
     channel_orders.append(channel_order(row_pins, extra))
     y = base + channel_height(channel_orders[-1]) + 1.5
 
-# Report the matched groups from the drawn fingers
+# Report the matched groups and the choppers from the drawn fingers
 offsets = {}
 for group_name, first, second, pattern in MATCHED:
     offsets[group_name] = centroid_offset(gates, first, second)
     print(f"{group_name}: {first} and {second}, {pattern}, centroids {offsets[group_name]:.3f} um apart")
+
+chopper_offsets = {}
+for chopper_name, prefix, pair in CHOPPERS:
+    line = axis(gates, *pair)
+    for kind, first, second in chopper_pairs(prefix):
+        chopper_offsets[(chopper_name, kind)] = mirror_offset(gates, first, second, line)
+        print(f"{chopper_name}, {kind} pair: {first} and {second} mirrored about the {pair[0]} and {pair[1]} axis "
+              f"at x = {line:.3f} um, {chopper_offsets[(chopper_name, kind)]:.3f} um off")
 
 # Draw the capacitor array
 unit_width, unit_length = MIM["unit"]
 plate_width = unit_width + 1.0
 
 
-GRID = 0.005
 DAC_MARGIN = 0.15
 
 
@@ -723,7 +868,7 @@ def spacing(net, other):
         return PARTNER_GAP
     if net in SIDE and SIDE.get(other) == SIDE[net]:
         return TRUNK
-    if net in SIDE or other in SIDE or net in DAC or other in DAC:
+    if {net, other} & (set(SIDE) | DAC | GUARDED):
         return 3.0
     return TRUNK
 
@@ -796,7 +941,7 @@ for slot, net, upper in trunks:
 
 # Label the ports on their tracks
 PORTS = ("vinp vinn outp outn vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d "
-         "p1b p1db p2b p2db dpos dneg rst vdd vss").split()
+         "p1b p1db p2b p2db chop chopb dpos dneg rst vdd vss").split()
 for port in PORTS:
     index, level = min((index, level) for (index, net), level in track_y.items() if net == port)
     xs = [pin_x for pin_x, _, pin_net in pins_by_channel[index] if pin_net == port]

@@ -55,6 +55,7 @@ module integrator_model #(
 ) (
     input  logic clk,
     input  logic rst,
+    input  logic crossed,
     input  real  x,
     input  int   d,
     output real  u
@@ -65,7 +66,7 @@ module integrator_model #(
     localparam int MAX_POINTS = 256;
 
     real full_scale_v;
-    real k1, k2, input_gain, dac_gain_pos, dac_gain_neg, offset_v;
+    real k1, k2, input_gain, dac_gain_pos, dac_gain_neg, offset_v, offset_alternating_v;
     real tau_s, slew_v_per_s, phase2_s, noise_v_rms;
     real curve_u[MAX_POINTS];
     real curve_e[MAX_POINTS];
@@ -84,6 +85,7 @@ module integrator_model #(
         read_real(file, {NAME, "_dac_gain_pos"}, dac_gain_pos);
         read_real(file, {NAME, "_dac_gain_neg"}, dac_gain_neg);
         read_real(file, {NAME, "_offset_v"}, offset_v);
+        read_real(file, {NAME, "_offset_alternating_v"}, offset_alternating_v);
         read_real(file, {NAME, "_tau_s"}, tau_s);
         read_real(file, {NAME, "_slew_v_per_s"}, slew_v_per_s);
         read_real(file, {NAME, "_phase2_s"}, phase2_s);
@@ -179,12 +181,14 @@ module integrator_model #(
     end
 
     // Integrate input and DAC charge in phase 2
+    // The offset is a residual and a part whose sign follows OTA1's chopper.
     always @(negedge clk) begin
-        real step, target;
+        real offset, step, target;
         if (rst) begin
             u <= 0.0;
         end else begin
-            step = input_gain * (sampled + offset_v) - full_scale_v * d * ((d > 0) ? dac_gain_pos : dac_gain_neg);
+            offset = offset_v + (crossed ? -offset_alternating_v : offset_alternating_v);
+            step = input_gain * (sampled + offset) - full_scale_v * d * ((d > 0) ? dac_gain_pos : dac_gain_neg);
             target = charge_balance(u + k1 * error_voltage(u) + step);
             u <= u + (target - u) * (1.0 - settling_error(target - u));
         end
@@ -206,9 +210,17 @@ module modulator (
     import model_parameters::*;
 
     int d1, d2;
+    logic crossed;
 
-    integrator_model #(.NAME("loop1"), .INDEX(1)) loop1 (.clk(clk), .rst(rst), .x(vin), .d(d1), .u(u1));
-    integrator_model #(.NAME("loop2"), .INDEX(2)) loop2 (.clk(clk), .rst(rst), .x(u1), .d(d2), .u(u2));
+    // Set the chopper state of the coming phase 2 as phase 1 begins
+    // The circuit toggles chop as each phase 2 begins and raises it as reset falls, so the first phase 2
+    // after the release is straight; only phase 2 depends on it, so the model sets it one half cycle early.
+    initial crossed = 1'b1;
+    always @(posedge clk)
+        crossed <= rst ? 1'b1 : !crossed;
+
+    integrator_model #(.NAME("loop1"), .INDEX(1)) loop1 (.clk(clk), .rst(rst), .crossed(crossed), .x(vin), .d(d1), .u(u1));
+    integrator_model #(.NAME("loop2"), .INDEX(2)) loop2 (.clk(clk), .rst(rst), .crossed(crossed), .x(u1), .d(d2), .u(u2));
 
     comparator_model #(.NAME("comparator1")) comparator1 (.clk(clk), .rst(rst), .u(u1), .d(d1));
     comparator_model #(.NAME("comparator2")) comparator2 (.clk(clk), .rst(rst), .u(u2), .d(d2));

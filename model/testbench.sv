@@ -15,6 +15,7 @@ module testbench;
     logic               y_valid;
     logic signed [24:0] word;
     logic               valid;
+    logic               words_wanted = 1'b0;
 
     string  parameter_path, record_path, word_path, kind;
     integer cycles, reset_cycles, seed, signal_bin, record_length, trace;
@@ -25,7 +26,8 @@ module testbench;
 
     cancel cancellation (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .y(y), .y_valid(y_valid));
 
-    decimator decimation (.clk(clk), .rst_n(rst_n), .c1(c1), .c2(c2), .word(word), .valid(valid));
+    // Clock the decimator only when its words are asked for, which saves most of its events
+    decimator decimation (.clk(clk & words_wanted), .rst_n(rst_n), .c1(c1), .c2(c2), .word(word), .valid(valid));
 
     // Compute the input of cycle n, counted from the release of reset
     function automatic real stimulus(input integer n);
@@ -44,7 +46,7 @@ module testbench;
         // Read the run's settings
         need($value$plusargs("params=%s", parameter_path), "params");
         need($value$plusargs("record=%s", record_path), "record");
-        need($value$plusargs("words=%s", word_path), "words");
+        words_wanted = $value$plusargs("words=%s", word_path);
         need($value$plusargs("cycles=%d", cycles), "cycles");
         need($value$plusargs("reset=%d", reset_cycles), "reset");
         need($value$plusargs("seed=%d", seed), "seed");
@@ -64,9 +66,13 @@ module testbench;
         // Load the parameters and open the outputs
         dut.load(parameter_path, seed);
         record_file = $fopen(record_path, "w");
-        word_file = $fopen(word_path, "w");
-        if (record_file == 0 || word_file == 0)
-            $fatal(1, "cannot write %s or %s", record_path, word_path);
+        if (record_file == 0)
+            $fatal(1, "cannot write %s", record_path);
+        if (words_wanted) begin
+            word_file = $fopen(word_path, "w");
+            if (word_file == 0)
+                $fatal(1, "cannot write %s", word_path);
+        end
 
         // Reset the logic once, so a run without a reset period still starts defined
         rst_n = 1'b0;
@@ -80,17 +86,19 @@ module testbench;
             vin = stimulus(n - reset_cycles);
             #25 clk = 1'b1;
             #25;
-            if (trace)
+            // Write one byte a cycle unless the loop outputs are traced, because text costs more than the model
+            if (trace != 0)
                 $fwrite(record_file, "%0d %0d %0d %0d %0d %.9e %.9e\n", rst, c1, c2, y, y_valid, u1, u2);
             else
-                $fwrite(record_file, "%0d %0d %0d %0d %0d\n", rst, c1, c2, y, y_valid);
-            if (valid === 1'b1)
+                $fwrite(record_file, "%c", 8'(65 + rst + 2 * c1 + 4 * c2 + 8 * y_valid + 16 * (int'(y) + 5)));
+            if (words_wanted && valid === 1'b1)
                 $fwrite(word_file, "%0d %0d\n", n - 1, word);
             #25 clk = 1'b0;
             #1;
         end
         $fclose(record_file);
-        $fclose(word_file);
+        if (words_wanted)
+            $fclose(word_file);
         $display("done cycles=%0d", reset_cycles + cycles);
         $finish;
     end

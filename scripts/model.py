@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Real-number model of the modulator in Icarus, with its spectrum figures."""
+"""Real-number model of the modulator in Verilator or Icarus, with its spectrum figures."""
 
 import argparse
 import json
@@ -18,10 +18,16 @@ import spectrum  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["model/modulator.sv", "model/testbench.sv", "rtl/cancel.sv", "rtl/sinc3.sv", "rtl/decimator.sv"]
+SIMULATORS = ("verilator", "icarus")
+# Verilator's run-time library is compiled unoptimised, because its compile costs more CPU than it saves
+VERILATOR_MAKE = "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
+# A Verilator build costs about 17 CPU-s and then runs some 15 times faster than Icarus (about 87 us a cycle),
+# so it pays from about 200000 cycles in one folder; both give the same record.
+VERILATOR_FROM = 200000
 MODES = ("precise", "fast")
 # Lead-in cycles between the release of reset and the analysed record, more than the cancellation's two unfilled samples
 LEAD_CYCLES = 16
-LOOP_KEYS = ("k1", "k2", "input_gain", "dac_gain_pos", "dac_gain_neg", "offset_v")
+LOOP_KEYS = ("k1", "k2", "input_gain", "dac_gain_pos", "dac_gain_neg", "offset_v", "offset_alternating_v")
 MODE_KEYS = ("tau_s", "slew_v_per_s", "phase2_s", "noise_v_rms")
 
 
@@ -30,7 +36,7 @@ class ParameterError(ValueError):
 
 
 class ModelError(RuntimeError):
-    """The Icarus run of the model failed or left an incomplete record."""
+    """The run of the model failed or left an incomplete record."""
 
 
 @dataclass
@@ -72,8 +78,8 @@ def _field(table, key, where):
     return table[key]
 
 
-def check_params(params):
-    """Refuse a parameter set that is incomplete, not finite or that the charge equation cannot solve."""
+def check_params(params, modes=MODES):
+    """Refuse a parameter set that is incomplete, not finite or that the charge equation cannot solve in the given modes."""
     if not isinstance(params, dict):
         raise ParameterError("the parameter file does not hold an object")
     _number(_field(params, "full_scale_v", "top"), "full_scale_v", 0.0, low_open=True)
@@ -90,7 +96,7 @@ def check_params(params):
             raise ParameterError(f"{where}: k1 = {values['k1']} and k2 = {values['k2']} need 1 <= k1 <= k2")
         if values["input_gain"] == 0.0:
             raise ParameterError(f"{where}: the input gain is zero")
-        for mode in MODES:
+        for mode in modes:
             table = _field(loop, mode, where)
             _number(_field(table, "tau_s", f"{where}.{mode}"), f"{where}.{mode}.tau_s", 0.0)
             _number(_field(table, "slew_v_per_s", f"{where}.{mode}"), f"{where}.{mode}.slew_v_per_s", 0.0, low_open=True)
@@ -122,7 +128,7 @@ def _check_curve(curve, k2, where):
             raise ParameterError(f"{where}: u + k2 e(u) falls between u = {u0} and {u1}")
 
 
-def load_params(path):
+def load_params(path, modes=MODES):
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path}: no such file")
@@ -130,7 +136,7 @@ def load_params(path):
         params = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise ParameterError(f"{path}: not JSON ({error})") from None
-    return check_params(params)
+    return check_params(params, modes)
 
 
 def parameter_text(params, mode):
@@ -172,26 +178,42 @@ def _stimulus_arguments(stimulus, full_scale):
 
 # Simulation
 
-def compile_model(folder):
+def compile_model(folder, simulator="verilator"):
     """Compile the model and the RTL into the folder, again only when a source is newer than the binary."""
-    binary = Path(folder) / "model.vvp"
+    if simulator not in SIMULATORS:
+        raise ValueError(f"simulator {simulator!r} is neither verilator nor icarus")
+    folder = Path(folder)
+    sources = [str(ROOT / path) for path in SOURCES]
+    binary = folder / ("model.vvp" if simulator == "icarus" else "verilated/model")
     newest = max((ROOT / path).stat().st_mtime for path in SOURCES)
-    if not binary.is_file() or binary.stat().st_mtime < newest:
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *[str(ROOT / path) for path in SOURCES]],
-                              capture_output=True, text=True)
-        if done.returncode != 0:
-            raise ModelError(f"iverilog failed: {(done.stdout + done.stderr).strip()[:2000]}")
+    if binary.is_file() and binary.stat().st_mtime >= newest:
+        return binary
+    if simulator == "icarus":
+        command = ["iverilog", "-g2012", "-o", str(binary), *sources]
+    else:
+        command = ["verilator", "--binary", "--timing", "-j", "1", "--top-module", "testbench",
+                   "-Mdir", str(binary.parent), "-o", binary.name, "-MAKEFLAGS", VERILATOR_MAKE, *sources]
+    before = _children_cpu()
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not binary.is_file():
+        raise ModelError(f"{simulator} failed to build the model: {(done.stdout + done.stderr).strip()[-2000:]}")
+    print(f"built the model in {simulator} in {_children_cpu() - before:.1f} CPU-s", flush=True)
     return binary
 
 
-def simulate(params, mode, cycles, stimulus, seed, folder, reset_cycles=0, trace=False):
-    """Run reset_cycles with the reset held, then cycles of the stimulus, and return the per-cycle record."""
+def simulate(params, mode, cycles, stimulus, seed, folder, reset_cycles=0, trace=False, words=True, simulator=None):
+    """Run reset_cycles with the reset held, then cycles of the stimulus, and return the per-cycle record.
+
+    words=False leaves the decimator unclocked, for runs that read y alone. simulator None takes Verilator
+    for runs of VERILATOR_FROM cycles or more and Icarus for shorter ones."""
+    if simulator is None:
+        simulator = "verilator" if reset_cycles + cycles >= VERILATOR_FROM else "icarus"
     if mode not in MODES:
         raise ValueError(f"mode {mode!r} is neither precise nor fast")
-    check_params(params)
+    check_params(params, (mode,))
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    binary = compile_model(folder)
+    binary = compile_model(folder, simulator)
 
     # Write the mode's parameters as the SystemVerilog reads them
     stem = f"model_{mode}_{stimulus['kind']}"
@@ -201,19 +223,19 @@ def simulate(params, mode, cycles, stimulus, seed, folder, reset_cycles=0, trace
     for path in (record_file, word_file):
         path.unlink(missing_ok=True)
 
-    # Run Icarus and read back its record
-    arguments = ["vvp", "-n", str(binary), f"+params={parameter_file}", f"+record={record_file}",
-                 f"+words={word_file}", f"+cycles={int(cycles)}", f"+reset={int(reset_cycles)}",
-                 f"+seed={int(seed) % 2 ** 31}", f"+trace={int(trace)}",
+    # Run the model and read back its record
+    arguments = [*(["vvp", "-n"] if simulator == "icarus" else []), str(binary), f"+params={parameter_file}",
+                 f"+record={record_file}", *([f"+words={word_file}"] if words else []), f"+cycles={int(cycles)}",
+                 f"+reset={int(reset_cycles)}", f"+seed={int(seed) % 2 ** 31}", f"+trace={int(trace)}",
                  *_stimulus_arguments(stimulus, params["full_scale_v"])]
     before = _children_cpu()
     done = subprocess.run(arguments, capture_output=True, text=True)
     cpu = _children_cpu() - before
     output = done.stdout + done.stderr
-    if done.returncode != 0 or "FATAL" in output or f"done cycles={reset_cycles + cycles}" not in output:
+    if done.returncode != 0 or "FATAL" in output.upper() or f"done cycles={reset_cycles + cycles}" not in output:
         raise ModelError(f"the model run failed (code {done.returncode}): {output.strip()[:2000]}")
     record = read_record(record_file, reset_cycles + cycles, trace)
-    record.words = read_words(word_file)
+    record.words = read_words(word_file) if words else []
     record.cpu_s = cpu
     return record
 
@@ -224,16 +246,25 @@ def _children_cpu():
 
 
 def read_record(path, cycles, trace):
-    columns = 7 if trace else 5
-    try:
-        table = numpy.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ModelError(f"{path}: unreadable record ({error})") from None
-    if table.shape != (cycles, columns):
-        raise ModelError(f"{path}: {table.shape} values, expected {cycles} lines of {columns}")
-    if not numpy.all(numpy.isfinite(table)):
-        raise ModelError(f"{path}: the record holds a value that is not finite")
-    bits = table[:, :5].astype(int)
+    """Per-cycle record: lines of 'rst c1 c2 y y_valid u1 u2' when traced, else one byte a cycle.
+
+    A byte holds 65 + rst + 2 c1 + 4 c2 + 8 y_valid + 16 (y + 5)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no record")
+    if trace:
+        try:
+            table = numpy.loadtxt(path, ndmin=2)
+        except ValueError as error:
+            raise ModelError(f"{path}: unreadable record ({error})") from None
+        if table.shape != (cycles, 7) or not numpy.all(numpy.isfinite(table)):
+            raise ModelError(f"{path}: {table.shape} values, expected {cycles} finite lines of 7")
+        bits = table[:, :5].astype(int)
+    else:
+        codes = numpy.frombuffer(path.read_bytes(), dtype=numpy.uint8).astype(int) - 65
+        if codes.size != cycles or numpy.any((codes < 0) | (codes > 175)):
+            raise ModelError(f"{path}: {codes.size} bytes, expected {cycles} record bytes")
+        bits = numpy.column_stack([codes & 1, (codes >> 1) & 1, (codes >> 2) & 1, (codes >> 4) - 5, (codes >> 3) & 1])
     record = Record(rst=bits[:, 0], c1=bits[:, 1], c2=bits[:, 2], y=bits[:, 3], y_valid=bits[:, 4])
     if trace:
         record.u1, record.u2 = table[:, 5], table[:, 6]
@@ -256,18 +287,36 @@ def write_bits(record, path):
 
 # Figures
 
-def sine_figures(params, mode, samples, seed, folder, amplitude_dbfs=-6.0, signal_bin=None, reset_cycles=0):
-    """SNDR and THD of a coherent sine record of the given length, after the lead-in cycles."""
+def sine_figures(params, mode, samples, seed, folder, amplitude_dbfs=-6.0, signal_bin=None, reset_cycles=0, parts=1,
+                 simulator=None):
+    """SNDR and THD of a coherent sine record of the given length, after the lead-in cycles.
+
+    With parts > 1 the tone sits on a bin that each of that many equal parts of the record holds whole, by default
+    the default bin of one part, and the figures of each part come back under 'parts'."""
+    if samples % parts:
+        raise ValueError(f"{samples} samples do not split into {parts} equal parts")
+    if signal_bin is None:
+        signal_bin = parts * spectrum.default_bin(samples // parts)
+    if signal_bin % parts:
+        raise ValueError(f"bin {signal_bin} is not whole in each of {parts} parts")
     stimulus = sine(amplitude_dbfs, samples, signal_bin)
-    record = simulate(params, mode, LEAD_CYCLES + samples, stimulus, seed, folder, reset_cycles)
-    figures = spectrum.analyse(record.last(samples), stimulus["bin"])
+    record = simulate(params, mode, LEAD_CYCLES + samples, stimulus, seed, folder, reset_cycles, words=False,
+                      simulator=simulator)
+    y = record.last(samples)
+    figures = spectrum.analyse(y, signal_bin)
+    if parts > 1:
+        figures["parts"] = [spectrum.analyse(piece, signal_bin // parts) for piece in numpy.split(y, parts)]
     return figures, record
 
 
-def dynamic_range(params, mode, samples, seed, folder):
-    """Full-scale sine power against the in-band noise of a zero-input record."""
-    record = simulate(params, mode, LEAD_CYCLES + samples, dc(0.0), seed, folder)
-    return spectrum.dynamic_range(record.last(samples)), record
+def dynamic_range(params, mode, samples, seed, folder, parts=1, simulator=None):
+    """Full-scale sine power against the in-band noise of a zero-input record, and of each of its parts."""
+    if samples % parts:
+        raise ValueError(f"{samples} samples do not split into {parts} equal parts")
+    record = simulate(params, mode, LEAD_CYCLES + samples, dc(0.0), seed, folder, words=False, simulator=simulator)
+    y = record.last(samples)
+    values = [spectrum.dynamic_range(piece) for piece in numpy.split(y, parts)] if parts > 1 else []
+    return spectrum.dynamic_range(y), values, record
 
 
 def main(argv=None):
@@ -284,10 +333,19 @@ def main(argv=None):
     parser.add_argument("--bits", help="write every simulated cycle as 'rst c1 c2' to this file")
     parser.add_argument("--dynamic-range", action="store_true", help="also run a zero-input record for the dynamic range")
     parser.add_argument("--plot", help="write the sine record's spectrum as a PNG")
+    parser.add_argument("--parts", type=int, default=1,
+                        help="also give the figures of this many equal parts of the record, the tone whole in each")
+    parser.add_argument("--simulator", choices=SIMULATORS, help=f"default: Verilator from {VERILATOR_FROM} cycles, else Icarus")
     parser.add_argument("--dir", help="work folder (default: a temporary one)")
     args = parser.parse_args(argv)
     if args.samples < 1024 or args.reset_cycles < 0:
         parser.error("--samples must be 1024 or more and --reset-cycles not negative")
+    if args.parts < 1 or args.samples % args.parts or (args.parts > 1 and args.samples // args.parts < spectrum.SHORTEST):
+        parser.error(f"--parts must split --samples into equal parts of at least {spectrum.SHORTEST} samples")
+    if args.bin is None and args.stimulus == "sine":
+        args.bin = args.parts * spectrum.default_bin(args.samples // args.parts)
+    if args.bin is not None and args.bin % args.parts:
+        parser.error("--bin must be whole in each part")
     analysed = args.samples >= spectrum.SHORTEST
     if not analysed and (not args.bits or args.dynamic_range or args.plot):
         parser.error(f"a record shorter than {spectrum.SHORTEST} samples can only be written with --bits")
@@ -304,7 +362,7 @@ def main(argv=None):
             print(f"model: {args.mode} mode, {describe}, {args.samples} samples after {args.reset_cycles} reset "
                   f"and {LEAD_CYCLES} lead-in cycles, seed {args.seed}", flush=True)
             record = simulate(params, args.mode, LEAD_CYCLES + args.samples, stimulus, args.seed, folder,
-                              args.reset_cycles)
+                              args.reset_cycles, words=False, simulator=args.simulator)
             print(f"model run took {record.cpu_s:.2f} CPU-s", flush=True)
             if args.bits:
                 write_bits(record, args.bits)
@@ -321,6 +379,11 @@ def main(argv=None):
                 print(f"test tone {stimulus['bin'] * clock / args.samples:.1f} Hz, band {clock / (2 * spectrum.OSR):.0f} Hz, "
                       f"harmonics in band: {', '.join(str(h) for h in figures['harmonics_in_band'])}", flush=True)
                 results.update(sndr_db=figures["sndr_db"], thd_db=figures["thd_db"], signal_dbfs=figures["signal_dbfs"])
+                if args.parts > 1:
+                    parts = [spectrum.analyse(piece, stimulus["bin"] // args.parts)["sndr_db"]
+                             for piece in numpy.split(y, args.parts)]
+                    results.update({f"sndr_part{number}_db": value for number, value in enumerate(parts, 1)})
+                    results["sndr_part_range_db"] = max(parts) - min(parts)
                 if args.plot:
                     spectrum.plot(y, args.plot, f"model, {args.mode} mode, {describe}, {args.samples} samples",
                                   clock, figures)
@@ -328,10 +391,12 @@ def main(argv=None):
             else:
                 results["mean_fs"] = float(numpy.mean(y))
             if args.dynamic_range:
-                value, zero = dynamic_range(params, args.mode, args.samples, args.seed, folder)
+                value, parts, zero = dynamic_range(params, args.mode, args.samples, args.seed, folder, args.parts,
+                                                   args.simulator)
                 print(f"zero-input run took {zero.cpu_s:.2f} CPU-s (dynamic range: full-scale sine power "
                       "against the in-band noise of that record)", flush=True)
                 results["dr_db"] = value
+                results.update({f"dr_part{number}_db": part for number, part in enumerate(parts, 1)})
         except (ParameterError, ModelError, ValueError, OSError) as error:
             print(f"no figure: {error}", file=sys.stderr)
             return 1

@@ -27,7 +27,7 @@ HOLD = 2
 MARGIN = 1e-9
 FAILURE = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|singular matrix|no such vector"
                      r"|unknown subckt|could not find", re.I | re.M)
-SIGNALS = ("p2", "rst", "u1p", "u1n", "suma1", "sumb1", "u2p", "u2n", "suma2", "sumb2", "vdd")
+SIGNALS = ("p2", "rst", "chop", "u1p", "u1n", "suma1", "sumb1", "u2p", "u2n", "suma2", "sumb2", "vdd")
 
 
 class BlockError(RuntimeError):
@@ -90,12 +90,12 @@ def run_deck(folder, name, text):
 
 # Integrator deck
 
-IDLE = {"precise": 4, "fast": 0}
+IDLE = {"precise": 5, "fast": 0}
 TOP = 0.75
 WALK_COUNT = 7
 WALK_STEP = 2 * TOP / WALK_COUNT
 INPUT_STEP = 0.5 * FULL_SCALE
-WINDOW = {"precise": (400e-9, 1e-9), "fast": (117e-9, 0.25e-9)}
+WINDOW = {"precise": (400e-9, 2e-9), "fast": (117e-9, 0.5e-9)}
 
 
 def schedule(mode):
@@ -104,14 +104,17 @@ def schedule(mode):
     Returns the cycles as ((x1, d1), (x2, d2)) and the index of each named cycle. The levels are planned with the
     nominal gains, so a loop whose DAC gain is off walks a little further.
     """
-    marks = {"skip": 0}
+    idle = IDLE[mode]
+    start = max(idle, 1)
     per_loop = []
     for gain in GAINS:
-        cycles = [(0.0, 0), (INPUT_STEP, 0), (0.0, 1)]
-        level = -gain * FULL_SCALE / 2
+        # idle first, for the offset, then step the input and each DAC; fast mode steps one DAC, for the settling
         if mode == "precise":
-            cycles += [(0.0, -1), (-INPUT_STEP, 0)]
+            cycles = [(0.0, 0)] * start + [(INPUT_STEP, 0), (0.0, 1), (0.0, -1), (-INPUT_STEP, 0)]
             level = 0.0
+        else:
+            cycles = [(0.0, 0)] * start + [(0.0, 1)]
+            level = -gain * FULL_SCALE
 
         # dive to the bottom of the walk, then walk up with the DAC against an input near full scale
         # A fast-mode dive in one cycle slews and leaves 1e-4 of its step in the first reading, so it takes two.
@@ -119,16 +122,12 @@ def schedule(mode):
             cycles.append((max(-FULL_SCALE, FULL_SCALE - (TOP + level) / (gain * remaining)), 1))
             level += gain * (cycles[-1][0] - FULL_SCALE)
         cycles += [(WALK_STEP / gain - FULL_SCALE, -1)] * WALK_COUNT
-        level += WALK_COUNT * WALK_STEP
-
-        # return to zero and idle, for the offset
-        if mode == "precise":
-            cycles.append((max(-FULL_SCALE, FULL_SCALE - level / gain), 1))
-            cycles += [(0.0, 0)] * IDLE[mode]
         per_loop.append(cycles)
-    marks.update(input_pos=1, dac_pos=2, walk=5 if mode == "precise" else 4)
     if mode == "precise":
-        marks.update(dac_neg=3, input_neg=4, idle=len(per_loop[0]) - IDLE[mode])
+        marks = {"input_pos": start, "dac_pos": start + 1, "dac_neg": start + 2, "input_neg": start + 3, "walk": start + 4,
+                 "idle": 0, "idle_end": idle}
+    else:
+        marks = {"dac_pos": start, "walk": start + 2}
     return list(zip(*per_loop)), marks
 
 
@@ -168,7 +167,6 @@ def integrator_fields(mode, output):
 
 # Integrator readings
 
-SKIP = 1
 WALK_COVER = 0.68
 TAIL_LEVELS = (3e-2, 1e-3)
 # Past this the tail's extrapolation to the final value is not trusted
@@ -218,23 +216,70 @@ def error_curve(u, e):
     return u, e - shift, shift
 
 
-def gains(steps, marks, nominal, input_step=INPUT_STEP, full_scale=FULL_SCALE):
-    """Charge gains of the input and of both DAC decisions, and the input-referred offset."""
-    # the first idle cycle still carries the return from the walk
-    idle = steps[marks["idle"] + SKIP:]
-    if idle.size < 2:
-        raise BlockError("no idle cycle left for the offset")
-    drift = float(numpy.mean(idle))
+def chop_signs(chop, vdd):
+    """+1 where OTA1's chopper is straight (chop low) and -1 where it is crossed, at each reading.
+
+    The states are read, not assumed, because the block runs have seen the chop divider skip a toggle; the
+    fits below take whatever order they find, and missed_toggles counts the skips."""
+    chop = numpy.asarray(chop, dtype=float)
+    if chop.size < 2 or numpy.any((chop > 0.1 * vdd) & (chop < 0.9 * vdd)):
+        raise BlockError("chop sits between the rails at the end of a phase 2")
+    return numpy.where(chop > vdd / 2, -1.0, 1.0)
+
+
+def missed_toggles(signs):
+    """Readings at which the chopper kept the state of the reading before."""
+    return int(numpy.sum(signs[1:] == signs[:-1]))
+
+
+def alternating_error(u, e, signs):
+    """Part of the summing-node error that follows the chopper, from a fit of a cubic in u and a term in signs."""
+    design = numpy.column_stack([numpy.ones_like(u), u, u ** 2, u ** 3, signs])
+    solution, *_ = numpy.linalg.lstsq(design, e, rcond=None)
+    return float(solution[-1])
+
+
+def offset_fit(steps, signs):
+    """Residual and alternating charge of idle steps, steps = residual + alternating * signs."""
+    if min(numpy.sum(signs > 0), numpy.sum(signs < 0)) < 2:
+        raise BlockError("fewer than two idle cycles of each chopper state for the offset")
+    design = numpy.column_stack([numpy.ones_like(steps), signs])
+    (residual, alternating), *_ = numpy.linalg.lstsq(design, steps, rcond=None)
+    return float(residual), float(alternating)
+
+
+def loop_steps(u, e, signs, marks, k1, k2):
+    """Charge steps, error curve and the chopper's share of the summing-node error of one loop's readings.
+
+    The chopper's share is taken out of e first, so that the curve holds the OTA's gain alone and the steps
+    carry the offset's alternating charge. signs holds the chopper state of each reading."""
+    walk = slice(marks["walk"] + 1, marks["walk"] + 2 + WALK_COUNT)
+    chopped = alternating_error(u[walk], e[walk], signs[walk])
+    e = e - chopped * signs
+    curve_u, curve_e, shift = error_curve(u[walk], e[walk])
+    steps = charge_steps(u, e - shift, k1, k2)
+    return steps, [[float(a), float(b)] for a, b in zip(curve_u, curve_e)], chopped
+
+
+def gains(steps, marks, nominal, signs, input_step=INPUT_STEP, full_scale=FULL_SCALE):
+    """Charge gains of the input and of both DAC decisions, and the input-referred offset.
+
+    signs gives the chopper state of each step (+1 straight). The offset is a residual plus a part whose
+    sign follows the chopper; both come from the idle steps and are taken out of every step before the gains."""
+    idle = slice(marks["idle"], marks["idle_end"])
+    residual, alternating = offset_fit(steps[idle], signs[idle])
+    corrected = steps - residual - alternating * signs
     values = {
-        "input_gain": (steps[marks["input_pos"]] - steps[marks["input_neg"]]) / (2 * input_step),
-        "dac_gain_pos": -(steps[marks["dac_pos"]] - drift) / full_scale,
-        "dac_gain_neg": (steps[marks["dac_neg"]] - drift) / full_scale,
+        "input_gain": (corrected[marks["input_pos"]] - corrected[marks["input_neg"]]) / (2 * input_step),
+        "dac_gain_pos": -corrected[marks["dac_pos"]] / full_scale,
+        "dac_gain_neg": corrected[marks["dac_neg"]] / full_scale,
     }
     for name, value in values.items():
         if not GAIN_RANGE[0] * nominal <= value <= GAIN_RANGE[1] * nominal:
             raise BlockError(f"{name} = {value:.4f}, not within {GAIN_RANGE} of the nominal {nominal}")
     values = {name: float(value) for name, value in values.items()}
-    values["offset_v"] = drift / values["input_gain"]
+    values["offset_v"] = residual / values["input_gain"]
+    values["offset_alternating_v"] = alternating / values["input_gain"]
     return values
 
 
@@ -385,36 +430,190 @@ NOISE_SWEEP = "dec 8 10 1e10"
 NOISE_LOW = 10.0
 BOLTZMANN = 1.380649e-23
 LOOP_NAMES = ("1", "2")
+CELLS = ("integrator1", "integrator2")
+# Loop 1's OTA is chopped once a cycle, so its flicker noise moves to fs/2
+CHOPPED = ("1",)
+KTC_WINDOW = (0.8, 1.2)
+# Nets of each integrator that the noise deck reaches from outside, in the schematic and the extraction alike
+REACHED = ("suma", "sumb", "cmfb", "bottoma", "topa", "dac1p", "dac1n")
+# Other summing-node capacitance over Ci at nominal sizes, for the DC feedback of each loop
+DIVIDER = {"1": 1.2, "2": 1.06}
+# Feedback resistors of 10 ms with the nominal Ci, low enough that picoamperes of switch leakage
+# move no output by more than a few millivolts
+FEEDBACK_OHM = {"1": 2e9, "2": 4e9}
+PAIR_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+UNIT_SIZES = (17.53, 11.03)
 
 
-def noise_runs():
-    """Name, output and input source of every .noise run, in order."""
+# Held states of the noise deck, in order: name, bias mode and phase
+NOISE_STATES = (("precise", "precise", 2), ("fast", "fast", 2), ("sample", "precise", 1))
+PHASE_NODES = ("p1", "p1d", "p2", "p2d", "p1b", "p1db", "p2b", "p2db", "chop", "chopb", "dpos", "dneg", "rst")
+PHASE_HIGH = {1: {"p1", "p1d", "p2b", "p2db", "chopb"}, 2: {"p2", "p2d", "p1b", "p1db", "chopb", "dpos"}}
+
+
+def noise_states(modes=MODES):
+    """The held states that the given modes need; the sampling phase is always held."""
+    return [(state, mode, phase) for state, mode, phase in NOISE_STATES if phase == 1 or mode in modes]
+
+
+def noise_runs(state=None, modes=MODES):
+    """Name, output and input source of every .noise run, in order, or of one held state's runs."""
     runs = []
-    for loop in LOOP_NAMES:
-        for mode in MODES:
-            runs.append((f"ota{loop}{mode}", f"v(out{loop}{mode}p,out{loop}{mode}n)", "vcommon"))
-    for loop in LOOP_NAMES:
-        runs.append((f"input{loop}", f"v(bottom{loop},top{loop})", f"vsample{loop}"))
-        runs.append((f"dac{loop}", f"v(plate{loop}p,plate{loop}n)", "vrefp"))
+    for name, mode, phase in noise_states(modes):
+        if state not in (None, name):
+            continue
+        for loop in LOOP_NAMES:
+            if phase == 2:
+                runs.append((f"ota{loop}{mode}", f"v(out{loop}p,out{loop}n)", "vinput"))
+            else:
+                runs.append((f"input{loop}", f"v(xloop{loop}.bottoma,xloop{loop}.topa)", "vinput"))
+                runs.append((f"dac{loop}", f"v(xloop{loop}.dac1p,xloop{loop}.dac1n)", "vinput"))
+        if phase == 1:
+            runs.append(("reference", "v(referenceplate)", "vinput"))
     return runs
 
 
-def noise_fields():
-    prints = []
+def subcircuits(netlist_text):
+    """Element lines of every subcircuit by lower-case name, continuation lines joined; ngspice keeps the first of a name."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    cells = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", text, re.I | re.M | re.S):
+        lines = [line.split("$")[0].split() for line in match[2].splitlines()]
+        cells.setdefault(match[1].lower(), [[word.lower() for word in words] for words in lines
+                                            if words and not words[0].startswith(("*", "."))])
+    return cells
+
+
+def instance_parts(words):
+    """Nodes, cell and parameters of one X line."""
+    plain = [word for word in words[1:] if "=" not in word]
+    parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    return plain[:-1], plain[-1], parameters
+
+
+def find_instances(cells, cell, wanted, path=()):
+    """Paths, nodes and parameters of the X instances below cell for which wanted(cell, parameters) holds."""
+    if cell not in cells:
+        raise BlockError(f"no subcircuit {cell} in the netlist")
+    found = []
+    for words in cells[cell]:
+        if not words[0].startswith("x"):
+            continue
+        nodes, child, parameters = instance_parts(words)
+        if wanted(child, parameters):
+            found.append((path + (words[0],), nodes, parameters))
+        elif child in cells:
+            found += find_instances(cells, child, wanted, path + (words[0],))
+    return found
+
+
+def size_is(parameters, key, value):
+    try:
+        return abs(spice_number(parameters.get(key, "0")) - value) < 1e-6
+    except BlockError:
+        return False
+
+
+def noise_probes(netlist_text):
+    """Paths of the input pair's devices and of one MIM unit of each loop, as ngspice names them.
+
+    The input pair is every low-threshold PMOS of L = 1 that shares the first one's gate and parent, which
+    finds the schematic's one device and an extraction's halves alike."""
+    cells = subcircuits(netlist_text)
+    for cell in CELLS:
+        nets = {word for words in cells.get(cell, []) for word in words[1:] if "=" not in word}
+        missing = [net for net in REACHED if net not in nets]
+        if missing:
+            raise BlockError(f"{cell}: no net {', '.join(missing)} in the netlist, so the noise deck cannot hold it")
+    pairs, units = {}, {}
+    for loop, cell in zip(LOOP_NAMES, CELLS):
+        pair = find_instances(cells, cell, lambda child, values: child == PAIR_MODEL and size_is(values, "l", 1.0))
+        if not pair:
+            raise BlockError(f"{cell}: no input pair ({PAIR_MODEL}, L = 1) in the netlist")
+        first_path, first_nodes, _ = pair[0]
+        pairs[loop] = [".".join((f"xloop{loop}",) + path) for path, nodes, _ in pair
+                       if path[:-1] == first_path[:-1] and nodes[1] == first_nodes[1]]
+        size = UNIT_SIZES[int(loop) - 1]
+        found = find_instances(cells, cell, lambda child, values: child == MIM_MODEL and size_is(values, "w", size)
+                               and size_is(values, "l", size))
+        if not found:
+            raise BlockError(f"{cell}: no MIM unit of {size} um in the netlist")
+        units[loop] = ".".join((f"xloop{loop}",) + found[0][0])
+    return pairs, units
+
+
+def boosted_nodes(cells, cell):
+    """Boosted top plate of each bootstrapped switch in the cell, by instance in a schematic or by net name in an extraction."""
+    found = []
+    for words in cells.get(cell, []):
+        if words[0].startswith("x"):
+            _, child, _ = instance_parts(words)
+            if child == "bootswitch" and any("top" in line[1:] for line in cells.get(child, [])):
+                found.append(f"{words[0]}.top")
+    if not found:
+        nets = {word for words in cells.get(cell, []) for word in words[1:] if "=" not in word}
+        found = sorted(net for net in nets if re.fullmatch(r"(inputa|inputb|share)_top", net))
+    if len(found) != 3:
+        raise BlockError(f"{cell}: {len(found)} bootstrapped switches found in the netlist, expected 3")
+    return found
+
+
+def noise_fields(netlist_text, modes=MODES):
+    pairs, units = noise_probes(netlist_text)
+    cells = subcircuits(netlist_text)
+    anchors = []
     for loop in LOOP_NAMES:
-        for mode in MODES:
-            tag = f"{loop}{mode}"
-            for side in "pn":
-                prints.append(f"echo \"out{tag}{side} = $&v(out{tag}{side})\"")
-            prints.append(f"echo \"cgg{tag} = $&@m.xloop{tag}.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt[cgg]\"")
-        prints.append(f"echo \"unit{loop} = $&@c.xloop{loop}precise.xsamplea1.c1[capacitance]\"")
-        prints.append(f"echo \"dacunit{loop} = $&@c.xloop{loop}precise.xdac1.c1[capacitance]\"")
-    prints.append("echo \"vdd = $&v(vdd)\"")
-    noise = []
-    for index, (name, output, source) in enumerate(noise_runs()):
-        noise.append(f"noise {output} {source} {NOISE_SWEEP}")
-        noise.append(f"wrdata noise_{name}.dat noise{2 * index + 2}.onoise_spectrum")
-    return {"PRINTS": "\n".join(prints), "NOISE": "\n".join(noise)}
+        instance = f"xloop{loop}"
+        feedback, ground = FEEDBACK_OHM[loop], FEEDBACK_OHM[loop] / DIVIDER[loop]
+        anchors += [f"Rfeedbacka{loop} out{loop}p {instance}.suma {feedback:.4g} noisy=0",
+                    f"Rgrounda{loop} {instance}.suma 0 {ground:.4g} noisy=0",
+                    f"Rfeedbackb{loop} out{loop}n {instance}.sumb {feedback:.4g} noisy=0",
+                    f"Rgroundb{loop} {instance}.sumb 0 {ground:.4g} noisy=0",
+                    f"Rsensep{loop} out{loop}p sense{loop} 1e9 noisy=0",
+                    f"Rsensen{loop} out{loop}n sense{loop} 1e9 noisy=0",
+                    f"Vshift{loop} sense{loop} {instance}.cmfb 0",
+                    # the bottom plates are shared with each other alone in phase 2
+                    f"Rbottom{loop} {instance}.bottoma input 1e9 noisy=0"]
+        anchors += [f"Rboosted{loop}{number} {instance}.{node} boosted 1e8 noisy=0"
+                    for number, node in enumerate(boosted_nodes(cells, CELLS[int(loop) - 1]))]
+
+    # The deck starts in the first state, whose operating point gives the supply and the precise bias.
+    # Variables keep the levels, because a vector lives in its plot and each .noise run makes new plots.
+    settle = ["let level = v(vdd)", "set high = $&level"]
+    sequence, index = ["op"], 0
+    for number, (state, mode, phase) in enumerate(noise_states(modes)):
+        # hold the state, with the quiet vcmi and the CMFB shifts of its bias mode
+        if number > 0:
+            sequence.append(f"alter vspeed dc = {'$high' if mode == 'fast' else 0}")
+        if number == 0 or (mode == "fast" and phase == 2):
+            if number > 0:
+                sequence.append("op")
+            sequence += settle + ["let level = v(vcmi)", f"set quiet{mode} = $&level",
+                                  "let level = v(vocm) - v(vbn)", f"set shift{mode} = $&level"]
+            settle = []
+        if number > 0:
+            sequence += [f"alter v{node} dc = {'$high' if node in PHASE_HIGH[phase] else 0}" for node in PHASE_NODES]
+        sequence.append(f"alter vquiet dc = $quiet{mode}")
+        sequence += [f"alter vshift{loop} dc = $shift{mode}" for loop in LOOP_NAMES]
+        sequence.append("op")
+
+        # echo the readings of the state
+        for loop in LOOP_NAMES:
+            sequence += [f'echo "out{loop}{state}{side} = $&v(out{loop}{side})"' for side in "pn"]
+            if phase == 2:
+                sequence += [f'echo "cgg{loop}{state}_{half} = $&@m.{device}.m{PAIR_MODEL}[cgg]"'
+                             for half, device in enumerate(pairs[loop])]
+        if index == 0:
+            sequence += [f'echo "unit{loop} = $&@c.{units[loop]}.c1[capacitance]"' for loop in LOOP_NAMES]
+            sequence.append('echo "reference = $&@c.xreferencecap.c1[capacitance]"')
+            sequence.append('echo "vdd = $&v(vdd)"')
+
+        # the state's .noise runs, each in plots noiseN (integrated) and noiseN+1 (spectrum)
+        for name, output, source in noise_runs(state):
+            sequence += [f"noise {output} {source} {NOISE_SWEEP}", f"wrdata noise_{name}.dat noise{2 * index + 2}.onoise_spectrum"]
+            index += 1
+    return {"ANCHORS": "\n".join(anchors), "SEQUENCE": "\n".join(sequence)}
 
 
 def echoed(stdout):
@@ -525,60 +724,87 @@ def integrator_results(path, mode, constants):
     end = instants[marks["dac_pos"] + 1]
     start = rises[rises < end][-1]
 
+    signs = chop_signs(at["chop"], vdd)
     loops = []
     for loop, (k1, k2) in enumerate(constants):
         u, e = differential(at, loop)
-        walk = slice(marks["walk"] + 1, marks["walk"] + 2 + WALK_COUNT)
-        curve_u, curve_e, shift = error_curve(u[walk], e[walk])
-        steps = charge_steps(u, e - shift, k1, k2)
+        steps, curve, chopped = loop_steps(u, e, signs, marks, k1, k2)
         output = numpy.interp(time, *columns[f"u{loop + 1}p"]) - numpy.interp(time, *columns[f"u{loop + 1}n"])
         tau, slew, _ = settling_fit(time, output, start, end)
-        loops.append({"steps": steps, "marks": marks, "curve": [[float(a), float(b)] for a, b in zip(curve_u, curve_e)],
+        loops.append({"steps": steps, "signs": signs[1:], "chopped_error_v": chopped, "marks": marks, "curve": curve,
+                      "missed_toggles": missed_toggles(signs),
                       "tau_s": tau, "slew_v_per_s": slew, "phase2_s": float(numpy.median(widths))})
     return loops
 
 
-def noise_results(folder, stdout, temperature, capacitors, constants):
-    """Input-referred rms noise per sample of each loop in each mode, and the checks on the kit's noise."""
+def ota_parts(frequency, density, clock_hz, factor):
+    """Input-referred per-sample variances of the integrating phase (V^2), from its output noise density.
+
+    thermal is the noise above the band, which sampling folds into white noise. flicker is the in-band noise,
+    scaled to the white per-sample noise of the same in-band power. fs2 estimates the in-band noise of a chopped
+    OTA: chopping at fs/2 swaps the OTA's baseband and its noise around fs/2, so the density there, taken over
+    the band's width, stands in for flicker. The cascodes and the CMFB sit outside the choppers, so their own
+    flicker is left out of this estimate."""
+    band = clock_hz / (2 * OSR)
+    half = clock_hz / 2
+    thermal = factor ** 2 * band_power(frequency, density, band, frequency[-1])
+    flicker = OSR * factor ** 2 * band_power(frequency, density, NOISE_LOW, band)
+    around = band_power(frequency, density, half - band, half + band) / (2 * band)
+    fs2 = OSR * factor ** 2 * around * (band - NOISE_LOW)
+    return thermal, flicker, fs2
+
+
+def sampled_power(folder, name, capacitance, kelvin, scale=1.0):
+    """Noise power across one sampling capacitor (V^2), refused outside KTC_WINDOW of scale kT/C."""
+    frequency, density = noise_spectrum(folder / f"noise_{name}.dat")
+    power = band_power(frequency, density, frequency[0], frequency[-1])
+    expected = scale * BOLTZMANN * kelvin / capacitance
+    if not KTC_WINDOW[0] * expected < power < KTC_WINDOW[1] * expected:
+        raise BlockError(f"{name}: .noise gives {power:.3g} V^2 across the capacitor, {scale:.3f} kT/C is {expected:.3g} V^2")
+    return power
+
+
+def noise_results(folder, temperature, capacitors, constants, reference, modes=MODES):
+    """Input-referred rms noise per sample of each loop in each mode, its parts, and the checks on the kit's noise.
+
+    The kit's switches give less than the 4kT/R of a resistor in .noise (16 % less at tt), so every sampling
+    network is judged against kT/C times the share that a lone kit switch on a kit capacitor gives."""
     kelvin = temperature + 273.15
-    results = {}
+    share = sampled_power(folder, "reference", reference, kelvin) / (BOLTZMANN * kelvin / reference)
+    results = {"switch_share": share}
     for index, loop in enumerate(LOOP_NAMES):
         caps = capacitors[index]
         k1, k2 = constants[index]
-
-        # phase-1 sampling, two input sides and two DAC capacitors
-        sampled = {}
-        for name, capacitance in (("input", 4 * caps["unit"]), ("dac", caps["dacunit"])):
-            frequency, density = noise_spectrum(folder / f"noise_{name}{loop}.dat")
-            power = band_power(frequency, density, frequency[0], frequency[-1])
-            expected = BOLTZMANN * kelvin / capacitance
-            if not 0.5 * expected < power < 2 * expected:
-                raise BlockError(f"{name}{loop}: .noise gives {power:.3g} V^2 across the capacitor, kT/C is {expected:.3g} V^2")
-            sampled[name] = power
         cs, cd = caps["cs"], caps["cd"]
+
+        # phase-1 sampling, both input sides and both DAC capacitors
+        sampled = {name: sampled_power(folder, f"{name}{loop}", capacitance, kelvin, share)
+                   for name, capacitance in (("input", cs), ("dac", cd))}
         ktc = 2 * sampled["input"] + 2 * (2 * cd / cs) ** 2 * sampled["dac"]
 
         # integrating phase: OTA and phase-2 switches, sampled onto the integrator state
-        factor = (cs + 4 * cd) / (cs * k2)
-        for mode in MODES:
-            band = CLOCK_HZ[mode] / (2 * OSR)
+        # Every capacitor that phase 1 resets carries its share of the noise charge away each cycle, the
+        # return capacitor too; only the summing node's own parasitic keeps it.
+        factor = (cs + 4 * cd + caps["return"]) / (cs * k2)
+        for mode in modes:
             frequency, density = noise_spectrum(folder / f"noise_ota{loop}{mode}.dat")
-            thermal = factor ** 2 * band_power(frequency, density, band, frequency[-1])
-            # in-band noise scaled to the white per-sample noise of the same in-band power
-            flicker = OSR * factor ** 2 * band_power(frequency, density, NOISE_LOW, band)
-            total = ktc + thermal + flicker
-            results[(index, mode)] = {"noise_v_rms": math.sqrt(total), "ktc": ktc, "thermal": thermal, "flicker": flicker}
+            thermal, flicker, fs2 = ota_parts(frequency, density, CLOCK_HZ[mode], factor)
+            chopped = loop in CHOPPED
+            total = ktc + thermal + (fs2 if chopped else flicker)
+            results[(index, mode)] = {"noise_v_rms": math.sqrt(total), "ktc": ktc, "thermal": thermal,
+                                      "flicker": flicker, "fs2": fs2, "chopped": chopped}
     return results
 
 
-def circuit_constants(folder, header, netlist, cpu):
-    """Run the noise deck; its operating point gives the capacitor law, the capacitors and k1, k2 of both loops."""
-    netlist_text = Path(netlist).read_text(errors="replace")
-    say("running the noise deck (.noise, no KLU)")
-    cpu["noise"], stdout = run_deck(folder, "noise", compose("model_noise.sp", header, netlist, noise_fields()))
-    printed = echoed(stdout)
-    needed = [f"{kind}{loop}" for loop in LOOP_NAMES for kind in ("unit", "dacunit")] + ["vdd"]
-    needed += [f"{kind}{loop}{mode}{side}" for loop in LOOP_NAMES for mode in MODES for kind, side in (("out", "p"), ("out", "n"), ("cgg", ""))]
+def noise_constants(printed, netlist_text, modes=MODES):
+    """Capacitors and k1, k2 of both loops from the noise deck's echoed readings, which must all be there."""
+    states = [state for state, _, _ in noise_states(modes)]
+    needed = [f"unit{loop}" for loop in LOOP_NAMES] + ["vdd", "reference"]
+    needed += [f"out{loop}{state}{side}" for loop in LOOP_NAMES for state in states for side in "pn"]
+    for loop in LOOP_NAMES:
+        for mode in modes:
+            halves = [name for name in printed if name.startswith(f"cgg{loop}{mode}_")]
+            needed += halves or [f"cgg{loop}{mode}_0"]
     missing = [name for name in needed if name not in printed or not math.isfinite(printed[name])]
     if missing:
         raise BlockError(f"noise deck: no value for {', '.join(missing)}")
@@ -588,13 +814,25 @@ def circuit_constants(folder, header, netlist, cpu):
         raise BlockError(f"noise deck: {error}") from None
     law = mim_law(printed["unit1"], printed["unit2"])
     capacitors, constants = [], []
-    for index, cell in enumerate(("integrator1", "integrator2")):
+    for loop, cell in zip(LOOP_NAMES, CELLS):
         caps = integrator_capacitors(netlist_text, cell, law)
-        caps["unit"], caps["dacunit"] = printed[f"unit{index + 1}"], printed[f"dacunit{index + 1}"]
-        k1, k2, parasitic = charge_constants(caps, abs(printed[f"cgg{index + 1}precise"]))
+        pair = sum(abs(value) for name, value in printed.items() if name.startswith(f"cgg{loop}precise_"))
+        k1, k2, parasitic = charge_constants(caps, pair)
         caps["parasitic"] = parasitic
         capacitors.append(caps)
         constants.append((k1, k2))
+    return capacitors, constants
+
+
+def circuit_constants(folder, header, netlist, cpu, modes=("precise",)):
+    """Run the noise deck; its operating point gives the capacitor law, the capacitors and k1, k2 of both loops."""
+    if "precise" not in modes:
+        raise BlockError("the noise deck needs precise mode, whose input pair gives k1 and k2")
+    netlist_text = Path(netlist).read_text(errors="replace")
+    say("running the noise deck (.noise, no KLU)")
+    text = compose("model_noise.sp", header, netlist, noise_fields(netlist_text, modes))
+    cpu["noise"], stdout = run_deck(folder, "noise", text)
+    capacitors, constants = noise_constants(echoed(stdout), netlist_text, modes)
     return stdout, capacitors, constants
 
 
@@ -603,7 +841,8 @@ def loop_gains(precise, constants):
     loops = []
     for index, nominal in enumerate(GAINS):
         k1, k2 = constants[index]
-        loops.append({"k1": k1, "k2": k2, **gains(precise[index]["steps"], precise[index]["marks"], nominal)})
+        reading = precise[index]
+        loops.append({"k1": k1, "k2": k2, **gains(reading["steps"], reading["marks"], nominal, reading["signs"])})
     return loops
 
 
@@ -614,38 +853,52 @@ def dac_ratios(loop):
     return positive, negative, max(positive, negative, key=abs)
 
 
-def measure(folder, header, netlist, temperature=27.0):
-    """Parameters of the model from the block runs at the corner whose models the header holds."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    cpu = {}
-
-    # noise first, its operating point also gives the capacitor law and the input pair's capacitance
-    stdout, capacitors, constants = circuit_constants(folder, header, netlist, cpu)
-    noise = noise_results(folder, stdout, temperature, capacitors, constants)
-
-    # both integrator runs side by side, then the comparators
-    say("running both integrators in precise and fast mode, and the comparators")
-    started = []
-    for mode in MODES:
-        fields, *_ = integrator_fields(mode, f"integrators_{mode}.dat")
-        started.append(start_deck(folder, f"integrators_{mode}", compose("model_integrators.sp", header, netlist, fields)))
+def run_side_by_side(folder, decks, cpu):
+    """Run the named decks two at a time, and raise the first failure once all have ended."""
     failure = None
-    for item in started:
-        try:
-            cpu[item[0]], _ = finish_deck(folder, item)
-        except BlockError as error:
-            failure = failure or error
+    for first in range(0, len(decks), 2):
+        started = [start_deck(folder, name, text) for name, text in decks[first:first + 2]]
+        for item in started:
+            try:
+                cpu[item[0]], _ = finish_deck(folder, item)
+            except BlockError as error:
+                failure = failure or error
     if failure:
         raise failure
+
+
+def measure(folder, header, netlist, temperature=27.0, modes=MODES):
+    """Parameters of the model from the block runs at the corner whose models the header holds.
+
+    modes limits the mode-dependent runs and parameters, for example to precise mode on a mismatch sample."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    modes = tuple(mode for mode in MODES if mode in modes)
+    if "precise" not in modes:
+        raise BlockError("the block runs need precise mode, which gives the gains, the offset and k1, k2")
+    cpu = {}
+
+    # compose every deck, then run them two at a time
+    netlist_text = Path(netlist).read_text(errors="replace")
+    decks = [("noise", compose("model_noise.sp", header, netlist, noise_fields(netlist_text, modes)))]
+    for mode in modes:
+        fields, *_ = integrator_fields(mode, f"integrators_{mode}.dat")
+        decks.append((f"integrators_{mode}", compose("model_integrators.sp", header, netlist, fields)))
     fields, levels = comparator_fields("comparators.dat")
-    cpu["comparators"], _ = run_deck(folder, "comparators", compose("model_comparators.sp", header, netlist, fields))
+    decks.append(("comparators", compose("model_comparators.sp", header, netlist, fields)))
+    say(f"running the noise deck (.noise, no KLU), both integrators in {' and '.join(modes)} mode, and the comparators")
+    run_side_by_side(folder, decks, cpu)
+
+    # noise, whose operating point also gives the capacitor law and the input pair's capacitance
+    printed = echoed((folder / "noise.log").read_text(errors="replace"))
+    capacitors, constants = noise_constants(printed, netlist_text, modes)
+    noise = noise_results(folder, temperature, capacitors, constants, printed["reference"], modes)
 
     # integrators
-    results = {mode: integrator_results(folder / f"integrators_{mode}.dat", mode, constants) for mode in MODES}
+    results = {mode: integrator_results(folder / f"integrators_{mode}.dat", mode, constants) for mode in modes}
     loops = loop_gains(results["precise"], constants)
     for index, loop in enumerate(loops):
-        for mode in MODES:
+        for mode in modes:
             reading = results[mode][index]
             loop[mode] = {"error_curve": reading["curve"], "tau_s": reading["tau_s"], "slew_v_per_s": reading["slew_v_per_s"],
                           "phase2_s": reading["phase2_s"], "noise_v_rms": noise[(index, mode)]["noise_v_rms"]}
@@ -659,7 +912,15 @@ def measure(folder, header, netlist, temperature=27.0):
 
     params = {"full_scale_v": FULL_SCALE, "clock_hz": dict(CLOCK_HZ), "loops": loops, "comparators": comparators}
     check_finite(params)
-    return params, {"cpu": cpu, "noise": noise, "capacitors": capacitors}
+    chopped = {(index, mode): results[mode][index]["chopped_error_v"] for index in range(len(loops)) for mode in modes}
+    missed = {mode: results[mode][0]["missed_toggles"] for mode in modes}
+    return params, {"cpu": cpu, "noise": noise, "capacitors": capacitors, "chopped_error": chopped, "modes": modes,
+                    "missed_toggles": missed}
+
+
+def netlist_kind(netlist_text):
+    """Whether signoff's netlist holds integrator1's extraction or its schematic."""
+    return "extracted" if re.search(r"integrator1, extracted", netlist_text) else "schematic"
 
 
 def check_finite(value, where="params"):
@@ -673,8 +934,26 @@ def check_finite(value, where="params"):
         raise BlockError(f"{where} is not finite")
 
 
+def inband_dbfs(variance):
+    """In-band level of a white per-sample input noise of the given variance, in dB of a full-scale sine."""
+    return 10 * math.log10(variance / OSR / (FULL_SCALE ** 2 / 2))
+
+
+def noise_lines(extra):
+    """Printed parts of each loop's in-band noise; every one is a .noise estimate."""
+    lines = [("noise_switch_share", extra["noise"]["switch_share"])]
+    for (index, mode), parts in sorted((key, value) for key, value in extra["noise"].items() if isinstance(key, tuple)):
+        name = f"loop{index + 1}_{mode}_estimate"
+        lines += [(f"{name}_ktc_dbfs", inband_dbfs(parts["ktc"])), (f"{name}_ota_thermal_dbfs", inband_dbfs(parts["thermal"])),
+                  (f"{name}_ota_flicker_dbfs", inband_dbfs(parts["flicker"]))]
+        if parts["chopped"]:
+            lines.append((f"{name}_ota_chopped_fs2_dbfs", inband_dbfs(parts["fs2"])))
+    return lines
+
+
 def figures(params, extra):
     """The 'name = number' lines printed at the end."""
+    modes = extra.get("modes", MODES)
     lines = []
     for index, loop in enumerate(params["loops"]):
         name = f"loop{index + 1}"
@@ -682,14 +961,18 @@ def figures(params, extra):
         lines += [(f"{name}_k1", loop["k1"]), (f"{name}_k2", loop["k2"]),
                   (f"{name}_input_gain", loop["input_gain"]), (f"{name}_dac_gain_pos", loop["dac_gain_pos"]),
                   (f"{name}_dac_gain_neg", loop["dac_gain_neg"]), (f"{name}_dac_ratio_pct", 100 * (dac / loop["input_gain"] - 1)),
-                  (f"{name}_offset_pct_fs", 100 * loop["offset_v"] / FULL_SCALE)]
-        for mode in MODES:
+                  (f"{name}_offset_pct_fs", 100 * loop["offset_v"] / FULL_SCALE),
+                  (f"{name}_offset_alternating_pct_fs", 100 * loop["offset_alternating_v"] / FULL_SCALE)]
+        for mode in modes:
             reading = loop[mode]
             noise = extra["noise"][(index, mode)]
-            inband = noise["noise_v_rms"] ** 2 / OSR / (FULL_SCALE ** 2 / 2)
             lines += [(f"{name}_{mode}_tau_ns", 1e9 * reading["tau_s"]), (f"{name}_{mode}_slew_v_per_us", 1e-6 * reading["slew_v_per_s"]),
-                      (f"{name}_{mode}_phase2_ns", 1e9 * reading["phase2_s"]), (f"{name}_{mode}_noise_uv_rms", 1e6 * noise["noise_v_rms"]),
-                      (f"{name}_{mode}_noise_dbfs", 10 * math.log10(inband))]
+                      (f"{name}_{mode}_phase2_ns", 1e9 * reading["phase2_s"]),
+                      (f"{name}_{mode}_chopped_error_uv", 1e6 * extra["chopped_error"][(index, mode)]),
+                      (f"{name}_{mode}_noise_uv_rms", 1e6 * noise["noise_v_rms"]),
+                      (f"{name}_{mode}_noise_dbfs", inband_dbfs(noise["noise_v_rms"] ** 2))]
+    lines += [(f"chop_missed_toggles_{mode}", count) for mode, count in extra.get("missed_toggles", {}).items()]
+    lines += noise_lines(extra)
     for index, comparator in enumerate(params["comparators"]):
         lines += [(f"comparator{index + 1}_offset_mv", 1e3 * comparator["offset_v"]),
                   (f"comparator{index + 1}_hysteresis_mv", 1e3 * comparator["hysteresis_v"])]
@@ -718,10 +1001,10 @@ def main(argv=None):
     except (BlockError, ValueError) as error:
         print(f"model_blocks: no figure: {error}", file=sys.stderr)
         return 1
-    extracted = re.search(r"integrator1, extracted", Path(netlist).read_text(errors="replace"))
+    kind = netlist_kind(Path(netlist).read_text(errors="replace"))
     params = {"source": f"block runs at {corner}, {'mismatch seed ' + seed if seed else 'no mismatch'}, "
-                        f"integrator1 {'extracted' if extracted else 'schematic'}, other blocks schematic; "
-                        "noise from .noise estimates", **params}
+                        f"integrator1 {kind}, other blocks schematic; noise from .noise estimates, "
+                        "loop 1's chopped OTA taken at its density around fs/2", **params}
     path = folder / arguments.out
     path.write_text(json.dumps(params, indent=1) + "\n")
     say(f"wrote {path} after {clock.time() - started:.0f} s")

@@ -106,15 +106,14 @@ def model_word(folder, applied_fs, seed, cycles, hold):
     blocks = Path(folder) / "model"
     blocks.mkdir(exist_ok=True)
     params, _ = model_blocks.measure(blocks, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                     float(os.environ["SIGNOFF_TEMP"]))
-    params = model.check_params({"source": "block runs of the modulator_precise bench", **params})
+                                     float(os.environ["SIGNOFF_TEMP"]), modes=("precise",))
+    params = model.check_params({"source": "block runs of the modulator_precise bench", **params}, ("precise",))
     (blocks / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     # Take the noise out, because the transistor run has none
     quiet = copy.deepcopy(params)
     for loop in quiet["loops"]:
-        for mode in model.MODES:
-            loop[mode]["noise_v_rms"] = 0.0
+        loop["precise"]["noise_v_rms"] = 0.0
     record = model.simulate(quiet, "precise", cycles - hold, model.dc(applied_fs), seed, blocks, reset_cycles=hold)
     bits = {"rst": record.rst, "c1": record.c1, "c2": record.c2}
     release = modulator_post.release_index(bits["rst"])

@@ -16,6 +16,7 @@ SCHEMATIC = {
     "inp": "Xinp", "inn": "Xinn", "sinkp_bias": "Xsinkp", "sinkn_bias": "Xsinkn",
     "steerp": "Xsteerp", "steern": "Xsteern", "ncasp": "Xncasp", "ncasn": "Xncasn",
     "topp": "Xtopp", "topn": "Xtopn", "pcasp": "Xpcasp", "pcasn": "Xpcasn",
+    **{f"{prefix}{kind}": f"X{prefix}{kind}" for prefix in ("gate", "fold", "top") for kind in ("pp", "pn", "np", "nn")},
 }
 
 
@@ -39,6 +40,17 @@ def misplaced(script, boxes):
             if script["centroid_offset"](boxes, first, second) > LIMIT]
 
 
+# Chopper pairs that lie more than the limit off their mirror image about the axis
+def unmirrored(script, boxes):
+    found = []
+    for name, prefix, pair in script["CHOPPERS"]:
+        line = script["axis"](boxes, *pair)
+        for kind, first, second in script["chopper_pairs"](prefix):
+            if script["mirror_offset"](boxes, first, second, line) > LIMIT:
+                found.append((name, kind))
+    return found
+
+
 # Fingers of one device in a row, W and L in um
 def fingers(name, left, count, width, length, pitch, y=0.0):
     return [(name, (left + index * pitch, y, left + index * pitch + length, y + width)) for index in range(count)]
@@ -55,6 +67,80 @@ def test_printed_offsets_come_from_the_drawing(drawn):
     assert set(drawn["offsets"]) == {name for name, *_ in drawn["MATCHED"]}
     for name, first, second, _ in drawn["MATCHED"]:
         assert drawn["offsets"][name] == pytest.approx(drawn["centroid_offset"](drawn["gates"], first, second))
+
+
+def test_every_chopper_pair_is_mirrored_about_its_axis(drawn):
+    for (name, kind), offset in drawn["chopper_offsets"].items():
+        print(f"{name}, {kind} pair: {offset:.3f} um off its mirror image")
+    assert len(drawn["chopper_offsets"]) == 6
+    assert unmirrored(drawn, drawn["gates"]) == []
+
+
+def test_printed_chopper_offsets_come_from_the_drawing(drawn):
+    for name, prefix, pair in drawn["CHOPPERS"]:
+        line = drawn["axis"](drawn["gates"], *pair)
+        for kind, first, second in drawn["chopper_pairs"](prefix):
+            expected = drawn["mirror_offset"](drawn["gates"], first, second, line)
+            assert drawn["chopper_offsets"][(name, kind)] == pytest.approx(expected)
+
+
+# Sinks in ABBA halves of five 2 um fingers, whose axis lies at x = 45 + 5.8 um
+AXIS = 50.8
+
+
+# Those sinks and W=10 fold chopper switches centred dx and dy from the axis
+def fold_boxes(offsets):
+    boxes = (fingers("sinkp_bias_1", 10.0, 5, 24.0, 2.0, 2.4) + fingers("sinkn_bias_1", 30.0, 5, 24.0, 2.0, 2.4)
+             + fingers("sinkn_bias_2", 60.0, 5, 24.0, 2.0, 2.4) + fingers("sinkp_bias_2", 80.0, 5, 24.0, 2.0, 2.4))
+    for kind, (dx, dy) in offsets.items():
+        boxes += fingers(f"fold{kind}", AXIS + dx - 0.075, 1, 10.0, 0.15, 0.55, 14.0 + dy)
+    return boxes
+
+
+def test_mirrored_chopper_passes_and_a_moved_switch_fails(drawn):
+    line = drawn["axis"](fold_boxes({}), "sinkp_bias", "sinkn_bias")
+    print(f"axis of the test sinks: {line:.3f} um")
+    assert line == pytest.approx(AXIS)
+    centred = {"pp": (-6.0, 0.0), "pn": (-3.0, 0.0), "np": (3.0, 0.0), "nn": (6.0, 0.0)}
+    offset = drawn["mirror_offset"]
+    boxes = fold_boxes(centred)
+    assert offset(boxes, "foldpp", "foldnn", line) == pytest.approx(0.0, abs=1e-9)
+    assert offset(boxes, "foldpn", "foldnp", line) == pytest.approx(0.0, abs=1e-9)
+
+    # foldnn 2 um outward and foldnp 3 um up, each measured in both orders
+    moved = dict(centred, nn=(centred["nn"][0] + 2.0, 0.0), np=(centred["np"][0], 3.0))
+    boxes = fold_boxes(moved)
+    assert offset(boxes, "foldpp", "foldnn", line) == pytest.approx(2.0)
+    assert offset(boxes, "foldnn", "foldpp", line) == pytest.approx(2.0)
+    assert offset(boxes, "foldpn", "foldnp", line) == pytest.approx(3.0)
+    assert offset(boxes, "foldnp", "foldpn", line) == pytest.approx(3.0)
+
+    # both switches of the straight pair on one side of the axis
+    assert offset(fold_boxes(dict(centred, nn=centred["pp"])), "foldpp", "foldnn", line) == pytest.approx(12.0)
+
+
+def test_chopper_without_a_switch_fails(drawn):
+    boxes = fold_boxes({"pp": (-6.0, 0.0), "pn": (-3.0, 0.0), "np": (3.0, 0.0)})
+    with pytest.raises(ValueError):
+        drawn["mirror_offset"](boxes, "foldpp", "foldnn", AXIS)
+
+
+def test_mirrored_switch_is_the_flipped_drawing(drawn):
+    gates = drawn["gates"]
+    count = len(gates)
+    try:
+        right, pins = drawn["mosfet"](300.0, 0.0, (5, 0.15, 1), "d", "g", "s", "probe_plain")
+        flipped_right, flipped_pins = drawn["mosfet"](300.0, 0.0, (5, 0.15, 1), "d", "g", "s", "probe_flipped", True)
+        plain, flipped = gates[count][1], gates[count + 1][1]
+    finally:
+        del gates[count:]
+    print(f"plain pins {pins}, mirrored pins {flipped_pins}")
+    assert flipped_right == pytest.approx(right)
+    middle = (300.2 + right) / 2
+    for (x, y, net), (x_flipped, y_flipped, net_flipped) in zip(pins, flipped_pins):
+        assert (x + x_flipped) / 2 == pytest.approx(middle) and (y, net) == (y_flipped, net_flipped)
+    assert flipped_pins[-1][0] > flipped[2] and pins[-1][0] < plain[0]
+    assert (plain[0] + flipped[2]) / 2 == pytest.approx(middle)
 
 
 def test_one_block_a_side_is_caught(drawn):
@@ -211,15 +297,32 @@ def test_partner_tracks_are_kept_apart(drawn):
     assert touching(drawn, [["amp_foldp", "amp_foldn"]]) == [("amp_foldp", "amp_foldn")]
 
 
+def test_clocks_keep_off_sumb_and_the_gates(drawn):
+    order = drawn["channel_orders"][-1]
+    print(f"tracks above sumb under the array: {order[order.index('sumb'):order.index('sumb') + 8]}")
+    start = order.index("sumb")
+    assert order[start:start + 7] == ["sumb", "vcmi", None, "amp_gatep", None, "amp_gaten", None]
+    assert order[start + 7] == "rst"
+
+    # p1 listed first among the pins still ends up away from sumb and the gates
+    pins = [(0.0, 0.0, "p1"), (1.0, 0.0, "sumb"), (2.0, 0.0, "amp_gatep"), (3.0, 0.0, "chop"), (4.0, 0.0, "vcmi"),
+            (5.0, 0.0, "amp_gaten"), (6.0, 0.0, "rst")]
+    order = drawn["channel_order"](pins)
+    assert order == ["sumb", "vcmi", None, "amp_gatep", None, "amp_gaten", None, "rst", "p1", "chop"]
+
+
 # Runs of neighbouring devices in a row that touch a net
 def runs(devices, net):
     touched = [net in (drain, source) for _, _, drain, _, source in devices]
     return sum(1 for index, flag in enumerate(touched) if flag and (index == 0 or not touched[index - 1]))
 
 
+# The choppers sit on the runs' axes, so their switches are left out of the clusters
 def test_each_fold_node_sits_in_two_clusters(drawn):
+    switches = {f"{prefix}{kind}" for _, prefix, _ in drawn["CHOPPERS"] for kind in ("pp", "pn", "np", "nn")}
     for devices, nets in ((drawn["nmos_main"], ("amp_foldp", "amp_foldn")),
                           (drawn["pmos_vdd"], ("amp_topp", "amp_topn"))):
+        devices = [device for device in devices if device[0] not in switches]
         for net in nets:
             print(f"{net}: {runs(devices, net)} runs of devices")
             assert runs(devices, net) <= 2
@@ -237,7 +340,7 @@ def test_clustered_halves_mirror_about_the_middle(drawn):
 def test_amplifier_devices_hang_from_the_row_top(drawn):
     tops = {}
     for name, (x0, y0, x1, y1) in drawn["gates"]:
-        if drawn["owner"](name) in ("sinkp_bias", "steerp", "ncasp"):
+        if drawn["owner"](name) in ("sinkp_bias", "steerp", "ncasp", "foldpp", "foldnn"):
             tops.setdefault(drawn["owner"](name), set()).add(round(y1, 3))
     print(f"top edges of the foldp devices: {tops}")
     assert len(set.union(*tops.values())) == 1

@@ -8,6 +8,7 @@ import json
 import math
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy
@@ -130,6 +131,61 @@ def test_dc_input_decimates_to_itself(ideal, folder, level):
     print(f"DC {level}: words {words}", flush=True)
     assert len(words) >= 2
     assert words[-1] == pytest.approx(level, abs=1e-3)
+
+
+@pytest.mark.parametrize("alternating", [0.02, -0.02])
+def test_chopped_offset_alternates_from_a_straight_first_phase(ideal, folder, alternating):
+    # The first phase 2 after the release is straight, so it takes offset_v + offset_alternating_v.
+    params = with_curve(changed(ideal, (0,), offset_v=0.004, offset_alternating_v=alternating), (0,),
+                        [[-1.0, 0.0], [1.0, 0.0]], tau_s=0.0)
+    params["comparators"][0] = {"offset_v": 10.0, "hysteresis_v": 0.0}
+    u1, _ = first_steps(params, folder, 0.0, cycles=4)
+    steps = numpy.diff(u1)
+    print(f"alternating offset {alternating * 1e3:+.0f} mV: steps {numpy.round(steps * 1e3, 3)} mV", flush=True)
+    # the comparator's offset holds the DAC at -1, which adds 0.5 FS a cycle
+    for index, step in enumerate(steps):
+        sign = 1 if index % 2 == 0 else -1
+        assert step == pytest.approx(0.5 * FULL_SCALE + 0.5 * (0.004 + sign * alternating), abs=1e-12)
+
+
+def test_chopped_offset_leaves_the_decimated_input(ideal, folder):
+    params = changed(ideal, (0,), offset_alternating_v=0.05)
+    record = model.simulate(params, "precise", 1200, model.dc(0.3), 0, folder, reset_cycles=32)
+    words = [value / 2 ** 21 for _, value in record.words]
+    print(f"DC 0.3 with a 50 mV alternating offset: words {words}", flush=True)
+    assert words[-1] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_both_simulators_give_the_same_record(ideal, folder):
+    params = copy.deepcopy(ideal)
+    params["loops"][0]["precise"]["noise_v_rms"] = 1e-4
+    params["loops"][0]["offset_alternating_v"] = 2e-3
+    records = [model.simulate(params, "precise", 3000, model.sine(-6, SHORT), 4, folder, reset_cycles=8, simulator=name)
+               for name in model.SIMULATORS]
+    print(f"{model.SIMULATORS[0]} and {model.SIMULATORS[1]}, 3008 cycles each", flush=True)
+    for name in ("rst", "c1", "c2", "y", "y_valid"):
+        assert numpy.array_equal(getattr(records[0], name), getattr(records[1], name))
+    assert records[0].words == records[1].words
+
+
+@pytest.mark.parametrize("content, message", [(b"A" * 99, "100 record bytes"), (b"A" * 99 + b"\x20", "100 record bytes")])
+def test_garbled_record_fails(tmp_path, content, message):
+    print("a record one byte short, or holding a byte below the code range, must fail", flush=True)
+    path = tmp_path / "record.txt"
+    path.write_bytes(content)
+    with pytest.raises(model.ModelError, match=message):
+        model.read_record(path, 100, False)
+
+
+def test_record_bytes_decode():
+    print("decoding the record bytes of known cycles", flush=True)
+    cycles = [(1, 0, 0, 0, 0), (0, 1, 0, -5, 1), (0, 0, 1, 5, 1), (0, 1, 1, -1, 1)]
+    data = bytes(65 + rst + 2 * c1 + 4 * c2 + 8 * valid + 16 * (y + 5) for rst, c1, c2, y, valid in cycles)
+    with tempfile.TemporaryDirectory() as scratch:
+        path = Path(scratch) / "record.txt"
+        path.write_bytes(data)
+        record = model.read_record(path, len(cycles), False)
+    assert list(zip(record.rst, record.c1, record.c2, record.y, record.y_valid)) == cycles
 
 
 def test_integrator_offset_adds_to_the_input(ideal, folder):

@@ -21,7 +21,7 @@ def figures(text):
 
 
 def test_budget_parameters_give_every_figure(tmp_path):
-    print("model bench on the ideal loops with the noise budget, 65536 samples", flush=True)
+    print("model bench on the ideal loops with the noise budget, 262144 samples in four quarters", flush=True)
     done = subprocess.run([sys.executable, "scripts/model_bench.py", "--params", "model/budget.json", "--dir", str(tmp_path)],
                           capture_output=True, text=True, cwd=ROOT,
                           env={name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")})
@@ -37,6 +37,10 @@ def test_budget_parameters_give_every_figure(tmp_path):
     assert 80.0 < values["dr_db"] < 95.0
     assert values["loop2_dac_gain_pos"] == 0.4
     assert model.load_params(tmp_path / "params.json") == model.load_params(ROOT / "model" / "budget.json")
+    for stem in ("sndr_precise", "sndr_fast", "dr"):
+        quarters = [values[f"{stem}_quarter{number}_db"] for number in range(1, 5)]
+        assert values[f"{stem}_quarter_range_db"] == pytest.approx(max(quarters) - min(quarters), abs=1e-4)
+        assert min(quarters) - 0.5 < values[f"{stem}_db"] < max(quarters) + 0.5
 
 
 def run_in_process(monkeypatch, capsys, argv, environment=None):
@@ -59,7 +63,7 @@ def test_unreadable_parameters_leave_no_figure(tmp_path, monkeypatch, capsys, pa
 
 
 def test_failing_block_runs_leave_no_figure(tmp_path, monkeypatch, capsys):
-    def measure(folder, header, netlist, temperature):
+    def measure(folder, header, netlist, temperature, modes):
         raise RuntimeError("ngspice exited with code 1")
 
     monkeypatch.setitem(sys.modules, "model_blocks", types.SimpleNamespace(measure=measure, figures=lambda *args: []))
@@ -76,30 +80,59 @@ def test_missing_block_runs_leave_no_figure(tmp_path, monkeypatch, capsys):
     assert not figures(out)
 
 
-def test_block_parameters_reach_the_model_with_the_seed(tmp_path, monkeypatch, capsys):
-    calls = []
-
-    def measure(folder, header, netlist, temperature):
-        calls.append((Path(folder), header, netlist))
+def stub_blocks(monkeypatch, calls):
+    def measure(folder, header, netlist, temperature, modes):
+        calls.append((Path(folder), header, netlist, tuple(modes)))
         return model.load_params(ROOT / "model" / "budget.json"), {}
 
-    seeds = []
+    blocks = types.SimpleNamespace(measure=measure, figures=lambda *args: [("loop1_k1", 1.0)],
+                                   netlist_kind=lambda text: "schematic")
+    monkeypatch.setitem(sys.modules, "model_blocks", blocks)
+
+
+def recording_simulate(monkeypatch):
+    runs = []
     simulate = model.simulate
 
     def recording(params, mode, cycles, stimulus, seed, folder, *rest, **options):
-        seeds.append(seed)
+        runs.append((mode, stimulus["kind"], seed))
         return simulate(params, mode, cycles, stimulus, seed, folder, *rest, **options)
 
-    monkeypatch.setitem(sys.modules, "model_blocks", types.SimpleNamespace(measure=measure, figures=lambda *args: [("loop1_k1", 1.0)]))
     monkeypatch.setattr(model, "simulate", recording)
-    code, out, err = run_in_process(monkeypatch, capsys, ["--samples", "16384"],
-                                    {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice",
+    return runs
+
+
+def test_sample_run_takes_precise_mode_alone(tmp_path, monkeypatch, capsys):
+    calls = []
+    stub_blocks(monkeypatch, calls)
+    runs = recording_simulate(monkeypatch)
+    (tmp_path / "n.spice").write_text("* The cells of bench model\n")
+    code, out, err = run_in_process(monkeypatch, capsys, ["--samples", "65536"],
+                                    {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": str(tmp_path / "n.spice"),
                                      "SIGNOFF_SEED": "7", "SIGNOFF_DIR": str(tmp_path)})
+    print(f"sample run, seed 7: {runs}", flush=True)
     assert code == 0, err
-    assert calls == [(tmp_path, "h.spice", "n.spice")]
-    assert seeds == [7, 7, 7]
-    assert set(REQUIRED) <= set(figures(out))
+    assert calls == [(tmp_path, "h.spice", str(tmp_path / "n.spice"), ("precise",))]
+    assert runs == [("precise", "sine", 7)]
+    values = figures(out)
+    assert {"sndr_precise_db", "thd_db", "sndr_precise_quarter_range_db"} <= set(values)
+    assert "sndr_fast_db" not in values and "dr_db" not in values
     assert (tmp_path / "params.json").is_file()
+
+
+def test_plain_run_gives_every_figure(tmp_path, monkeypatch, capsys):
+    calls = []
+    stub_blocks(monkeypatch, calls)
+    runs = recording_simulate(monkeypatch)
+    (tmp_path / "n.spice").write_text("* The cells of bench model\n")
+    code, out, err = run_in_process(monkeypatch, capsys, ["--samples", "65536"],
+                                    {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": str(tmp_path / "n.spice"),
+                                     "SIGNOFF_SEED": "0", "SIGNOFF_DIR": str(tmp_path)})
+    print(f"plain run: {runs}", flush=True)
+    assert code == 0, err
+    assert calls[0][3] == model.MODES
+    assert runs == [("precise", "sine", 0), ("fast", "sine", 0), ("precise", "dc", 0)]
+    assert set(REQUIRED) <= set(figures(out))
 
 
 def test_failing_model_leaves_no_figure(tmp_path, monkeypatch, capsys):
