@@ -325,3 +325,97 @@ wrong.
        outside +-0.5 %. On the final extraction the row's third seed gives +0.52 % to
        +0.53 % at every corner.
      - Still open, listed as ``offset_spread`` and as the row ``integrator_offset``
+
+Review of the specification built
+---------------------------------
+
+The landing with every binding row met was reviewed by repeating its ``.ci/run`` on a
+clean clone, by DC inputs outside the benches' own, by a separate SNDR measure of the
+model's bitstreams and by reading the circuits, benches, model, logic and open items.
+Its cases E1 to E7 were taken on together with the chopped first integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 10 27 19 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Status
+   * - E1
+     - Sixteen seeds at tt on the extracted core gave an offset sigma of 0.421 % of full
+       scale, four outside +-0.5 %, so the 1 % DC row held at 2.4 sigma and passed only
+       because it is judged without mismatch.
+     - Risk to modulator_dc on real parts
+     - OTA1 is chopped once a cycle: NMOS switches between the summing nodes and the
+       pair's gates, between the folding nodes and the NMOS cascodes, and PMOS switches
+       between the sources and the PMOS cascodes, so the pair, sinks, steered sinks and
+       sources all sit inside. The chop phase is a divider in the clock generator,
+       held low by rst and toggled as p1d falls, inside the non-overlap gap. The model
+       carries the offset as a residual and a part that alternates with the chopper.
+       The choppers are drawn in the core, each pair mirror-image about the OTA's axis.
+     - ``integrator_offset`` (three seeds at tt) and ``integrator_offset_corners``;
+       ``chop_after_p1`` and ``chop_before_p2``; ``signoff/integrator1.toml``; the
+       16-seed run in the README
+     - Fixed
+   * - E2
+     - The model's noise deck was a hand copy of the integrators with stale sizes, never
+       the extracted integrator1. The OTA-noise factor left out the return capacitor,
+       and the kT/C window of 0.5x to 2x could not catch a capacitor half its size.
+     - Makes a figure untrue
+     - The noise deck instantiates integrator1 and integrator2 from the netlist that
+       signoff supplies, with the phase nodes held static in each phase. The return
+       capacitor is counted. Each sampling network is held within +-20 % of a lone kit
+       switch on a kit capacitor in the same deck. The chopped OTA is taken at its
+       density around fs/2 and marked as an estimate.
+     - The model bench at every corner; ``tests/test_model_blocks.py``
+     - Fixed; ``noise_budget`` still open
+   * - E3
+     - Settling slack -0.27 ns at the fifth crossing, with a slow tail of unknown cause
+       at ff and 100 C, and the choppers add resistance and capacitance in the loop.
+     - Risk to settling on real parts
+     - The tail is a straight drift of 31 V/s to 34 V/s (off-switch leakage, 3.9 uV over
+       a phase 2), not a decaying response. The settling script judges the step against
+       a line fitted through the last half of the stretched phase and refuses a drift
+       that slows or exceeds a quarter of the tolerance. The source chopper was widened
+       for the fast-mode gain at slow transistors with low resistors.
+     - ``settling`` and ``settling_slack`` at every corner; the crossing settling run
+     - Still open at the fifth crossing (117.10 ns, slack -0.78 ns), listed as
+       ``settling_crossing``
+   * - E4
+     - The datasheet told the firmware to discard three words after an event, but a
+       disturbance of 2 or more cycles touches up to four.
+     - Breaks the product's use
+     - The decimator bench flips 1, 2 and 8 cycles of c1 and c2 at each of the 128
+       alignments and fails unless the most words changed equals ceil((L + 383) / 128).
+       The datasheet now says to discard through the third word completed after the
+       last disturbed cycle, four words at most.
+     - ``decimator`` bench: 3, 4 and 4 words for L = 1, 2 and 8
+     - Fixed
+   * - E5
+     - The datasheet's plot captions came from earlier runs than its table.
+     - Makes figures untrue
+     - Each caption names the run that made its plot.
+     - ``make plots``
+     - See the datasheet captions
+   * - E6
+     - The clean-clone ``.ci/run`` took 238.6 CPU-minutes on a loaded review machine.
+     - Blocks landing on a 2-core machine
+     - Mismatch-sample model runs skip the fast-mode block runs and records, long model
+       records run in Verilator, the precise bench's model part runs precise mode only,
+       the offset spread is judged at tt with the other corners run without mismatch,
+       and the whole-modulator runs hold reset for 20 cycles with a check that the
+       common modes have settled.
+     - The README's run-time table
+     - See ``run_time``
+   * - E7
+     - Each SNDR figure carried about 0.8 dB of scatter from its single 65536-sample
+       record and noise seed.
+     - A figure less certain than its margin
+     - Every SNDR, THD and dynamic-range figure is taken on a 262144-sample record with
+       fixed seeds, and the figure of each 65536-sample quarter and their range are
+       printed beside it. Eight seeds at tt then spread by 0.21 dB (standard deviation).
+     - The model bench
+     - Fixed

@@ -553,7 +553,7 @@ def boosted_nodes(cells, cell):
                 found.append(f"{words[0]}.top")
     if not found:
         nets = {word for words in cells.get(cell, []) for word in words[1:] if "=" not in word}
-        found = sorted(net for net in nets if re.fullmatch(r"(inputa|inputb|share)_top", net))
+        found = sorted(net for net in nets if re.fullmatch(r"x?(inputa|inputb|share)_top", net))
     if len(found) != 3:
         raise BlockError(f"{cell}: {len(found)} bootstrapped switches found in the netlist, expected 3")
     return found

@@ -12,7 +12,8 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
              +-------------------------------+  y   +-----------+  word, valid
              | y = z^-2 C1 + 2 (1 - z^-1) C2 |----->| sinc3/128 |------------->
              +-------------------------------+      +-----------+
- clk, speed, rst -> clockgen, bias -> both loops       (RTL)
+ clk, speed, rst -> clockgen (phases, chop), bias     (RTL)
+ loop 1: OTA chopped once a cycle
 ```
 
 ## Results
@@ -63,7 +64,7 @@ A 16-seed offset run at tt (`signoff sim ... offset --corner tt --samples 16`) o
 
 ### Drawn core
 
-integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `signoff/integrator1.toml` (`make core`, also run by `make test`): zero DRC errors in KLayout and Magic, an LVS match, a capacitance-only extraction, the settling row above, and the planted fault `tests/faults/quad_gates_swapped.patch` (the input quad's cross-connection swapped), which lvs catches. Its area is 84,515 um^2 (249.5 um x 338.8 um). OTA1's matched groups (sinks, steered sinks, NMOS and PMOS cascodes and PMOS sources) are split into halves placed mirror-image about a common centroid, and the input pair is a cross-coupled quad. The layout script prints each group's centroid offset (0.55 um for the quad, zero for the others), and `tests/test_layout.py` fails above 1 um. The picture `doc/integrator1_layout.png` is made from the GDS by `layout/plot.py`.
+integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `signoff/integrator1.toml` (`make core`, also run by `make test`): zero DRC errors in KLayout and Magic, an LVS match, a capacitance-only extraction, the settling row above, and the planted fault `tests/faults/quad_gates_swapped.patch` (the input quad's cross-connection swapped), which lvs catches. Its area is 90,292 um^2 (252.8 um x 357.2 um). The choppers of OTA1 are drawn on the axes of the groups they serve: the folding-node chopper in the middle of the NMOS row, the source chopper in the middle of the PMOS row, and the input chopper in the switch row over the quad's axis. Each chopper's right pair is the mirror image of its left pair, and the script prints each pair's offset from its mirror image (zero), which `tests/test_layout.py` holds under 1 um. OTA1's matched groups (sinks, steered sinks, NMOS and PMOS cascodes and PMOS sources) are split into halves placed mirror-image about a common centroid, and the input pair is a cross-coupled quad. The layout script prints each group's centroid offset (0.55 um for the quad, zero for the others), and `tests/test_layout.py` fails above 1 um. The picture `doc/integrator1_layout.png` is made from the GDS by `layout/plot.py`.
 
 ### Decimator
 
@@ -71,11 +72,11 @@ The stock OpenROAD flow (`flow/`, `scripts/flow_run.py`) places and routes the d
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45, Icarus Verilog, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`), Magic and netgen, Python 3 with numpy and pytest, a Python with the klayout module (`$PYTHON_EXE`, for the layout script), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. One unit test compares the SNDR measure with pydsm (which builds against Debian's libopenblas-dev), and the plots need matplotlib. `.ci/run` installs the Debian and Python packages that the tests use. Two commands do everything:
+You need the tools of this machine: ngspice 45, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts (`$FLOW_HOME`), Magic and netgen, Python 3 with numpy and pytest, a Python with the klayout module (`$PYTHON_EXE`, for the layout script), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. One unit test compares the SNDR measure with pydsm (which builds against Debian's libopenblas-dev), and the plots need matplotlib. `.ci/run` installs the Debian and Python packages that the tests use. Two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make sim MODE=precise CORNER=tt` | Draws and extracts integrator1, then runs the whole modulator on transistors for 420 cycles at +0.3 of full scale, passes c1 and c2 through the decimator RTL in Icarus and prints the input, the decimated value and the error in % of full scale. It then makes the model's block runs at that corner, runs the model on the same stimulus and start, and prints its word and the difference. `MODE=fast` runs 4.096 MHz with SPEED high at -0.3 of full scale and also prints the supply power. `CORNER` is tt, ss, ff or ss_cold. |
+| `make sim MODE=precise CORNER=tt` | Draws and extracts integrator1, then runs the whole modulator on transistors for 408 cycles at +0.3 of full scale, passes c1 and c2 through the decimator RTL in Icarus and prints the input, the decimated value and the error in % of full scale. It then makes the model's block runs at that corner, runs the model on the same stimulus and start, and prints its word and the difference. `MODE=fast` runs 4.096 MHz with SPEED high at -0.3 of full scale and also prints the supply power. `CORNER` is tt, ss, ff or ss_cold. |
 | `make test` | Runs the unit tests of the product's scripts, draws integrator1 and extracts it, then runs `signoff run` on `signoff/jescascadeadc.toml` and on `signoff/integrator1.toml`, and prints `signoff/pending`. |
 
 `signoff` ends with one verdict line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of rows, cells, faults and findings not met or not built yet, with the measured figure and the reason for each. `.ci/run` installs the packages, checks the tools, runs `make test` and fails on `SIGNOFF FAIL`.
@@ -115,11 +116,11 @@ The benches this revision adds (dac_ratio, bootswitch_check and recovery at thei
 
 ## How it works
 
-Each loop samples its input on Cs in phase 1 with bootstrapped switches, while the top plates sit at vcmi (about 0.4 V). In phase 2 the bottom plates of the pair are shorted, the top plates go to the summing nodes, and the DAC pair, precharged across vrefp and vrefn, is connected straight or crossed by the comparator's last decision. The OTA is a folded cascode with a low-threshold PMOS input pair at vcmi and a switched-capacitor CMFB to vocm = vdd/2. A small switched capacitor on each summing node returns its common mode to vcmi every cycle. The comparators are StrongARM latches clocked by p1, which rises only after p2d has opened the DAC switches, so a new decision never reverses a connected DAC pair. Loop 2 samples u1 directly in phase 1, so the cancellation needs no analog subtractor.
+Each loop samples its input on Cs in phase 1 with bootstrapped switches, while the top plates sit at vcmi (about 0.4 V). In phase 2 the bottom plates of the pair are shorted, the top plates go to the summing nodes, and the DAC pair, precharged across vrefp and vrefn, is connected straight or crossed by the comparator's last decision. The OTA is a folded cascode with a low-threshold PMOS input pair at vcmi and a switched-capacitor CMFB to vocm = vdd/2. OTA1 is chopped once a clock cycle. NMOS switches between the summing nodes and the pair's gates, NMOS switches between the folding nodes and the NMOS cascodes, and PMOS switches between the PMOS sources and their cascodes swap the two sides together, so the offset and flicker of the pair, the sinks, the steered sinks and the sources alternate sign every cycle. Loop 1 sees the offset as an input at fs/2, which the sinc3 zeros null, and only the choppers' own mismatch and the devices outside them leave a DC residual. The chop phase comes from a divide-by-two in the clock generator, held low by rst and clocked as p1d falls, so its edge lies in the gap after loop 2 has sampled u1 and before phase 2 transfers charge. A small switched capacitor on each summing node returns its common mode to vcmi every cycle. The comparators are StrongARM latches clocked by p1, which rises only after p2d has opened the DAC switches, so a new decision never reverses a connected DAC pair. Loop 2 samples u1 directly in phase 1, so the cancellation needs no analog subtractor.
 
 A beta-multiplier bias on res_high_po, whose core runs in weak inversion so that its current follows UT/R and holds the input pair's gm at fast, hot, high-resistance corners, makes the OTA bias voltages, vocm and vcmi with a start-up leg. During reset the integrators short their outputs and tie the CMFB node to them, which defines the operating point, and the switched-capacitor CMFB takes over after the release.
 
-The model (`model/modulator.sv`) steps both loops once a clock cycle with the charge equation of each integrator: the input and DAC charge gains, the integrator's offset, the OTA's summing-node error as a function of its output (which gives the leak and the gain compression), incomplete settling with slewing, the comparators' offset and hysteresis, and each loop's input-referred noise as a seeded random sequence. Every parameter comes from short block runs at the run's corner and mismatch sample (`scripts/model_blocks.py`): one clocked deck of both integrators per mode, which steps each input and each DAC, walks each output over +-0.75 V and idles at zero input, one comparator ramp and one .noise deck. The kit's MIM capacitors carry mismatch and every unit is a separate instance, so each mismatch sample's block runs see that sample's capacitor ratios. The model's bitstreams go through the same RTL as the transistor runs' bitstreams, and SNDR, THD and dynamic range are measured on y over the band of a coherent 65536-sample record with a 4-term Blackman-Harris window. A unit test compares that SNDR measure with the delta-sigma toolbox's SNR formula (Hann window, three signal bins, pydsm's `dbv`) on the ideal model's record and on a record of pydsm's own second-order modulator (`simulateDSM`), and requires agreement within 0.5 dB (84.91 against 84.84 dB, and 80.91 against 80.96 dB). The ideal parameters give 84.9 dB at -6 dBFS in precise mode, inside the plan's 83 dB to 85 dB, and a leak of 1/A at A = 60 dB gives 79.2 dB.
+The model (`model/modulator.sv`) steps both loops once a clock cycle with the charge equation of each integrator: the input and DAC charge gains, the integrator's offset, the OTA's summing-node error as a function of its output (which gives the leak and the gain compression), incomplete settling with slewing, the comparators' offset and hysteresis, and each loop's input-referred noise as a seeded random sequence. Every parameter comes from short block runs at the run's corner and mismatch sample (`scripts/model_blocks.py`): one clocked deck of both integrators per mode, which steps each input and each DAC, walks each output over +-0.75 V and idles at zero input, one comparator ramp and one .noise deck. The kit's MIM capacitors carry mismatch and every unit is a separate instance, so each mismatch sample's block runs see that sample's capacitor ratios. The model's bitstreams go through the same RTL as the transistor runs' bitstreams, and SNDR, THD and dynamic range are measured on y over the band of a coherent 262144-sample record with a 4-term Blackman-Harris window, with the figure of each coherent 65536-sample quarter and their range printed beside it. The model carries OTA1's offset as a residual and a part whose sign follows the chopper, both fitted on the integrator deck's idle cycles, and its noise comes from .noise on the integrators' own cells held in each phase, with loop 1's OTA taken at its density around fs/2 (an estimate). Long records run in Verilator and short ones in Icarus, and a test checks that both give the same record. A unit test compares that SNDR measure with the delta-sigma toolbox's SNR formula (Hann window, three signal bins, pydsm's `dbv`) on the ideal model's record and on a record of pydsm's own second-order modulator (`simulateDSM`), and requires agreement within 0.5 dB (84.91 against 84.84 dB, and 80.91 against 80.96 dB). The ideal parameters give 84.9 dB at -6 dBFS in precise mode, inside the plan's 83 dB to 85 dB, and a leak of 1/A at A = 60 dB gives 79.2 dB.
 
 The blocks are hand-written SPICE, one block a file, in `circuits/`. The benches are plain ngspice decks in `benches/`, and the scripts that turn their waveforms into figures are in `scripts/`, each with tests in `tests/`.
 

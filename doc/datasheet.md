@@ -12,7 +12,8 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
              +-------------------------------+  y   +-----------+  word, valid
              | y = z^-2 C1 + 2 (1 - z^-1) C2 |----->| sinc3/128 |------------->
              +-------------------------------+      +-----------+
- clk, speed, rst -> clockgen, bias -> both loops       (RTL)
+ clk, speed, rst -> clockgen (phases, chop), bias     (RTL)
+ loop 1: OTA chopped once a cycle
 ```
 
 ## Operating modes
@@ -22,7 +23,7 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
 | precise | low | 1.024 MHz | 4 kHz | 8 kS/s | 76 dB or more |
 | fast | high | 4.096 MHz | 16 kHz | 32 kS/s | 72 dB or more |
 
-Both modes run at an oversampling ratio of 128. The fast mode raises the OTA bias fourfold, so it settles within the shorter phase. You can change the mode while the loops run. Raise speed first and switch the clock to 4.096 MHz at the start of the next precise cycle, so that the bias has one precise cycle to settle before the first short phase. The recovery bench runs this sequence on transistors, and the common modes and outputs are back within their bands in 6 to 7 cycles at ss and ss_cold (limit 20). The change from fast to precise mode has not been simulated. An input beyond full scale drives both loops toward the rails, and they recover within 6 cycles of its return (limit 10). The sinc3 filter spans three output words, so discard the three words that follow either event.
+Both modes run at an oversampling ratio of 128. The fast mode raises the OTA bias fourfold, so it settles within the shorter phase. You can change the mode while the loops run. Raise speed first and switch the clock to 4.096 MHz at the start of the next precise cycle, so that the bias has one precise cycle to settle before the first short phase. The recovery bench runs this sequence on transistors, and the common modes and outputs are back within their bands in 6 to 7 cycles at ss and ss_cold (limit 20). The change from fast to precise mode has not been simulated. An input beyond full scale drives both loops toward the rails, and they recover within 6 cycles of its return (limit 10). A disturbance of the bitstreams changes every word whose window holds a disturbed cycle, which is the words completed during the disturbance and the three words completed on or after its last disturbed cycle. The decimator bench inverted 1, 2 and 8 consecutive cycles of c1 and c2 at each of the 128 alignments to the decimation phase, and at most 3, 4 and 4 words changed (RTL), which is the bound ceil((L + 383) / 128). After a mode change or an overload, discard every word completed since the event began, up to and including the third word completed after its last disturbed cycle. For any disturbance of 2 to 129 cycles this is at most four words.
 
 ## Pins
 
@@ -130,11 +131,11 @@ These figures are the block runs' own, printed by the model bench without mismat
 |---|---|---|
 | Supply power, fast mode, tt | 1.47 mW | modulator_fast, whole modulator on transistors, extracted integrator1 |
 | Supply power, precise mode | 0.41 mW (tt), 0.36 mW (ss), 0.46 mW (ff), 0.28 mW (ss_cold) | modulator_precise, same netlists |
-| Area of integrator1 | 84,515 um^2 (249.5 um x 338.8 um) | drawn layout |
+| Area of integrator1 | 90,292 um^2 (252.8 um x 357.2 um) | drawn layout, choppers included |
 | Area of the other analog blocks | about 56,000 um^2 | estimate, below |
 | Area of the decimator | 15,059 um^2, 1912 cells | stock OpenROAD flow on sky130_fd_sc_hd |
 
-Both power figures are averaged over the whole 420-cycle run, reset included, from the same CI run. The analog blocks other than integrator1 are not drawn yet. Their area is estimated from the capacitor and gate areas of their schematics, scaled by the ratio between the drawn integrator1 and the same estimate of it (1.66): integrator2 with its OTA about 30,000 um^2 (its capacitors and OTA2 were doubled), the bias about 31,000 um^2, both comparators about 5,300 um^2 and the clock generator about 2,200 um^2.
+Both power figures are averaged over the whole 408-cycle run, reset included, from the same CI run. The analog blocks other than integrator1 are not drawn yet. Their area is estimated from the capacitor and gate areas of their schematics, scaled by the ratio between the drawn integrator1 and the same estimate of it (1.66): integrator2 with its OTA about 30,000 um^2 (its capacitors and OTA2 were doubled), the bias about 31,000 um^2, both comparators about 5,300 um^2 and the clock generator about 2,200 um^2.
 
 ## Curves
 

@@ -76,6 +76,8 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - The first chop phase toggled on the falling clock edge, which put its edge within 60 ps of p1's fall at tt, ff and ss_cold (clockgen_timing), so OTA1's output stepped by its chopped offset while loop 2 was still sampling u1. The divider is now clocked from p1d's driver input, and its edges lie 1.1 ns to 2.3 ns after p1 falls and 2.7 ns to 5.8 ns before p2 rises at the four corners. The own rows chop_after_p1 and chop_before_p2 hold them there.
 - The slow tail of the settling step at ff and 100 C was a straight drift, not a decaying response. On the schematic at the fifth crossing the output moved by 3.0 uV to 3.3 uV every 100 ns from 300 ns to 990 ns into the stretched phase, with a slope that grew slightly (30.5 V/s in the third quarter, 32.2 V/s in the last), which is off-switch leakage of about 160 pA into Ci. Over a normal phase 2 it moves the output by 3.7 uV, 4 % of the 0.02 % tolerance. The settling script took the final level as the average of the last 50 ns of the stretched phase, so the drift shifted the level that the step was judged against. It now fits a straight line through the last half of the stretched phase and judges the step against that line. It refuses a drift worth more than a quarter of the tolerance over a phase 2, and a drift that slows by more than 10 % between the third and last quarters, because that is a decaying tail. The fifth crossing's schematic figure moved from 86.13 ns to 83.34 ns.
 
+- The first drawing of the chopped integrator1 gave +0.24 % of full scale of offset without mismatch at tt against -0.003 % on the schematic (offset bench on copies of the extracted netlist). sumb's track under the array lay beside p1 and took 4 fF more of it than suma's. p1 falls just before the chop edge, and the kick still left on the pair's gates moves to the other summing node at each edge, which adds up to about 0.047 % of full scale per fF of imbalance. vcmi now lies between sumb and the clocks, which brought the offset to +0.04 %. A later chop edge would make the residual less sensitive to such coupling.
+
 ## Bias
 
 - A start-up pull-up of W=0.42 L=20 stopped ngspice at ss with a BSIM4 fatal error (negative Pclm in that bin). Two W=0.42 L=10 devices in series replace it.
