@@ -59,15 +59,17 @@ def plot_settling(folder, png, corner):
     start, end = settling_post.phases2(columns, vdd)[-1]
     time = columns["outp"][0]
     output = columns["outp"][1] - numpy.interp(time, *columns["outn"])
-    settle = settling_post.settle_time(time, output, start, end)
+    settle, _ = settling_post.settle_time(time, output, start, end)
     inside = (time >= start - 20e-9) & (time <= start + 200e-9)
-    final = float(numpy.mean(numpy.interp(numpy.linspace(end - 51e-9, end - 1e-9, 501), time, output)))
+    slope, intercept, _, _ = settling_post.settled_line(time, output, start, end - settling_post.MARGIN)
+    line = intercept + slope * time[inside]
+    final = float(intercept + slope * (end - settling_post.MARGIN))
 
     figure, (whole, detail) = pyplot.subplots(2, 1, figsize=(5.5, 4.6), dpi=110, sharex=True)
     whole.plot(1e9 * (time[inside] - start), output[inside])
     whole.set_ylabel("differential output (V)")
     whole.set_title(f"Integrator1 full-scale DAC step, fast mode, extracted, {corner}", fontsize=9)
-    error = 100 * (output[inside] - final) / abs(final)
+    error = 100 * (output[inside] - line) / abs(final)
     detail.plot(1e9 * (time[inside] - start), error)
     detail.axhspan(-0.02, 0.02, color="0.9")
     detail.axvline(1e9 * settle, color="k", linestyle=":", linewidth=1)

@@ -143,27 +143,27 @@ Each plot is written by a committed script, named in its caption, and `make plot
 
 ![Output spectrum, precise mode](spectrum_precise.png)
 
-Output spectrum of the model in precise mode, -6 dBFS sine, 65536 samples, 4-term Blackman-Harris window, with the parameters that the model bench measured at tt in the CI run above (`make spectrum MODE=precise RECORD=65536`, `scripts/model.py`). SNDR 77.7 dB, THD -89.2 dB.
+Output spectrum of the model in precise mode, -6 dBFS sine, 65536 samples, 4-term Blackman-Harris window, with the parameters that the model bench measured at tt on the extracted, chopped integrator1 (`make plots` on commit 742bba9, which runs `make spectrum MODE=precise RECORD=65536`). SNDR 81.6 dB, THD -94.3 dB on this plot's record.
 
 ![Output spectrum, fast mode](spectrum_fast.png)
 
-The same in fast mode (`make spectrum MODE=fast RECORD=65536`). SNDR 76.7 dB.
+The same in fast mode from the same `make plots` run (`make spectrum MODE=fast RECORD=65536`). SNDR 79.8 dB.
 
 ![SNDR against input amplitude](sndr_amplitude.png)
 
-SNDR against input amplitude on the model with the same parameters, both modes, 65536 samples a point (`scripts/sndr_sweep.py`). The dotted lines are the specification's limits at -6 dBFS. A straight line through the points at -30 dBFS and below reaches 0 dB SNDR at -73.4 dBFS in precise mode and -72.4 dBFS in fast mode.
+SNDR against input amplitude on the model with the same parameters, both modes, 65536 samples a point (`scripts/sndr_sweep.py`). The dotted lines are the specification's limits at -6 dBFS. A straight line through the points at -30 dBFS and below reaches 0 dB SNDR at -78.1 dBFS in precise mode and -78.5 dBFS in fast mode (same `make plots` run).
 
 ![OTA gain over the output swing](ota_gain.png)
 
-Incremental DC gain of OTA1 against the differential output, from a `signoff sim` run of the gain bench on the extracted integrator1 at tt (`scripts/plot_curves.py gain`), whose least gains equal the CI run's (67.96 dB and 64.31 dB). The shaded band is the +-0.7 V over which the gain rows are judged.
+Incremental DC gain of OTA1 against the differential output, from the `signoff sim` run of the gain bench on the extracted, chopped integrator1 at tt that `make plots` made on commit 742bba9 (`scripts/plot_curves.py gain`). Its least gains are 67.79 dB (precise) and 64.58 dB (fast). The shaded band is the +-0.7 V over which the gain rows are judged.
 
 ![Settling step](settling.png)
 
-Full-scale DAC step of integrator1 in fast mode from a `signoff sim` run of the settling bench on the extracted integrator1 at tt, and its error against the final value (`scripts/plot_curves.py settling`). The dotted line is the 0.02 % settling time, 78.3 ns as in the CI run.
+Full-scale DAC step of integrator1 in fast mode from the `signoff sim` run of the settling bench on the extracted, chopped integrator1 at tt that `make plots` made on commit 742bba9, and its error against the settled line (`scripts/plot_curves.py settling`). The dotted line is the 0.02 % settling time, 70.4 ns.
 
 ![Layout of integrator1](integrator1_layout.png)
 
-Layout of the drawn first integrator, 247.7 um x 335.6 um (`layout/plot.py`).
+Layout of the drawn first integrator with OTA1's choppers, 252.8 um x 357.2 um, drawn from the GDS of commit 742bba9 (`layout/plot.py`).
 
 ## Verification
 
