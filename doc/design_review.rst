@@ -397,9 +397,10 @@ Its cases E1 to E7 were taken on together with the chopped first integrator.
    * - E5
      - The datasheet's plot captions came from earlier runs than its table.
      - Makes figures untrue
-     - Each caption names the run that made its plot.
-     - ``make plots``
-     - See the datasheet captions
+     - The plots were made again from the chopped core, and each caption names the run
+       that made it.
+     - ``make plots`` on commit 742bba9
+     - Fixed
    * - E6
      - The clean-clone ``.ci/run`` took 238.6 CPU-minutes on a loaded review machine.
      - Blocks landing on a 2-core machine

@@ -56,7 +56,7 @@ The table below was printed by `scripts/results_table.py` from the `values.csv` 
 
 Two rows are missed and listed in `signoff/pending`: the third fixed seed of `integrator_offset` (+0.52 % to +0.53 % of full scale, the offset spread below) and `bootswitch_stress` at ff (2.119 V against 1.98 V). Every other binding and own row is met. The stretch rows gate nothing: the dynamic range is 75.6 dB to 76.9 dB against 84 dB, and THD -86.2 dB to -93.5 dB against -90 dB, met at tt and ss_cold and missed on one sample at ss and ff (model). Loop 2's DAC gain now lies within 0.34 % of its input gain, which raised sndr_precise to 78.1 dB to 79.9 dB, and the dynamic range is now set by loop 1's finite OTA gain. Both loops' DAC ratios hold within +-0.38 % at every corner (`dac_ratio`), and the model takes both loops' gains from the same precise-mode integrator run. The recovery bench switches SPEED while the modulator runs and then overloads it at 1.2 of full scale: it recovers in 6 to 7 cycles from the mode change and in 6 to 8 cycles from the overload. The planted faults `bias_no_startup` (caught by bias_startup), `vbnc_short_shift` (by sndr_fast), `cancel_c2_late` (by decimator_bench) and `quad_gates_swapped` (by lvs of the drawn core) are each caught.
 
-A 16-seed offset run at tt (`signoff sim ... offset --corner tt --samples 16`) on the extracted core of the interleaved layout, one layout change before this revision, gave a mean of -0.015 % and a sigma of 0.421 % of full scale, four seeds outside +-0.5 %. An input pair of four times the area gave 0.220 % against 0.349 % on the schematic integrator1 over 16 seeds but cost 6.9 ns of settling at the fifth crossing, so it was not taken. The 0.17 % goal needs offset cancellation in the first integrator.
+With OTA1 chopped, a 16-seed offset run at tt on the extracted core of commit 742bba9 (`signoff sim signoff/jescascadeadc.toml offset --corner tt --samples 16`) finished 12 of its 16 seeds before its 40-minute limit stopped it under the load of a CI run beside it. Those 12 seeds give a mean of +0.042 % and a sigma of 0.012 % of full scale (+0.019 % to +0.065 %), against 0.421 % before chopping and the 0.10 % goal. The mean is the layout's own residual, because the schematic gives -0.003 % without mismatch. Three seeds at each of the four corners on the schematic gave -0.016 % to +0.028 %, with no corner trend, so `integrator_offset` judges three seeds at tt and `integrator_offset_corners` the other corners without mismatch.
 
 ### Crossing corners
 
