@@ -358,7 +358,7 @@ Its cases E1 to E7 were taken on together with the chopped first integrator.
        The choppers are drawn in the core, each pair mirror-image about the OTA's axis.
      - ``integrator_offset`` (three seeds at tt) and ``integrator_offset_corners``;
        ``chop_after_p1`` and ``chop_before_p2``; ``signoff/integrator1.toml``; the
-       16-seed run in the README
+       offset run at tt in the README (12 of 16 seeds finished: sigma 0.012 %)
      - Fixed
    * - E2
      - The model's noise deck was a hand copy of the integrators with stale sizes, never
