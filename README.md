@@ -18,6 +18,19 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
 
 ## Results
 
+The chopped first integrator is this revision's change. A clean-clone `.ci/run` of commit 742bba9 was started but had not finished when these notes were written, so the table below still comes from commit ae41372, before chopping. The runs of 742bba9 that had finished by then give these figures (model rows with the block runs on the extracted, chopped integrator1; block rows on that extraction):
+
+| Row | Limit | Figures of the unfinished CI run of 742bba9 | Unit |
+|---|---|---|---|
+| sndr_precise | at least 76 | tt 80.92 / 80.49 / 81.44, ss 80.68 / 80.48 / 80.54, ss_cold 81.16 / 81.06 / 81.70 (three mismatch samples each) | dB |
+| sndr_precise without mismatch | | tt 80.66, ss 80.02, ss_cold 81.74 | dB |
+| ota_gain_precise, ota_gain_fast | at least 60 and 54 | tt 67.79 and 64.58, ss 63.40 and 57.60 | dB |
+| settling | at most 122.07 | tt 70.37, ss 90.48 | ns |
+
+The corners and rows missing from that table had not run yet. Each SNDR figure is now taken on a 262144-sample record, and eight noise seeds at tt spread by 0.21 dB (standard deviation, schematic), against about 0.8 dB on the former 65536-sample record. In the same run a model bench took 150 CPU-s to 184 CPU-s on a mismatch sample and 260 CPU-s to 273 CPU-s on a plain run, with nine other simulations sharing the 8 cores.
+
+### Previous revision
+
 The table below was printed by `scripts/results_table.py` from the `values.csv` files of the two `signoff run`s inside one `.ci/run` on a clean clone of commit ae41372 (2026-12-24), with an empty HOME. integrator1 ended in SIGNOFF PASS, and jescascadeadc in SIGNOFF OPEN, because its two missed rows stand in `signoff/pending`. The netlist column gives each figure's source. "extracted integrator1" means that the bench simulates Magic's extraction of the drawn first integrator (parallel fingers merged, `make extracted`) with every other block from its schematic. The model rows come from the real-number model, whose parameters the model bench measures in block runs on that same netlist at each corner and mismatch sample, and the agreement row compares the model with the transistor run. The loop deck holds the schematic OTAs. `modulator_dc` and `modulator_fast_dc` are the distance of the first complete word from the input, `agreement` is the distance of the model's word from the transistors' word, and rows with samples list each of their three mismatch samples.
 
 | Row | Limit | tt | ss | ff | ss_cold | Unit | Netlist |
