@@ -77,7 +77,7 @@ A word of 629146 is +0.3 of full scale (+270 mV). Inputs beyond +-FS overload th
 
 The table below lists every row of the specification and the project's own rows at each corner. Each figure names its source: the whole modulator on transistors, a block bench on the extracted integrator1 or on a schematic, or the real-number model whose parameters come from block runs at the same corner and mismatch sample. The corners are tt (1.8 V, 27 C), ss (1.62 V, 100 C, high R and C), ff (1.98 V, -20 C, low R and C) and ss_cold (1.62 V, -20 C, high R and C).
 
-The figures come from one `.ci/run` on a clean clone of commit ae41372 (2026-12-24), printed by `scripts/results_table.py`. Rows with mismatch samples list their three samples. The stretch rows dynamic_range and thd gate nothing. The third offset seed and the switch stress at ff are missed and stand in `signoff/pending`. Every other row is met.
+The figures come from one `.ci/run` on a clean clone of commit ae41372 (2026-12-24), printed by `scripts/results_table.py`. That commit predates the chopped first integrator. The README gives the figures of the chopped design that its CI run had produced when this datasheet was last edited, and the curves below come from the chopped design. Rows with mismatch samples list their three samples. The stretch rows dynamic_range and thd gate nothing. The third offset seed and the switch stress at ff are missed and stand in `signoff/pending`. Every other row is met.
 
 | Row | Limit | tt | ss | ff | ss_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
