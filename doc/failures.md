@@ -32,6 +32,8 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
   5. The whole-modulator runs stop three cycles after the first complete word (420 cycles). A smooth clock in place of the pulse source took more iterations, so the source's breakpoints are not the cost. The precise word stayed bit-identical, and the run is only about 8 % shorter, because each cycle costs about 300 time points in its clock edges.
 - Magic extracts every finger of a multi-finger transistor as a device of its own (236 transistors for integrator1 against 97 in the schematic), which doubled the gain bench's run (484 s against 237 s at tt). The benches simulate Magic's extraction with the parallel fingers merged back into multi-finger devices (`scripts/merge_parallel.py`, every capacitor kept). At tt the gain bench gave 67.4491 / 63.6599 dB on Magic's netlist and 67.4494 / 63.6601 dB on the merged one.
 
+- In the clean-clone CI run of commit 742bba9, the first with OTA1 chopped, each precise run had used more than 43 CPU-minutes without finishing, against 15 to 21 before, with about ten simulations sharing 8 cores. The chopper and its divider add about 40 devices, and the chop edge adds a burst of transitions in the gap before phase 2, but neither explains a factor of two alone. The cost per cycle has not been measured on an idle machine yet. Open, listed as run_time.
+
 ## OTA and integrators
 
 - The untrimmed offset of integrator1 with transistor mismatch first missed the +-0.5 % share in one of three signoff mismatch samples (offset bench). The run without mismatch gives -0.0002 % of full scale at tt, so the miss is the random part. After these attempts the row holds on its three seeds, but its spread is still too wide:
