@@ -102,14 +102,20 @@ def recording_simulate(monkeypatch):
     return runs
 
 
-def test_sample_run_takes_precise_mode_alone(tmp_path, monkeypatch, capsys):
+def run_with_seed(tmp_path, monkeypatch, capsys, seed):
+    """Run the bench on stubbed block runs with the given seed: block-run calls, model runs and the output."""
     calls = []
     stub_blocks(monkeypatch, calls)
     runs = recording_simulate(monkeypatch)
     (tmp_path / "n.spice").write_text("* The cells of bench model\n")
     code, out, err = run_in_process(monkeypatch, capsys, ["--samples", "65536"],
                                     {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": str(tmp_path / "n.spice"),
-                                     "SIGNOFF_SEED": "7", "SIGNOFF_DIR": str(tmp_path)})
+                                     "SIGNOFF_SEED": str(seed), "SIGNOFF_DIR": str(tmp_path)})
+    return calls, runs, code, out, err
+
+
+def test_sample_run_takes_precise_mode_alone(tmp_path, monkeypatch, capsys):
+    calls, runs, code, out, err = run_with_seed(tmp_path, monkeypatch, capsys, 7)
     print(f"sample run, seed 7: {runs}", flush=True)
     assert code == 0, err
     assert calls == [(tmp_path, "h.spice", str(tmp_path / "n.spice"), ("precise",))]
@@ -121,13 +127,7 @@ def test_sample_run_takes_precise_mode_alone(tmp_path, monkeypatch, capsys):
 
 
 def test_plain_run_gives_every_figure(tmp_path, monkeypatch, capsys):
-    calls = []
-    stub_blocks(monkeypatch, calls)
-    runs = recording_simulate(monkeypatch)
-    (tmp_path / "n.spice").write_text("* The cells of bench model\n")
-    code, out, err = run_in_process(monkeypatch, capsys, ["--samples", "65536"],
-                                    {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": str(tmp_path / "n.spice"),
-                                     "SIGNOFF_SEED": "0", "SIGNOFF_DIR": str(tmp_path)})
+    calls, runs, code, out, err = run_with_seed(tmp_path, monkeypatch, capsys, 0)
     print(f"plain run: {runs}", flush=True)
     assert code == 0, err
     assert calls[0][3] == model.MODES
