@@ -128,6 +128,23 @@ if failed = 0
   echo "chopb_after_p1_ns = $&chopb_after_p1_ns"
   echo "chopb_before_p2_ns = $&chopb_before_p2_ns"
 end
+
+* count the chop phase's edges against p1's falling edges from the first rise of p1 to the
+* end: the divider toggles once a cycle, never twice and never not at all. Reset falls while
+* the slave is open, so the chop phase's first rise comes with the release and is left out.
+meas tran firstp1 when v(p1)=$&half rise=1
+let chophigh = v(chop) gt half
+let p1high = v(p1) gt half
+let points = length(chophigh)
+let counted = time[1,points-1] gt firstp1
+let chopedge = abs(chophigh[1,points-1] - chophigh[0,points-2]) * counted
+let p1fall = abs(p1high[1,points-1] - p1high[0,points-2]) * (1 - p1high[1,points-1]) * counted
+let chop_edges = mean(chopedge)*(points-1)
+let p1_falls = mean(p1fall)*(points-1)
+let chop_edge_errors = abs(chop_edges - p1_falls)
+echo "chop_edges = $&chop_edges"
+echo "p1_falls = $&p1_falls"
+echo "chop_edge_errors = $&chop_edge_errors"
 .endc
 
 .end

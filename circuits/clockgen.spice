@@ -113,10 +113,18 @@ Xdrive2d twod p2d p2db vdd vss clockgen_driver
 * has ended loop 2's sampling of u1 and before phase 2 transfers charge. Reset holds the
 * master at one and the output low, and the output goes high as reset falls, so every run
 * chops in the same order.
-Xmaster chopnext master oned oned_b vdd vss clockgen_pass
+* The master is open only while one and onelate are both high, and the slave only while
+* oned is low. oned rises with one and falls with onelate, so the two windows stay apart by
+* the short delay at both ends: no skew between a clock and its complement can open both
+* latches at once and let the state run through twice in one edge.
+Xoneinv one oneb vdd vss clockgen_inv
+Xlateinv onelate onelateb vdd vss clockgen_inv
+Xmasteropen oneb onelateb mopen vdd vss clockgen_nor
+Xmasteropeninv mopen mopenb vdd vss clockgen_inv
+Xmaster chopnext master mopen mopenb vdd vss clockgen_pass
 Xmasternor master rst masterb vdd vss clockgen_nor
 Xmasterkeep masterb masterkeep vdd vss clockgen_inv
-Xmasterhold masterkeep master oned_b oned vdd vss clockgen_pass
+Xmasterhold masterkeep master mopenb mopen vdd vss clockgen_pass
 Xslave masterb slave oned_b oned vdd vss clockgen_pass
 Xslavenor slave rst chopstate vdd vss clockgen_nor
 Xslavekeep chopstate chopnext vdd vss clockgen_inv

@@ -363,10 +363,12 @@ def main(argv=None):
     for length, (most, reaching) in summary.items():
         emit(f"words_changed_l{length}", most)
         emit(f"worst_alignments_l{length}", reaching)
-    if problems := event_problems(summary, stray):
-        for problem in problems:
-            print(f"event case failed: {problem}", file=sys.stderr)
-        return 1
+    problems = event_problems(summary, stray)
+    for problem in problems:
+        print(f"event case failed: {problem}", file=sys.stderr)
+    # The event case is judged by its own row (decimator.event_problems), so that a
+    # wrong cancellation gives figures to fail rather than a run with no value.
+    emit("event_problems", len(problems))
     return 0
 
 

@@ -754,10 +754,23 @@ def ota_parts(frequency, density, clock_hz, factor):
     return thermal, flicker, fs2
 
 
+def roll_off_tail(name, frequency, density):
+    """Noise power above the sweep's end, for a spectrum that falls as f^-m over its last decade.
+
+    The integral of S(f_end)^2 (f_end / f)^(2m) from f_end on is S(f_end)^2 f_end / (2m - 1). A sampled
+    network's roll-off is one pole (m = 1); at ff a lone switch's pole lies near 0.4 GHz, and the 10 GHz
+    sweep alone would leave 2 % to 3 % of kT/C out. A spectrum that has not begun to fall is refused."""
+    last = frequency >= frequency[-1] / 10
+    slope = -numpy.polyfit(numpy.log(frequency[last]), numpy.log(density[last]), 1)[0]
+    if slope < 0.75:
+        raise BlockError(f"{name}: the noise falls as f^-{slope:.2f} over the sweep's last decade, so the sweep ends before the roll-off")
+    return float(density[-1] ** 2 * frequency[-1] / (2 * slope - 1))
+
+
 def sampled_power(folder, name, capacitance, kelvin, scale=1.0):
     """Noise power across one sampling capacitor (V^2), refused outside KTC_WINDOW of scale kT/C."""
     frequency, density = noise_spectrum(folder / f"noise_{name}.dat")
-    power = band_power(frequency, density, frequency[0], frequency[-1])
+    power = band_power(frequency, density, frequency[0], frequency[-1]) + roll_off_tail(name, frequency, density)
     expected = scale * BOLTZMANN * kelvin / capacitance
     if not KTC_WINDOW[0] * expected < power < KTC_WINDOW[1] * expected:
         raise BlockError(f"{name}: .noise gives {power:.3g} V^2 across the capacitor, {scale:.3f} kT/C is {expected:.3g} V^2")

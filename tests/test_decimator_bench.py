@@ -103,7 +103,7 @@ def test_whole_bench_on_the_stand_in(tmp_path, capsys):
     compared = int(out.split("compared = ")[1].split()[0])
     assert compared >= 200
     for name, value in (("words_changed_l1", 3), ("words_changed_l2", 4), ("words_changed_l8", 4),
-                        ("worst_alignments_l1", 128)):
+                        ("worst_alignments_l1", 128), ("event_problems", 0)):
         assert f"{name} = {value}\n" in out
     assert 1 <= int(out.split("worst_alignments_l8 = ")[1].split()[0]) <= 7
 

@@ -308,6 +308,23 @@ def test_sampled_power_window(tmp_path):
                 model_blocks.sampled_power(tmp_path, "input1", capacitance, KELVIN, 0.84)
 
 
+def test_sampled_power_counts_the_roll_off_above_the_sweep(tmp_path):
+    print("a pole at 0.4 GHz leaves about 3 % of kT/C above 10 GHz, which the tail puts back")
+    capacitance = 0.6e-12
+    write_spectrum(tmp_path / "noise_reference.dat", sampled_density(capacitance, 0.8, corner=4e8))
+    frequency, density = model_blocks.noise_spectrum(tmp_path / "noise_reference.dat")
+    swept = model_blocks.band_power(frequency, density, frequency[0], frequency[-1])
+    whole = model_blocks.sampled_power(tmp_path, "reference", capacitance, KELVIN, 0.8)
+    assert swept < 0.98 * whole
+    assert whole == pytest.approx(0.8 * model_blocks.BOLTZMANN * KELVIN / capacitance, rel=5e-3)
+
+
+def test_sampled_power_refuses_a_spectrum_still_flat_at_the_sweep_end(tmp_path):
+    write_spectrum(tmp_path / "noise_reference.dat", sampled_density(1e-15, 1.0, corner=1e11))
+    with pytest.raises(BlockError, match="before the roll-off"):
+        model_blocks.sampled_power(tmp_path, "reference", 1e-15, KELVIN)
+
+
 def noise_case(folder, ota_density):
     capacitors = []
     for loop, (cs, cd, ret) in zip(model_blocks.LOOP_NAMES, ((2.5e-12, 0.6e-12, 0.625e-12), (1e-12, 0.24e-12, 0.5e-12))):
