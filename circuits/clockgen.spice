@@ -129,6 +129,15 @@ Xslave masterb slave oned_b oned vdd vss clockgen_pass
 Xslavenor slave rst chopstate vdd vss clockgen_nor
 Xslavekeep chopstate chopnext vdd vss clockgen_inv
 Xslavehold chopnext slave oned oned_b vdd vss clockgen_pass
+* estimated wire load of each latch node, about 20 um of metal 1 and its gate and drain
+* neighbours; without it ngspice has accepted, in the first step after a clock edge's
+* breakpoint that followed a long step, a solution in which both latches had flipped with no clock
+cwire_master master vss 2f
+cwire_masterb masterb vss 2f
+cwire_masterkeep masterkeep vss 2f
+cwire_slave slave vss 2f
+cwire_chopstate chopstate vss 2f
+cwire_chopnext chopnext vss 2f
 
 * drive the chopper switches
 Xdrivechop chopstate chop vdd vss clockgen_chop_driver

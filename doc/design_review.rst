@@ -392,7 +392,8 @@ Its cases E1 to E7 were taken on together with the chopped first integrator.
        alignments and fails unless the most words changed equals ceil((L + 383) / 128).
        The datasheet now says to discard through the third word completed after the
        last disturbed cycle, four words at most.
-     - ``decimator`` bench: 3, 4 and 4 words for L = 1, 2 and 8
+     - ``decimator`` bench and its row ``decimator_events``: 3, 4 and 4 words for L = 1,
+       2 and 8
      - Fixed
    * - E5
      - The datasheet's plot captions came from earlier runs than its table.

@@ -78,6 +78,7 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - The first chop phase toggled on the falling clock edge, which put its edge within 60 ps of p1's fall at tt, ff and ss_cold (clockgen_timing), so OTA1's output stepped by its chopped offset while loop 2 was still sampling u1. The divider is now clocked from p1d's driver input, and its edges lie 1.1 ns to 2.3 ns after p1 falls and 2.7 ns to 5.8 ns before p2 rises at the four corners. The own rows chop_after_p1 and chop_before_p2 hold them there.
 - The slow tail of the settling step at ff and 100 C was a straight drift, not a decaying response. On the schematic at the fifth crossing the output moved by 3.0 uV to 3.3 uV every 100 ns from 300 ns to 990 ns into the stretched phase, with a slope that grew slightly (30.5 V/s in the third quarter, 32.2 V/s in the last), which is off-switch leakage of about 160 pA into Ci. Over a normal phase 2 it moves the output by 3.7 uV, 4 % of the 0.02 % tolerance. The settling script took the final level as the average of the last 50 ns of the stretched phase, so the drift shifted the level that the step was judged against. It now fits a straight line through the last half of the stretched phase and judges the step against that line. It refuses a drift worth more than a quarter of the tolerance over a phase 2, and a drift that slows by more than 10 % between the third and last quarters, because that is a decaying tail. The fifth crossing's schematic figure moved from 86.13 ns to 83.34 ns.
 
+- The chop divider toggled twice at one clock edge in the model's precise integrator deck at tt, and skipped toggles in a fast-mode deck. Two causes were found. First, its master and slave were clocked by oned and oned_b, and oned lags oned_b by an inverter that drives p1d's driver, so at each edge both transmission gates conducted for a moment. Both latches are now open only in windows apart by the short delay at both ends: the master while one and onelate are both high, the slave while oned is low. Second, the new divider still gave 123 chop edges for 122 falls of p1 in a lone clock generator at 4.096 MHz with the model decks' free time step. In the first step after a clock edge's breakpoint, which followed a 38 ns step, ngspice accepted a solution in which the master, the slave and the chop state had all flipped, 0.5 ns before p1 moved. That is a wrong Newton solution of the bistable loops, which the step's error check does not see there. A 2 fF wire load on each latch node removed it in that run, at ff and ss_cold, with trtol=20, and in the fast integrator deck that had shown it. So did a 20 ns largest step, but that step limit also limited the fine window of the integrator deck, whose settling fit then refused. The clockgen_timing bench now counts chop edges against p1's falls (own row chop_edges).
 - The first drawing of the chopped integrator1 gave +0.24 % of full scale of offset without mismatch at tt against -0.003 % on the schematic (offset bench on copies of the extracted netlist). sumb's track under the array lay beside p1 and took 4 fF more of it than suma's. p1 falls just before the chop edge, and the kick still left on the pair's gates moves to the other summing node at each edge, which adds up to about 0.047 % of full scale per fF of imbalance. vcmi now lies between sumb and the clocks, which brought the offset to +0.04 %. A later chop edge would make the residual less sensitive to such coupling.
 
 ## Bias
@@ -126,10 +127,14 @@ These entries come from single `signoff sim` runs of the model bench on the extr
 
   A Cd2 sized for its plate strays would meet the THD row, and the dynamic range, taken from a zero-input record, is set by the leak of loop 1's finite OTA gain (about 68 dB) together with loop 2's DAC gain error, so it needs both.
 
+- At ff (-20 C) the model bench refused every run: the lone kit switch of the noise deck gave 0.79 kT/C against the 0.8 to 1.2 that the reference check accepts. Its pole lies near 0.4 GHz there, and the 10 GHz sweep left about 2.5 % of the power out. The sampled powers now add the roll-off above the sweep's end, taken from the slope of its last decade, which gives 0.81 at ff; a spectrum that has not begun to fall is refused.
+
 ## Planted faults
 
 - The first model-figure fault put the NMOS cascode gates of OTA1 on vbn in the schematic and the layout script. The layout script labels each port on one of its tracks, and vbnc had none left, so the script stopped. Putting the vbnc replica's source on ground instead railed the outputs (the gain bench refused at 30 mV to 71 mV), and three of its six shift resistors left 62.8 / 54.2 dB at tt. Two of six give 56.9 / 46.0 dB at tt, and the model bench gives sndr_fast 64.1 dB to 68.1 dB at the four corners, so that slip is the planted fault (`tests/faults/vbnc_short_shift.patch`).
 - The Icarus reset test shows no unknown output when the reset of the cancellation's `filled` register or the filter's `phase` counter is removed, because Icarus takes an unknown condition as false and the outputs stay at zero. The decimator bench catches both on a patched copy: with `filled` left out the model's own record holds unknowns and the bench gives no figure, and with `phase` left out 278 of 278 words fail.
+
+- Under the planted cancellation fault (cancel_c2_late) the decimator bench exited with an error because its event case failed, so the fault run read "no value" rather than a failing row, and the fault could not be judged. The event case now gives its count of problems as a figure with its own row (decimator_events), and the bench exits cleanly whenever it has figures.
 
 ## Decimator flow
 
