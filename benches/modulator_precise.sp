@@ -13,13 +13,7 @@ jescascadeadc modulator, precise mode, +0.3 of full scale
 
 .param fclk=1.024e6 period={1/fclk} cycles=408 hold=20 xin=0.3 speedlevel=0
 
-* trtol=20 lets the step grow between edges. At tt on the extracted integrator1 it gave a first
-* word 0.0603 % of full scale from the input against 0.0590 % with the default trtol=7, an
-* agreement of 0.0261 % against 0.0252 % and the same summing-node common mode to 2 uV, in 25.5
-* CPU-minutes against 45.8 (signoff sim of each; the default run's chop divider had no wire
-* loads yet). The model's block decks keep the default, because their fitted offsets
-* moved by up to 40 uV with it.
-.options method=gear klu trtol=20
+.options method=gear klu
 
 .control
 op

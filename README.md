@@ -129,7 +129,7 @@ The benches this revision adds (dac_ratio, bootswitch_check and recovery at thei
 
 ## How it works
 
-Each loop samples its input on Cs in phase 1 with bootstrapped switches, while the top plates sit at vcmi (about 0.4 V). In phase 2 the bottom plates of the pair are shorted, the top plates go to the summing nodes, and the DAC pair, precharged across vrefp and vrefn, is connected straight or crossed by the comparator's last decision. The OTA is a folded cascode with a low-threshold PMOS input pair at vcmi and a switched-capacitor CMFB to vocm = vdd/2. OTA1 is chopped once a clock cycle. NMOS switches between the summing nodes and the pair's gates, NMOS switches between the folding nodes and the NMOS cascodes, and PMOS switches between the PMOS sources and their cascodes swap the two sides together, so the offset and flicker of the pair, the sinks, the steered sinks and the sources alternate sign every cycle. Loop 1 sees the offset as an input at fs/2, which the sinc3 zeros null, and only the choppers' own mismatch and the devices outside them leave a DC residual. The chop phase comes from a divide-by-two in the clock generator, held low by rst and clocked as p1d falls, so its edge lies in the gap after loop 2 has sampled u1 and before phase 2 transfers charge. A small switched capacitor on each summing node returns its common mode to vcmi every cycle. The comparators are StrongARM latches clocked by p1, which rises only after p2d has opened the DAC switches, so a new decision never reverses a connected DAC pair. Loop 2 samples u1 directly in phase 1, so the cancellation needs no analog subtractor.
+Each loop samples its input on Cs in phase 1 with bootstrapped switches, while the top plates sit at vcmi (about 0.4 V). In phase 2 the bottom plates of the pair are shorted, the top plates go to the summing nodes, and the DAC pair, precharged across vrefp and vrefn, is connected straight or crossed by the comparator's last decision. The OTA is a folded cascode with a low-threshold PMOS input pair at vcmi and a switched-capacitor CMFB to vocm = vdd/2. OTA1 is chopped once a clock cycle. NMOS switches between the summing nodes and the pair's gates, NMOS switches between the folding nodes and the NMOS cascodes, and PMOS switches between the PMOS sources and their cascodes swap the two sides together, so the offset and flicker of the pair, the sinks, the steered sinks and the sources alternate sign every cycle. Loop 1 sees the offset as an input at fs/2, which the sinc3 zeros null, and only the choppers' own mismatch and the devices outside them leave a DC residual. The chop phase comes from a divide-by-two in the clock generator, held low by rst. Its master latch is open only while phase 1's enable and its delayed copy are both high, and its slave only while p1d's enable is low, so the two never open together, and the chop edge lies in the gap after loop 2 has sampled u1 and before phase 2 transfers charge. A small switched capacitor on each summing node returns its common mode to vcmi every cycle. The comparators are StrongARM latches clocked by p1, which rises only after p2d has opened the DAC switches, so a new decision never reverses a connected DAC pair. Loop 2 samples u1 directly in phase 1, so the cancellation needs no analog subtractor.
 
 A beta-multiplier bias on res_high_po, whose core runs in weak inversion so that its current follows UT/R and holds the input pair's gm at fast, hot, high-resistance corners, makes the OTA bias voltages, vocm and vcmi with a start-up leg. During reset the integrators short their outputs and tie the CMFB node to them, which defines the operating point, and the switched-capacitor CMFB takes over after the release.
 
