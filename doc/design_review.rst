@@ -409,9 +409,11 @@ Its cases E1 to E7 were taken on together with the chopped first integrator.
        records run in Verilator, the precise bench's model part runs precise mode only,
        the offset spread is judged at tt with the other corners run without mismatch,
        and the whole-modulator runs hold reset for 20 cycles with a check that the
-       common modes have settled.
+       common modes have settled. integrator1's own settling run is kept at tt. trtol=20
+       on the precise deck was tried and rejected (0.07 % of full scale at ss).
      - The README's run-time table
-     - See ``run_time``
+     - Not met: the clean-clone ``.ci/run`` of commit 038dc63 took 511.7 CPU-minutes on
+       this machine, whose CPU was slower than in earlier runs; see ``run_time``
    * - E7
      - Each SNDR figure carried about 0.8 dB of scatter from its single 65536-sample
        record and noise seed.

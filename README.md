@@ -18,36 +18,23 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
 
 ## Results
 
-The chopped first integrator is this revision's change. A clean-clone `.ci/run` of commit 742bba9 was started but had not finished when these notes were written, so the table below still comes from commit ae41372, before chopping. The runs of 742bba9 that had finished by then give these figures (model rows with the block runs on the extracted, chopped integrator1; block rows on that extraction):
-
-| Row | Limit | Figures of the unfinished CI run of 742bba9 | Unit |
-|---|---|---|---|
-| sndr_precise | at least 76 | tt 80.92 / 80.49 / 81.44, ss 80.68 / 80.48 / 80.54, ss_cold 81.16 / 81.06 / 81.70 (three mismatch samples each) | dB |
-| sndr_precise without mismatch | | tt 80.66, ss 80.02, ss_cold 81.74 | dB |
-| ota_gain_precise, ota_gain_fast | at least 60 and 54 | tt 67.79 and 64.58, ss 63.40 and 57.60 | dB |
-| settling | at most 122.07 | tt 70.37, ss 90.48 | ns |
-
-The corners and rows missing from that table had not run yet. Each SNDR figure is now taken on a 262144-sample record, and eight noise seeds at tt spread by 0.21 dB (standard deviation, schematic), against about 0.8 dB on the former 65536-sample record. In the same run a model bench took 150 CPU-s to 184 CPU-s on a mismatch sample and 260 CPU-s to 273 CPU-s on a plain run, with nine other simulations sharing the 8 cores.
-
-### Previous revision
-
-The table below was printed by `scripts/results_table.py` from the `values.csv` files of the two `signoff run`s inside one `.ci/run` on a clean clone of commit ae41372 (2026-12-24), with an empty HOME. integrator1 ended in SIGNOFF PASS, and jescascadeadc in SIGNOFF OPEN, because its two missed rows stand in `signoff/pending`. The netlist column gives each figure's source. "extracted integrator1" means that the bench simulates Magic's extraction of the drawn first integrator (parallel fingers merged, `make extracted`) with every other block from its schematic. The model rows come from the real-number model, whose parameters the model bench measures in block runs on that same netlist at each corner and mismatch sample, and the agreement row compares the model with the transistor run. The loop deck holds the schematic OTAs. `modulator_dc` and `modulator_fast_dc` are the distance of the first complete word from the input, `agreement` is the distance of the model's word from the transistors' word, and rows with samples list each of their three mismatch samples.
+The table below was printed by `scripts/results_table.py` from the `values.csv` files of the two `signoff run`s inside one `.ci/run` on a clean clone of commit 038dc63 (2026-12-25), with an empty HOME. integrator1 ended in SIGNOFF PASS, and jescascadeadc in SIGNOFF OPEN, because its one missed row stands in `signoff/pending`. The netlist column gives each figure's source. "extracted integrator1" means that the bench simulates Magic's extraction of the drawn, chopped first integrator (parallel fingers merged, `make extracted`) with every other block from its schematic. The model rows come from the real-number model, whose parameters the model bench measures in block runs on that same netlist at each corner and mismatch sample, and the agreement row compares the model with the transistor run. The loop deck holds the schematic OTAs. `modulator_dc` and `modulator_fast_dc` are the distance of the first complete word from the input, `agreement` is the distance of the model's word from the transistors' word, and rows with samples list each of their three mismatch samples.
 
 | Row | Limit | tt | ss | ff | ss_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| modulator_dc | at most 1.0 | 0.01228 | 0.08337 | 0.1267 | 0.09148 | % of full scale | extracted integrator1 |
-| agreement | at most 0.3 | 0.02518 | 0.02518 | 0.04129 | 0.01688 | % of full scale | model against extracted integrator1 |
-| modulator_fast_dc | at most 1.0 | 0.003691 |  |  |  | % of full scale | extracted integrator1 |
-| power_fast | at most 2.4 | 1.474 |  |  |  | mW | extracted integrator1 |
-| sndr_precise | at least 76 | 79.86 / 78.27 / 78.25 | 79.52 / 79.05 / 78.05 | 79.78 / 79.43 / 79.04 | 79.87 / 79.36 / 79.24 | dB | model, block runs on extracted integrator1 |
-| sndr_fast | at least 72 | 78.25 | 76.97 | 78.81 | 78.8 | dB | model, block runs on extracted integrator1 |
-| dynamic_range | at least 84 | 76.58 | 75.62 | 76.85 | 76.36 | dB | model, block runs on extracted integrator1 |
-| thd | at most -90 | -93.48 | -86.22 | -89.79 | -91.57 | dB | model, block runs on extracted integrator1 |
-| ota_gain_precise | at least 60 | 68.15 | 64.41 | 68.88 | 67.59 | dB | extracted integrator1 |
-| ota_gain_fast | at least 54 | 65 | 58.51 | 65.84 | 64.89 | dB | extracted integrator1 |
-| settling | at most 122.07 | 72.17 | 92.47 | 58.53 | 88.84 | ns | extracted integrator1 |
-| phase_margin_precise | at least 60 | 77.39 | 78.09 | 76.45 | 78.38 | deg | schematic |
-| phase_margin_fast | at least 60 | 78.55 | 79.5 | 77.25 | 78.23 | deg | schematic |
+| modulator_dc | at most 1.0 | 0.05858 | 0.14 | 0.05014 | 0.1552 | % of full scale | extracted integrator1 |
+| agreement | at most 0.3 | 0.02441 | 0.02193 | 0.06323 | 0.01373 | % of full scale | model against extracted integrator1 |
+| modulator_fast_dc | at most 1.0 | 0.1162 |  |  |  | % of full scale | extracted integrator1 |
+| power_fast | at most 2.4 | 1.481 |  |  |  | mW | extracted integrator1 |
+| sndr_precise | at least 76 | 80.48 / 80.44 / 80.63 | 79.87 / 80.46 / 80.36 | 81.12 / 80.91 / 81.55 | 81.12 / 80.85 / 81.03 | dB | model, block runs on extracted integrator1 |
+| sndr_fast | at least 72 | 79.53 | 78.03 | 79.78 | 79.74 | dB | model, block runs on extracted integrator1 |
+| dynamic_range | at least 84 | 76.58 | 75.51 | 76.94 | 76.44 | dB | model, block runs on extracted integrator1 |
+| thd | at most -90 | -101.2 | -100.5 | -97.59 | -97.94 | dB | model, block runs on extracted integrator1 |
+| ota_gain_precise | at least 60 | 67.83 | 63.39 | 68.7 | 67.15 | dB | extracted integrator1 |
+| ota_gain_fast | at least 54 | 64.57 | 57.55 | 65.56 | 64.36 | dB | extracted integrator1 |
+| settling | at most 122.07 | 70.36 | 90.47 | 56.74 | 86.19 | ns | extracted integrator1 |
+| phase_margin_precise | at least 60 | 74.83 | 75.08 | 74.3 | 75.64 | deg | schematic |
+| phase_margin_fast | at least 60 | 74.32 | 74.19 | 74.15 | 73.43 | deg | schematic |
 | bias_startup | at most 20 | 10.07 | 9.438 | 10.09 | 10.33 | us | schematic |
 | decimator_bench | at most 0 | 0 |  |  |  |  | RTL |
 | decimator_compared | at least 200 | 278 |  |  |  |  | RTL |
@@ -56,20 +43,25 @@ The table below was printed by `scripts/results_table.py` from the `values.csv` 
 | flow_setup | at least 0 | 42.28 |  |  |  | ns | routed netlist |
 | flow_hold | at least 0 | 0.1208 |  |  |  | ns | routed netlist |
 | flow_route | at most 0 | 0 |  |  |  |  | routed netlist |
-| summing_cm | at most 50 | 36.13 | 28.75 | 45.03 | 29.43 | mV | extracted integrator1 |
-| clock_gap | at least 2 | 3.818 | 5.671 | 2.569 | 5.405 | ns | schematic |
-| settling_slack | at least 0 | 45.02 | 22.46 | 60.09 | 26.18 | ns | extracted integrator1 |
-| integrator_offset | -0.5 to 0.5 | -0.3551 / 0.09482 / 0.5252 | -0.3281 / 0.1213 / 0.5326 | -0.3777 / 0.07172 / 0.5166 | -0.3432 / 0.1262 / 0.5343 | % of full scale | extracted integrator1 |
-| dac_ratio_loop1 | -0.5 to 0.5 | -0.04469 | -0.3434 | 0.3423 | -0.3743 | % | block runs on extracted integrator1 |
-| dac_ratio_loop2 | -0.5 to 0.5 | -0.0159 | -0.2585 | 0.2912 | -0.3342 | % | block runs on extracted integrator1 |
-| bootswitch_stress | at most 1.98 | 1.963 | 1.888 | 2.119 | 1.83 | V | schematic |
+| decimator_events | at most 0 | 0 |  |  |  |  | RTL |
+| summing_cm | at most 50 | 29.89 | 23.93 | 36.88 | 24.59 | mV | extracted integrator1 |
+| clock_gap | at least 2 | 3.819 | 5.672 | 2.569 | 5.405 | ns | schematic |
+| chop_edges | at most 0 | 0 | 0 | 0 | 0 |  | schematic |
+| chop_after_p1 | at least 0.5 | 1.608 | 2.349 | 1.141 | 2.413 | ns | schematic |
+| chop_before_p2 | at least 0.5 | 3.901 | 5.765 | 2.644 | 5.586 | ns | schematic |
+| settling_slack | at least 0 | 46.71 | 24.31 | 61.82 | 28.68 | ns | extracted integrator1 |
+| integrator_offset | -0.5 to 0.5 | 0.02358 / 0.02359 / 0.02787 |  |  |  | % of full scale | extracted integrator1 |
+| integrator_offset_corners | -0.5 to 0.5 |  | 0.04513 | 0.02921 | 0.05757 | % of full scale | extracted integrator1 |
+| dac_ratio_loop1 | -0.5 to 0.5 | 0.02637 | -0.2719 | 0.4784 | -0.2953 | % | block runs on extracted integrator1 |
+| dac_ratio_loop2 | -0.5 to 0.5 | -0.01668 | -0.243 | 0.2941 | -0.3131 | % | block runs on extracted integrator1 |
+| bootswitch_stress | at most 1.98 | 1.963 | 1.888 | 2.121 | 1.832 | V | schematic |
 | mode_change_recovery | at most 20 |  | 7 |  | 6 | cycles | extracted integrator1 |
-| overload_recovery | at most 10 |  | 8 |  | 6 | cycles | extracted integrator1 |
-| integrator1 settling | at most 122.07 | 72.17 | 92.47 | 58.53 | 88.84 | ns | extracted integrator1 |
+| overload_recovery | at most 10 |  | 5 |  | 7 | cycles | extracted integrator1 |
+| integrator1 settling | at most 122.07 | 70.36 | not run | not run | not run | ns | extracted integrator1 |
 
-Two rows are missed and listed in `signoff/pending`: the third fixed seed of `integrator_offset` (+0.52 % to +0.53 % of full scale, the offset spread below) and `bootswitch_stress` at ff (2.119 V against 1.98 V). Every other binding and own row is met. The stretch rows gate nothing: the dynamic range is 75.6 dB to 76.9 dB against 84 dB, and THD -86.2 dB to -93.5 dB against -90 dB, met at tt and ss_cold and missed on one sample at ss and ff (model). Loop 2's DAC gain now lies within 0.34 % of its input gain, which raised sndr_precise to 78.1 dB to 79.9 dB, and the dynamic range is now set by loop 1's finite OTA gain. Both loops' DAC ratios hold within +-0.38 % at every corner (`dac_ratio`), and the model takes both loops' gains from the same precise-mode integrator run. The recovery bench switches SPEED while the modulator runs and then overloads it at 1.2 of full scale: it recovers in 6 to 7 cycles from the mode change and in 6 to 8 cycles from the overload. The planted faults `bias_no_startup` (caught by bias_startup), `vbnc_short_shift` (by sndr_fast), `cancel_c2_late` (by decimator_bench) and `quad_gates_swapped` (by lvs of the drawn core) are each caught.
+One row is missed and listed in `signoff/pending`: `bootswitch_stress` at ff (2.121 V against 1.98 V). Every other binding and own row is met. The stretch row dynamic_range gates nothing and is missed (75.5 dB to 76.9 dB against 84 dB), and THD is now met at every corner (-97.6 dB to -101.2 dB). dac_ratio_loop1 at ff is +0.478 % against +-0.5 %, the row with least margin. The chop divider's edges match p1's falls at every corner (`chop_edges`), and no block run of the model bench skipped a chopper toggle. The decimator's event case is judged by its own row, `decimator_events`. The planted faults `bias_no_startup` (caught by bias_startup), `vbnc_short_shift` (by sndr_fast), `cancel_c2_late` (by decimator_bench) and `quad_gates_swapped` (by lvs of the drawn core) are each caught. integrator1's own settling run is kept at tt ("not run" at the other corners), because the modulator's configuration runs the same deck on the same extraction at all four corners (the settling row above).
 
-With OTA1 chopped, a 16-seed offset run at tt on the extracted core of commit 742bba9 (`signoff sim signoff/jescascadeadc.toml offset --corner tt --samples 16`) finished 12 of its 16 seeds before its 40-minute limit stopped it under the load of a CI run beside it. Those 12 seeds give a mean of +0.042 % and a sigma of 0.012 % of full scale (+0.019 % to +0.065 %), against 0.421 % before chopping and the 0.10 % goal. The mean is the layout's own residual, because the schematic gives -0.003 % without mismatch. Three seeds at each of the four corners on the schematic gave -0.016 % to +0.028 %, with no corner trend, so `integrator_offset` judges three seeds at tt and `integrator_offset_corners` the other corners without mismatch.
+The integrator offset with OTA1 chopped is +0.024 % to +0.028 % of full scale on the three seeds at tt and +0.029 % to +0.058 % without mismatch at the other corners (same CI run, extracted core). An earlier 16-seed offset run at tt on the extracted core of commit 742bba9 (`signoff sim signoff/jescascadeadc.toml offset --corner tt --samples 16`) finished 12 of its 16 seeds before its 40-minute limit stopped it under load. Those 12 seeds give a mean of +0.042 % and a sigma of 0.012 % of full scale (+0.019 % to +0.065 %), against 0.421 % before chopping and the 0.10 % goal. Three seeds at each of the four corners on the schematic gave -0.016 % to +0.028 %, with no corner trend, so `integrator_offset` judges three seeds at tt and `integrator_offset_corners` the other corners without mismatch.
 
 ### Crossing corners
 
@@ -104,28 +96,29 @@ You need the tools of this machine: ngspice 45, Icarus Verilog, Verilator, Yosys
 
 ## Run time
 
-The clean-clone `.ci/run` of commit ae41372 took 27 min 18 s of wall time and 175.0 CPU-minutes (10420 s user and 81 s system, `/usr/bin/time`) on this machine (CPU model AMD EPYC, 8 cores), with no other work running. The table gives each bench's runs in that CI run. Command benches print their CPU. For deck benches the figure is the wall time of the one-thread ngspice run from its folder, which bounds its CPU, and the flow runs on 2 cores, so its CPU is up to twice its wall time. Each bench's `minutes` is at least four times its longest run.
+The clean-clone `.ci/run` of commit 038dc63 took 1 h 21 min 33 s of wall time and 511.7 CPU-minutes (30542 s user and 161 s system, `/usr/bin/time`) on this machine (CPU model AMD EPYC, 8 cores), with no other work running. The table gives each bench's runs in that CI run (`scripts/run_times.py`). Command benches print their CPU. For deck benches the figure is the wall time of the one-thread ngspice run from its folder, which bounds its CPU, and the flow runs on 2 cores, so its CPU is up to twice its wall time. Each bench's `minutes` is at least four times its longest run; the minutes were raised to that after this run, in the next commit.
 
 | Bench | Runs | CPU seconds a run | Taken from | Minutes allowed | Longest run in minutes allowed |
 |---|---|---|---|---|---|
-| bootswitch_check | 4 | 19 to 22 | wall time of the run | 5 | 7 % |
-| clockgen_timing | 4 | 17 to 20 | wall time of the run | 5 | 7 % |
-| dac_ratio | 4 | 34 to 49 | printed CPU | 4 | 21 % |
-| decimator | 1 | 2 to 2 | wall time of the run | 5 | 1 % |
-| flow | 1 | 200 to 200 | wall time of the run | 16 | 21 % |
-| gain | 4 | 122 to 190 | wall time of the run | 18 | 18 % |
-| loop | 4 | 95 to 132 | wall time of the run | 13 | 17 % |
-| model | 16 | 70 to 142 | printed CPU | 10 | 24 % |
-| modulator_fast | 1 | 952 to 952 | wall time of the run | 100 | 16 % |
-| modulator_precise | 4 | 904 to 1283 | printed CPU | 120 | 18 % |
-| offset | 12 | 81 to 118 | wall time of the run | 12 | 16 % |
-| recovery | 2 | 191 to 205 | wall time of the run | 14 | 24 % |
+| bootswitch_check | 4 | 41 to 61 | wall time of the run | 5 | 20 % |
+| clockgen_timing | 4 | 44 to 60 | wall time of the run | 5 | 20 % |
+| dac_ratio | 4 | 110 to 151 | printed CPU | 11 | 23 % |
+| decimator | 1 | 11 to 11 | wall time of the run | 5 | 4 % |
+| flow | 1 | 454 to 454 | wall time of the run | 31 | 24 % |
+| gain | 4 | 518 to 756 | wall time of the run | 51 | 25 % |
+| loop | 4 | 259 to 313 | wall time of the run | 21 | 25 % |
+| model | 16 | 159 to 295 | printed CPU | 20 | 25 % |
+| modulator_fast | 1 | 3397 to 3397 | wall time of the run | 230 | 25 % |
+| modulator_precise | 4 | 3175 to 4132 | printed CPU | 280 | 25 % |
+| offset | 6 | 273 to 385 | wall time of the run | 26 | 25 % |
+| recovery | 2 | 540 to 605 | wall time of the run | 41 | 25 % |
 | reset | 1 | under 1 | wall time of the run | 5 | 0 % |
-| settling | 4 | 34 to 53 | wall time of the run | 7 | 13 % |
-| startup | 4 | 2 to 2 | wall time of the run | 5 | 1 % |
-| settling (`signoff/integrator1.toml`) | 4 | 40 to 58 | wall time of the run | 10 | 10 % |
+| settling | 4 | 162 to 240 | wall time of the run | 16 | 25 % |
+| startup | 4 | 3 to 5 | wall time of the run | 5 | 2 % |
 
-The benches this revision adds (dac_ratio, bootswitch_check and recovery at their corners) take about 10 CPU-minutes. On 2 cores of this speed the whole run would need about 88 minutes of wall time (half its CPU), inside CI's 120 minutes, but a machine whose ngspice is twice as slow would exceed it. A precise run takes 904 s to 1283 s of CPU against its 6-minute goal, and the whole run 175 CPU-minutes against the 50-minute goal, so the run time stays open in `signoff/pending`.
+integrator1's own settling run took 114 s (minutes allowed 10).
+
+On 2 cores of this speed the whole run would need about 256 minutes of wall time (half its CPU), over CI's 120 minutes, so `run_time` stays open in `signoff/pending`. The CPU of the same benches is not steady on this machine: bootswitch_check took 41 s to 61 s here against 19 s to 22 s in the CI run of commit ae41372 on a deck that gained only the chop divider, and a clockgen_timing run took 39 s and 71 s a few minutes apart. The four precise runs (3175 to 4132 CPU-s each) and the fast run (3397 s) are half the total. trtol=20 was tried on the precise deck to cut them and rejected, because it moved the first word at ss by 0.07 % of full scale (failure notes, section Run time).
 
 ## How it works
 

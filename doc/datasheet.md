@@ -77,23 +77,23 @@ A word of 629146 is +0.3 of full scale (+270 mV). Inputs beyond +-FS overload th
 
 The table below lists every row of the specification and the project's own rows at each corner. Each figure names its source: the whole modulator on transistors, a block bench on the extracted integrator1 or on a schematic, or the real-number model whose parameters come from block runs at the same corner and mismatch sample. The corners are tt (1.8 V, 27 C), ss (1.62 V, 100 C, high R and C), ff (1.98 V, -20 C, low R and C) and ss_cold (1.62 V, -20 C, high R and C).
 
-The figures come from one `.ci/run` on a clean clone of commit ae41372 (2026-12-24), printed by `scripts/results_table.py`. That commit predates the chopped first integrator. The README gives the figures of the chopped design that its CI run had produced when this datasheet was last edited, and the curves below come from the chopped design. Rows with mismatch samples list their three samples. The stretch rows dynamic_range and thd gate nothing. The third offset seed and the switch stress at ff are missed and stand in `signoff/pending`. Every other row is met.
+The figures come from one `.ci/run` on a clean clone of commit 038dc63 (2026-12-25), printed by `scripts/results_table.py`, with OTA1 chopped. Rows with mismatch samples list their three samples. The stretch row dynamic_range gates nothing and is missed; THD is met at every corner. The switch stress at ff is missed and stands in `signoff/pending`. Every other row is met. integrator1's own settling run is made at tt only, because the settling row runs the same deck on the same extraction at all four corners.
 
 | Row | Limit | tt | ss | ff | ss_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| modulator_dc | at most 1.0 | 0.01228 | 0.08337 | 0.1267 | 0.09148 | % of full scale | extracted integrator1 |
-| agreement | at most 0.3 | 0.02518 | 0.02518 | 0.04129 | 0.01688 | % of full scale | model against extracted integrator1 |
-| modulator_fast_dc | at most 1.0 | 0.003691 |  |  |  | % of full scale | extracted integrator1 |
-| power_fast | at most 2.4 | 1.474 |  |  |  | mW | extracted integrator1 |
-| sndr_precise | at least 76 | 79.86 / 78.27 / 78.25 | 79.52 / 79.05 / 78.05 | 79.78 / 79.43 / 79.04 | 79.87 / 79.36 / 79.24 | dB | model, block runs on extracted integrator1 |
-| sndr_fast | at least 72 | 78.25 | 76.97 | 78.81 | 78.8 | dB | model, block runs on extracted integrator1 |
-| dynamic_range | at least 84 | 76.58 | 75.62 | 76.85 | 76.36 | dB | model, block runs on extracted integrator1 |
-| thd | at most -90 | -93.48 | -86.22 | -89.79 | -91.57 | dB | model, block runs on extracted integrator1 |
-| ota_gain_precise | at least 60 | 68.15 | 64.41 | 68.88 | 67.59 | dB | extracted integrator1 |
-| ota_gain_fast | at least 54 | 65 | 58.51 | 65.84 | 64.89 | dB | extracted integrator1 |
-| settling | at most 122.07 | 72.17 | 92.47 | 58.53 | 88.84 | ns | extracted integrator1 |
-| phase_margin_precise | at least 60 | 77.39 | 78.09 | 76.45 | 78.38 | deg | schematic |
-| phase_margin_fast | at least 60 | 78.55 | 79.5 | 77.25 | 78.23 | deg | schematic |
+| modulator_dc | at most 1.0 | 0.05858 | 0.14 | 0.05014 | 0.1552 | % of full scale | extracted integrator1 |
+| agreement | at most 0.3 | 0.02441 | 0.02193 | 0.06323 | 0.01373 | % of full scale | model against extracted integrator1 |
+| modulator_fast_dc | at most 1.0 | 0.1162 |  |  |  | % of full scale | extracted integrator1 |
+| power_fast | at most 2.4 | 1.481 |  |  |  | mW | extracted integrator1 |
+| sndr_precise | at least 76 | 80.48 / 80.44 / 80.63 | 79.87 / 80.46 / 80.36 | 81.12 / 80.91 / 81.55 | 81.12 / 80.85 / 81.03 | dB | model, block runs on extracted integrator1 |
+| sndr_fast | at least 72 | 79.53 | 78.03 | 79.78 | 79.74 | dB | model, block runs on extracted integrator1 |
+| dynamic_range | at least 84 | 76.58 | 75.51 | 76.94 | 76.44 | dB | model, block runs on extracted integrator1 |
+| thd | at most -90 | -101.2 | -100.5 | -97.59 | -97.94 | dB | model, block runs on extracted integrator1 |
+| ota_gain_precise | at least 60 | 67.83 | 63.39 | 68.7 | 67.15 | dB | extracted integrator1 |
+| ota_gain_fast | at least 54 | 64.57 | 57.55 | 65.56 | 64.36 | dB | extracted integrator1 |
+| settling | at most 122.07 | 70.36 | 90.47 | 56.74 | 86.19 | ns | extracted integrator1 |
+| phase_margin_precise | at least 60 | 74.83 | 75.08 | 74.3 | 75.64 | deg | schematic |
+| phase_margin_fast | at least 60 | 74.32 | 74.19 | 74.15 | 73.43 | deg | schematic |
 | bias_startup | at most 20 | 10.07 | 9.438 | 10.09 | 10.33 | us | schematic |
 | decimator_bench | at most 0 | 0 |  |  |  |  | RTL |
 | decimator_compared | at least 200 | 278 |  |  |  |  | RTL |
@@ -102,34 +102,39 @@ The figures come from one `.ci/run` on a clean clone of commit ae41372 (2026-12-
 | flow_setup | at least 0 | 42.28 |  |  |  | ns | routed netlist |
 | flow_hold | at least 0 | 0.1208 |  |  |  | ns | routed netlist |
 | flow_route | at most 0 | 0 |  |  |  |  | routed netlist |
-| summing_cm | at most 50 | 36.13 | 28.75 | 45.03 | 29.43 | mV | extracted integrator1 |
-| clock_gap | at least 2 | 3.818 | 5.671 | 2.569 | 5.405 | ns | schematic |
-| settling_slack | at least 0 | 45.02 | 22.46 | 60.09 | 26.18 | ns | extracted integrator1 |
-| integrator_offset | -0.5 to 0.5 | -0.3551 / 0.09482 / 0.5252 | -0.3281 / 0.1213 / 0.5326 | -0.3777 / 0.07172 / 0.5166 | -0.3432 / 0.1262 / 0.5343 | % of full scale | extracted integrator1 |
-| dac_ratio_loop1 | -0.5 to 0.5 | -0.04469 | -0.3434 | 0.3423 | -0.3743 | % | block runs on extracted integrator1 |
-| dac_ratio_loop2 | -0.5 to 0.5 | -0.0159 | -0.2585 | 0.2912 | -0.3342 | % | block runs on extracted integrator1 |
-| bootswitch_stress | at most 1.98 | 1.963 | 1.888 | 2.119 | 1.83 | V | schematic |
+| decimator_events | at most 0 | 0 |  |  |  |  | RTL |
+| summing_cm | at most 50 | 29.89 | 23.93 | 36.88 | 24.59 | mV | extracted integrator1 |
+| clock_gap | at least 2 | 3.819 | 5.672 | 2.569 | 5.405 | ns | schematic |
+| chop_edges | at most 0 | 0 | 0 | 0 | 0 |  | schematic |
+| chop_after_p1 | at least 0.5 | 1.608 | 2.349 | 1.141 | 2.413 | ns | schematic |
+| chop_before_p2 | at least 0.5 | 3.901 | 5.765 | 2.644 | 5.586 | ns | schematic |
+| settling_slack | at least 0 | 46.71 | 24.31 | 61.82 | 28.68 | ns | extracted integrator1 |
+| integrator_offset | -0.5 to 0.5 | 0.02358 / 0.02359 / 0.02787 |  |  |  | % of full scale | extracted integrator1 |
+| integrator_offset_corners | -0.5 to 0.5 |  | 0.04513 | 0.02921 | 0.05757 | % of full scale | extracted integrator1 |
+| dac_ratio_loop1 | -0.5 to 0.5 | 0.02637 | -0.2719 | 0.4784 | -0.2953 | % | block runs on extracted integrator1 |
+| dac_ratio_loop2 | -0.5 to 0.5 | -0.01668 | -0.243 | 0.2941 | -0.3131 | % | block runs on extracted integrator1 |
+| bootswitch_stress | at most 1.98 | 1.963 | 1.888 | 2.121 | 1.832 | V | schematic |
 | mode_change_recovery | at most 20 |  | 7 |  | 6 | cycles | extracted integrator1 |
-| overload_recovery | at most 10 |  | 8 |  | 6 | cycles | extracted integrator1 |
-| integrator1 settling | at most 122.07 | 72.17 | 92.47 | 58.53 | 88.84 | ns | extracted integrator1 |
+| overload_recovery | at most 10 |  | 5 |  | 7 | cycles | extracted integrator1 |
+| integrator1 settling | at most 122.07 | 70.36 | not run | not run | not run | ns | extracted integrator1 |
 
 The noise figures are estimates from ngspice's .noise analysis folded into the band, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model takes each loop's input-referred noise per sample from these estimates and applies it as a seeded random sequence.
 
 | Quantity | tt | ss | ff | ss_cold |
 |---|---|---|---|---|
-| loop 1 input-referred noise in band, precise mode (dBFS) | -86.4 | -86.3 | -86.5 | -87.4 |
-| loop 1 input-referred noise in band, fast mode (dBFS) | -84.6 | -84.4 | -84.6 | -85.7 |
-| loop 2 input-referred noise in band, precise mode (dBFS) | -77.6 | -77.6 | -77.6 | -78.1 |
-| loop 1 integrator offset, without mismatch (% of FS) | -0.014 | -0.011 | -0.020 | -0.009 |
+| loop 1 input-referred noise in band, precise mode (dBFS) | -90.2 | -89.8 | -90.6 | -91.6 |
+| loop 1 input-referred noise in band, fast mode (dBFS) | -89.0 | -88.4 | -89.4 | -90.4 |
+| loop 2 input-referred noise in band, precise mode (dBFS) | -78.3 | -78.3 | -78.4 | -78.9 |
+| loop 1 integrator offset that does not alternate with the chopper, block runs without mismatch (% of FS) | 0.062 | 0.054 | 0.033 | 0.065 |
 | comparator offset and hysteresis, without mismatch (mV) | 0, 0 | 0, 0 | 3, -15.5 | 0, 0 |
 
-These figures are the block runs' own, printed by the model bench without mismatch in the same CI run (block runs on the extracted integrator1, other blocks schematic). At ff the comparator ramp gives erratic decisions between -6 mV and +10 mV, read as an offset of 3 mV and a negative hysteresis (a decision that tends to flip) of 15.5 mV. Its cause has not been found, and the model carries it as measured. Loop 2's noise is shaped by the cancellation before it reaches the output, so it adds little to the output noise. The DAC gains against the input gains are the dac_ratio rows above. The noise and offset rows of this table come from the CI run of commit f639094 and were not printed again.
+These figures are the block runs' own, printed by the model bench without mismatch in the same CI run (block runs on the extracted integrator1, other blocks schematic). At ff the comparator ramp gives erratic decisions between -6 mV and +10 mV, read as an offset of 3 mV and a negative hysteresis (a decision that tends to flip) of 15.5 mV. Its cause has not been found, and the model carries it as measured. Loop 2's noise is shaped by the cancellation before it reaches the output, so it adds little to the output noise. The DAC gains against the input gains are the dac_ratio rows above. The noise rows are .noise estimates on the integrators' own cells, with loop 1's chopped OTA taken at its density around fs/2. The block runs' offset is read in the integrator deck, whose chopper states alternate; the whole modulator's DC rows above are the figures that count.
 
 ## Power and area
 
 | Quantity | Value | Source |
 |---|---|---|
-| Supply power, fast mode, tt | 1.47 mW | modulator_fast, whole modulator on transistors, extracted integrator1 |
+| Supply power, fast mode, tt | 1.48 mW | modulator_fast, whole modulator on transistors, extracted integrator1 |
 | Supply power, precise mode | 0.41 mW (tt), 0.36 mW (ss), 0.46 mW (ff), 0.28 mW (ss_cold) | modulator_precise, same netlists |
 | Area of integrator1 | 90,292 um^2 (252.8 um x 357.2 um) | drawn layout, choppers included |
 | Area of the other analog blocks | about 56,000 um^2 | estimate, below |

@@ -128,7 +128,7 @@ These entries come from single `signoff sim` runs of the model bench on the extr
 
   A Cd2 sized for its plate strays would meet the THD row, and the dynamic range, taken from a zero-input record, is set by the leak of loop 1's finite OTA gain (about 68 dB) together with loop 2's DAC gain error, so it needs both.
 
-- At ff (-20 C) the model bench refused every run: the lone kit switch of the noise deck gave 0.79 kT/C against the 0.8 to 1.2 that the reference check accepts. Its pole lies near 0.4 GHz there, and the 10 GHz sweep left about 2.5 % of the power out. The sampled powers now add the roll-off above the sweep's end, taken from the slope of its last decade, which gives 0.81 at ff; a spectrum that has not begun to fall is refused.
+- At ff (-20 C) the model bench refused every run: the lone kit switch of the noise deck gave 0.79 kT/C against the 0.8 to 1.2 that the reference check accepts. Its pole lies near 0.4 GHz there, and the 10 GHz sweep left about 2.5 % of the power out. The sampled powers now add the roll-off above the sweep's end, taken from the slope of its last decade, which gives 0.806 to 0.809 at ff in the clean-clone CI run of commit 038dc63, a thin margin; a spectrum that has not begun to fall is refused.
 
 ## Planted faults
 
