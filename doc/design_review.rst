@@ -413,7 +413,7 @@ Its cases E1 to E7 were taken on together with the chopped first integrator.
        on the precise deck was tried and rejected (0.07 % of full scale at ss).
      - The README's run-time table
      - Not met: the clean-clone ``.ci/run`` of commit 038dc63 took 511.7 CPU-minutes on
-       this machine, whose CPU was slower than in earlier runs; see ``run_time``
+       this machine, whose CPU varied from run to run; see ``run_time``
    * - E7
      - Each SNDR figure carried about 0.8 dB of scatter from its single 65536-sample
        record and noise seed.

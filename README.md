@@ -118,7 +118,7 @@ The clean-clone `.ci/run` of commit 038dc63 took 1 h 21 min 33 s of wall time an
 
 integrator1's own settling run took 114 s (minutes allowed 10).
 
-On 2 cores of this speed the whole run would need about 256 minutes of wall time (half its CPU), over CI's 120 minutes, so `run_time` stays open in `signoff/pending`. The CPU of the same benches is not steady on this machine: bootswitch_check took 41 s to 61 s here against 19 s to 22 s in the CI run of commit ae41372 on a deck that gained only the chop divider, and a clockgen_timing run took 39 s and 71 s a few minutes apart. The four precise runs (3175 to 4132 CPU-s each) and the fast run (3397 s) are half the total. trtol=20 was tried on the precise deck to cut them and rejected, because it moved the first word at ss by 0.07 % of full scale (failure notes, section Run time).
+On 2 cores of this speed the whole run would need about 256 minutes of wall time (half its CPU), over CI's 120 minutes, so `run_time` stays open in `signoff/pending`. The CPU of one deck is not steady on this machine: a clockgen_timing run took 39 s and 71 s a few minutes apart. bootswitch_check took 41 s to 61 s here against 19 s to 22 s in the CI run of commit ae41372, but its clock generator has since gained the chop divider and its drivers, so that comparison does not separate the machine from the circuit. The four precise runs (3175 to 4132 CPU-s each) and the fast run (3397 s) are half the total. trtol=20 was tried on the precise deck to cut them and rejected, because it moved the first word at ss by 0.07 % of full scale (failure notes, section Run time).
 
 ## How it works
 

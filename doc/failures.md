@@ -33,7 +33,7 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - Magic extracts every finger of a multi-finger transistor as a device of its own (236 transistors for integrator1 against 97 in the schematic), which doubled the gain bench's run (484 s against 237 s at tt). The benches simulate Magic's extraction with the parallel fingers merged back into multi-finger devices (`scripts/merge_parallel.py`, every capacitor kept). At tt the gain bench gave 67.4491 / 63.6599 dB on Magic's netlist and 67.4494 / 63.6601 dB on the merged one.
 
 - trtol=20 was tried again on the chopped design, with the chop divider's latches held by their wire loads. At tt on the extracted integrator1 it moved the first word by only 0.0013 % of full scale (0.0603 % against 0.0590 % from the input) and took 25.5 CPU-minutes against 45.8 (signoff sim of each, different loads). At ss it moved the word from 0.3014 to 0.300715 of full scale, -0.069 % of full scale, beyond the 0.02 % allowed for a solver change, and the agreement with the model from 0.022 % to 0.047 %. In the recovery bench at ss it changed the overload recovery from 5 to 8 cycles (limit 10), and in the model's integrator decks it moved the fitted offsets by up to 40 uV and the fast slew fit by 50 % to 90 %. The fast-mode run gained little (24.8 CPU-minutes against more than 27.8 at the same time). The default tolerances stay in every deck.
-- In the clean-clone CI run of commit 742bba9, the first with OTA1 chopped, each precise run had used more than 43 CPU-minutes without finishing, against 15 to 21 before, with about ten simulations sharing 8 cores. The chopper and its divider add about 40 devices, and the chop edge adds a burst of transitions in the gap before phase 2, but neither explains a factor of two alone. Measured since, on 60-cycle precise runs at tt with one thread each (ngspice alone, the machine partly loaded): the extracted, chopped core took 397 CPU-s with the chopper switching and 415 CPU-s with it held still, so the chop edges cost nothing; the chopped schematic took 328 CPU-s against 286 CPU-s for the unchopped schematic of commit ae41372 (1.15 times), and the extraction adds about 1.2 times more. A second 60 cycles cost as much as the first, so reset and start-up are not the cost. The same deck of the unchopped commit ae41372 took about twice the CPU that its own CI run had printed, and a clockgen_timing run took 39 s and 71 s a few minutes apart with the machine far from full, so CPU-seconds on this machine are not comparable across days.
+- In the clean-clone CI run of commit 742bba9, the first with OTA1 chopped, each precise run had used more than 43 CPU-minutes without finishing, against 15 to 21 before, with about ten simulations sharing 8 cores. The chopper and its divider add about 40 devices, and the chop edge adds a burst of transitions in the gap before phase 2, but neither explains a factor of two alone. Measured since, on 60-cycle precise runs at tt with one thread each (ngspice alone, the machine partly loaded): the extracted, chopped core took 397 CPU-s with the chopper switching and 415 CPU-s with it held still, so the chop edges cost nothing; the chopped schematic took 328 CPU-s against 286 CPU-s for the unchopped schematic of commit ae41372 (1.15 times), and the extraction adds about 1.2 times more. A second 60 cycles cost as much as the first, so reset and start-up are not the cost. The unchopped deck of commit ae41372, extrapolated from 120 cycles, would take about twice the CPU that its own CI run printed, and a clockgen_timing run took 39 s and 71 s a few minutes apart with the machine far from full, so CPU-seconds on this machine may not be comparable across days.
 
 ## OTA and integrators
 
