@@ -423,3 +423,10 @@ Its cases E1 to E7 were taken on together with the chopped first integrator.
        printed beside it. Eight seeds at tt then spread by 0.21 dB (standard deviation).
      - The model bench
      - Fixed
+   * - E8
+     - The README and datasheet called sndr_precise, sndr_fast and THD met from a model
+       that leaves out two circuit terms, and gave the overload recovery as 6 cycles.
+     - Makes figures untrue
+     - Both claims withdrawn, and the recovery stated as run: 7 cycles at ss_cold.
+     - The README and datasheet
+     - Fixed

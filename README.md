@@ -59,7 +59,7 @@ The table below was printed by `scripts/results_table.py` from the `values.csv` 
 | overload_recovery | at most 10 |  | 5 |  | 7 | cycles | extracted integrator1 |
 | integrator1 settling | at most 122.07 | 70.36 | not run | not run | not run | ns | extracted integrator1 |
 
-One row is missed and listed in `signoff/pending`: `bootswitch_stress` at ff (2.121 V against 1.98 V). Every other binding and own row is met. The stretch row dynamic_range gates nothing and is missed (75.5 dB to 76.9 dB against 84 dB), and THD is now met at every corner (-97.6 dB to -101.2 dB). dac_ratio_loop1 at ff is +0.478 % against +-0.5 %, the row with least margin. The chop divider's edges match p1's falls at every corner (`chop_edges`), and no block run of the model bench skipped a chopper toggle. The decimator's event case is judged by its own row, `decimator_events`. The planted faults `bias_no_startup` (caught by bias_startup), `vbnc_short_shift` (by sndr_fast), `cancel_c2_late` (by decimator_bench) and `quad_gates_swapped` (by lvs of the drawn core) are each caught. integrator1's own settling run is kept at tt ("not run" at the other corners), because the modulator's configuration runs the same deck on the same extraction at all four corners (the settling row above).
+One row is missed and listed in `signoff/pending`: `bootswitch_stress` at ff (2.121 V against 1.98 V). The circuit fails sndr_precise and sndr_fast, although the model's figures in the table meet them. The model of this run leaves out two terms of the circuit: loop 1's per-cycle gain above one, which each chop edge of OTA1 gives, and the input-times-decision charge of the drawn core's bottom-plate couplings to the DAC plates. Every other binding and own row is met. The stretch row dynamic_range gates nothing and is missed (75.5 dB to 76.9 dB against 84 dB), and the THD figures in the table leave out the same two terms. dac_ratio_loop1 at ff is +0.478 % against +-0.5 %, the row with least margin. The chop divider's edges match p1's falls at every corner (`chop_edges`), and no block run of the model bench skipped a chopper toggle. The decimator's event case is judged by its own row, `decimator_events`. The planted faults `bias_no_startup` (caught by bias_startup), `vbnc_short_shift` (by sndr_fast), `cancel_c2_late` (by decimator_bench) and `quad_gates_swapped` (by lvs of the drawn core) are each caught. integrator1's own settling run is kept at tt ("not run" at the other corners), because the modulator's configuration runs the same deck on the same extraction at all four corners (the settling row above).
 
 The integrator offset with OTA1 chopped is +0.024 % to +0.028 % of full scale on the three seeds at tt and +0.029 % to +0.058 % without mismatch at the other corners (same CI run, extracted core). An earlier 16-seed offset run at tt on the extracted core of commit 742bba9 (`signoff sim signoff/jescascadeadc.toml offset --corner tt --samples 16`) finished 12 of its 16 seeds before its 40-minute limit stopped it under load. Those 12 seeds give a mean of +0.042 % and a sigma of 0.012 % of full scale (+0.019 % to +0.065 %), against 0.421 % before chopping and the 0.10 % goal. Three seeds at each of the four corners on the schematic gave -0.016 % to +0.028 %, with no corner trend, so `integrator_offset` judges three seeds at tt and `integrator_offset_corners` the other corners without mismatch.
 

@@ -23,7 +23,7 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
 | precise | low | 1.024 MHz | 4 kHz | 8 kS/s | 76 dB or more |
 | fast | high | 4.096 MHz | 16 kHz | 32 kS/s | 72 dB or more |
 
-Both modes run at an oversampling ratio of 128. The fast mode raises the OTA bias fourfold, so it settles within the shorter phase. You can change the mode while the loops run. Raise speed first and switch the clock to 4.096 MHz at the start of the next precise cycle, so that the bias has one precise cycle to settle before the first short phase. The recovery bench runs this sequence on transistors, and the common modes and outputs are back within their bands in 6 to 7 cycles at ss and ss_cold (limit 20). The change from fast to precise mode has not been simulated. An input beyond full scale drives both loops toward the rails, and they recover within 6 cycles of its return (limit 10). A disturbance of the bitstreams changes every word whose window holds a disturbed cycle, which is the words completed during the disturbance and the three words completed on or after its last disturbed cycle. The decimator bench inverted 1, 2 and 8 consecutive cycles of c1 and c2 at each of the 128 alignments to the decimation phase, and at most 3, 4 and 4 words changed (RTL), which is the bound ceil((L + 383) / 128). After a mode change or an overload, discard every word completed since the event began, up to and including the third word completed after its last disturbed cycle. For any disturbance of 2 to 129 cycles this is at most four words.
+Both modes run at an oversampling ratio of 128. The fast mode raises the OTA bias fourfold, so it settles within the shorter phase. You can change the mode while the loops run. Raise speed first and switch the clock to 4.096 MHz at the start of the next precise cycle, so that the bias has one precise cycle to settle before the first short phase. The recovery bench runs this sequence on transistors, and the common modes and outputs are back within their bands in 6 to 7 cycles at ss and ss_cold (limit 20). The change from fast to precise mode has not been simulated. An input beyond full scale drives both loops toward the rails. After 1.2 of full scale for 16 fast cycles they recover within 7 cycles of its return at ss and ss_cold (limit 10). A disturbance of the bitstreams changes every word whose window holds a disturbed cycle, which is the words completed during the disturbance and the three words completed on or after its last disturbed cycle. The decimator bench inverted 1, 2 and 8 consecutive cycles of c1 and c2 at each of the 128 alignments to the decimation phase, and at most 3, 4 and 4 words changed (RTL), which is the bound ceil((L + 383) / 128). After a mode change or an overload, discard every word completed since the event began, up to and including the third word completed after its last disturbed cycle. For any disturbance of 2 to 129 cycles this is at most four words.
 
 ## Pins
 
@@ -77,7 +77,7 @@ A word of 629146 is +0.3 of full scale (+270 mV). Inputs beyond +-FS overload th
 
 The table below lists every row of the specification and the project's own rows at each corner. Each figure names its source: the whole modulator on transistors, a block bench on the extracted integrator1 or on a schematic, or the real-number model whose parameters come from block runs at the same corner and mismatch sample. The corners are tt (1.8 V, 27 C), ss (1.62 V, 100 C, high R and C), ff (1.98 V, -20 C, low R and C) and ss_cold (1.62 V, -20 C, high R and C).
 
-The figures come from one `.ci/run` on a clean clone of commit 038dc63 (2026-12-25), printed by `scripts/results_table.py`, with OTA1 chopped. Rows with mismatch samples list their three samples. The stretch row dynamic_range gates nothing and is missed; THD is met at every corner. The switch stress at ff is missed and stands in `signoff/pending`. Every other row is met. integrator1's own settling run is made at tt only, because the settling row runs the same deck on the same extraction at all four corners.
+The figures come from one `.ci/run` on a clean clone of commit 038dc63 (2026-12-25), printed by `scripts/results_table.py`, with OTA1 chopped. Rows with mismatch samples list their three samples. The stretch row dynamic_range gates nothing and is missed. The switch stress at ff is missed and stands in `signoff/pending`. The circuit fails sndr_precise and sndr_fast, although the model's figures in the table meet them, because the model of this run leaves out loop 1's per-cycle gain above one at each chop edge of OTA1 and the drawn core's input-times-decision charge on the DAC plates. The THD figures leave out the same two terms. Every other row is met. integrator1's own settling run is made at tt only, because the settling row runs the same deck on the same extraction at all four corners.
 
 | Row | Limit | tt | ss | ff | ss_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
