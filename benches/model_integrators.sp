@@ -7,6 +7,7 @@ jescascadeadc model block run, both integrators
 .include ../circuits/ota2.spice
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
+.include ../circuits/comparator.spice
 
 * scripts/model_blocks.py fills in the fields in double angle brackets: the clock, the mode, and for each
 * loop the input and the decision of every cycle after the release of reset.
@@ -80,13 +81,14 @@ xint1 vinp1 vinn1 u1p u1n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d 
 xint2 vinp2 vinn2 u2p u2n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db
 + dpos2 dneg2 rst vdd 0 integrator2
 
-* loads, a comparator and the wire on each output
-* Loop 2's sampling switch is open in phase 2, when u1 is read and when it settles, so its
-* capacitor is left out of the load.
-Xcomparator1p u1p 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-Xcomparator1n u1n 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-Xcomparator2p u2p 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-Xcomparator2n u2n 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+* loads, each loop's comparator clocked as in the modulator, and the wire on each output
+* The comparators' bits steer nothing here. Their input charge changes as they decide and reset,
+* so they load the outputs as they do in the modulator. Loop 2's sampling switch is open in
+* phase 2, when u1 is read and when it settles, so its capacitor is left out of the load.
+xcomparator1 u1p u1n p1 p2d rst c1 dposload1 dnegload1 vdd 0 comparator
+xcomparator2 u2p u2n p1 p2d rst c2 dposload2 dnegload2 vdd 0 comparator
+Cc1 c1 0 100f
+Cc2 c2 0 100f
 cwire_u1p u1p 0 20f
 cwire_u1n u1n 0 20f
 cwire_u2p u2p 0 15f

@@ -67,7 +67,7 @@ module integrator_model #(
 
     real full_scale_v;
     real k1, k2, input_gain, dac_gain_pos, dac_gain_neg, offset_v, offset_alternating_v;
-    real tau_s, slew_v_per_s, phase2_s, noise_v_rms;
+    real tau_s, slew_v_per_s, phase2_s, noise_v_rms, output_gain;
     real curve_u[MAX_POINTS];
     real curve_e[MAX_POINTS];
     real curve_g[MAX_POINTS];
@@ -90,6 +90,7 @@ module integrator_model #(
         read_real(file, {NAME, "_slew_v_per_s"}, slew_v_per_s);
         read_real(file, {NAME, "_phase2_s"}, phase2_s);
         read_real(file, {NAME, "_noise_v_rms"}, noise_v_rms);
+        read_real(file, {NAME, "_output_gain"}, output_gain);
         read_real(file, {NAME, "_curve_points"}, count);
         points = int'(count);
         if (points < 2 || points > MAX_POINTS || real'(points) != count)
@@ -181,7 +182,8 @@ module integrator_model #(
     end
 
     // Integrate input and DAC charge in phase 2
-    // The offset is a residual and a part whose sign follows OTA1's chopper.
+    // The offset is a residual and a part whose sign follows OTA1's chopper. output_gain is charge that
+    // each cycle adds in proportion to the output it starts from, beyond the OTA's gain (the chop edge).
     always @(negedge clk) begin
         real offset, step, target;
         if (rst) begin
@@ -189,7 +191,7 @@ module integrator_model #(
         end else begin
             offset = offset_v + (crossed ? -offset_alternating_v : offset_alternating_v);
             step = input_gain * (sampled + offset) - full_scale_v * d * ((d > 0) ? dac_gain_pos : dac_gain_neg);
-            target = charge_balance(u + k1 * error_voltage(u) + step);
+            target = charge_balance(u + k1 * error_voltage(u) + output_gain * u + step);
             u <= u + (target - u) * (1.0 - settling_error(target - u));
         end
     end

@@ -28,7 +28,7 @@ MODES = ("precise", "fast")
 # Lead-in cycles between the release of reset and the analysed record, more than the cancellation's two unfilled samples
 LEAD_CYCLES = 16
 LOOP_KEYS = ("k1", "k2", "input_gain", "dac_gain_pos", "dac_gain_neg", "offset_v", "offset_alternating_v")
-MODE_KEYS = ("tau_s", "slew_v_per_s", "phase2_s", "noise_v_rms")
+MODE_KEYS = ("tau_s", "slew_v_per_s", "phase2_s", "noise_v_rms", "output_gain")
 
 
 class ParameterError(ValueError):
@@ -102,6 +102,7 @@ def check_params(params, modes=MODES):
             _number(_field(table, "slew_v_per_s", f"{where}.{mode}"), f"{where}.{mode}.slew_v_per_s", 0.0, low_open=True)
             _number(_field(table, "phase2_s", f"{where}.{mode}"), f"{where}.{mode}.phase2_s", 0.0, low_open=True)
             _number(_field(table, "noise_v_rms", f"{where}.{mode}"), f"{where}.{mode}.noise_v_rms", 0.0)
+            _number(_field(table, "output_gain", f"{where}.{mode}"), f"{where}.{mode}.output_gain", -0.1, 0.1)
             _check_curve(_field(table, "error_curve", f"{where}.{mode}"), values["k2"], f"{where}.{mode}.error_curve")
     comparators = _field(params, "comparators", "top")
     if not isinstance(comparators, list) or len(comparators) != 2:

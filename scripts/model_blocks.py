@@ -116,18 +116,20 @@ def schedule(mode):
             cycles = [(0.0, 0)] * start + [(0.0, 1)]
             level = -gain * FULL_SCALE
 
-        # dive to the bottom of the walk, then walk up with the DAC against an input near full scale
+        # dive to the bottom of the walk, walk up with the DAC against an input near full scale, then back down
         # A fast-mode dive in one cycle slews and leaves 1e-4 of its step in the first reading, so it takes two.
         for remaining in range(2 if mode == "fast" else 1, 0, -1):
             cycles.append((max(-FULL_SCALE, FULL_SCALE - (TOP + level) / (gain * remaining)), 1))
             level += gain * (cycles[-1][0] - FULL_SCALE)
         cycles += [(WALK_STEP / gain - FULL_SCALE, -1)] * WALK_COUNT
+        cycles += [(FULL_SCALE - WALK_STEP / gain, 1)] * WALK_COUNT
         per_loop.append(cycles)
     if mode == "precise":
         marks = {"input_pos": start, "dac_pos": start + 1, "dac_neg": start + 2, "input_neg": start + 3, "walk": start + 4,
                  "idle": 0, "idle_end": idle}
     else:
         marks = {"dac_pos": start, "walk": start + 2}
+    marks["walk_down"] = marks["walk"] + 1 + WALK_COUNT
     return list(zip(*per_loop)), marks
 
 
@@ -248,17 +250,50 @@ def offset_fit(steps, signs):
     return float(residual), float(alternating)
 
 
+def walk_cycles(marks):
+    """Cycles of the walk up and of the walk down, as index arrays into the steps."""
+    up = numpy.arange(marks["walk"] + 1, marks["walk_down"])
+    return up, numpy.arange(marks["walk_down"], marks["walk_down"] + WALK_COUNT)
+
+
+def output_slope(values, u, signs, marks):
+    """Slope of a per-cycle quantity against the output that the cycle starts from, over both walks.
+
+    The input and decision are held within each walk, so each walk gets a constant of its own, and the
+    chopper state of the cycle's phase 2 a term of its own. values, u and signs are indexed by cycle."""
+    up, down = walk_cycles(marks)
+    cycles = numpy.concatenate([up, down])
+    if cycles[-1] >= len(values) or len(u) < len(values):
+        raise BlockError("the readings end before the walk down does")
+    spread = numpy.ptp(u[cycles])
+    if spread < 2 * WALK_COVER:
+        raise BlockError(f"the walks span {spread:.3f} V of output, less than {2 * WALK_COVER} V")
+    design = numpy.column_stack([numpy.isin(cycles, up), numpy.isin(cycles, down), u[cycles], signs[cycles]]).astype(float)
+    solution, *_ = numpy.linalg.lstsq(design, values[cycles], rcond=None)
+    return float(solution[2])
+
+
+def cycle_gain(u, signs, marks):
+    """Per-cycle gain of a loop on its own output, u[n+1] = p u[n] + ..., from the readings of both walks."""
+    return 1.0 + output_slope(numpy.diff(u), u[:-1], signs[1:], marks)
+
+
 def loop_steps(u, e, signs, marks, k1, k2):
-    """Charge steps, error curve and the chopper's share of the summing-node error of one loop's readings.
+    """Charge steps, error curve, the chopper's share of the summing-node error, and the output's charge gain.
 
     The chopper's share is taken out of e first, so that the curve holds the OTA's gain alone and the steps
-    carry the offset's alternating charge. signs holds the chopper state of each reading."""
+    carry the offset's alternating charge. signs holds the chopper state of each reading. The output's charge
+    gain is the charge that a cycle adds in proportion to the output it starts from, beyond what the OTA's
+    gain gives through e (the chop edge of OTA1 moves such a charge onto the summing nodes); it is fitted on
+    both walks and taken out of the steps, which then hold the input, DAC and offset charges alone."""
     walk = slice(marks["walk"] + 1, marks["walk"] + 2 + WALK_COUNT)
     chopped = alternating_error(u[walk], e[walk], signs[walk])
     e = e - chopped * signs
     curve_u, curve_e, shift = error_curve(u[walk], e[walk])
     steps = charge_steps(u, e - shift, k1, k2)
-    return steps, [[float(a), float(b)] for a, b in zip(curve_u, curve_e)], chopped
+    output_gain = output_slope(steps, u[:-1], signs[1:], marks)
+    steps = steps - output_gain * u[:-1]
+    return steps, [[float(a), float(b)] for a, b in zip(curve_u, curve_e)], chopped, output_gain
 
 
 def gains(steps, marks, nominal, signs, input_step=INPUT_STEP, full_scale=FULL_SCALE):
@@ -728,10 +763,11 @@ def integrator_results(path, mode, constants):
     loops = []
     for loop, (k1, k2) in enumerate(constants):
         u, e = differential(at, loop)
-        steps, curve, chopped = loop_steps(u, e, signs, marks, k1, k2)
+        steps, curve, chopped, output_gain = loop_steps(u, e, signs, marks, k1, k2)
         output = numpy.interp(time, *columns[f"u{loop + 1}p"]) - numpy.interp(time, *columns[f"u{loop + 1}n"])
         tau, slew, _ = settling_fit(time, output, start, end)
         loops.append({"steps": steps, "signs": signs[1:], "chopped_error_v": chopped, "marks": marks, "curve": curve,
+                      "output_gain": output_gain, "cycle_gain": cycle_gain(u, signs, marks),
                       "missed_toggles": missed_toggles(signs),
                       "tau_s": tau, "slew_v_per_s": slew, "phase2_s": float(numpy.median(widths))})
     return loops
@@ -914,7 +950,8 @@ def measure(folder, header, netlist, temperature=27.0, modes=MODES):
         for mode in modes:
             reading = results[mode][index]
             loop[mode] = {"error_curve": reading["curve"], "tau_s": reading["tau_s"], "slew_v_per_s": reading["slew_v_per_s"],
-                          "phase2_s": reading["phase2_s"], "noise_v_rms": noise[(index, mode)]["noise_v_rms"]}
+                          "phase2_s": reading["phase2_s"], "noise_v_rms": noise[(index, mode)]["noise_v_rms"],
+                          "output_gain": reading["output_gain"]}
 
     # comparators
     columns = dict(zip(COMPARATOR_SIGNALS, read_wrdata(folder / "comparators.dat", len(COMPARATOR_SIGNALS))))
@@ -926,9 +963,10 @@ def measure(folder, header, netlist, temperature=27.0, modes=MODES):
     params = {"full_scale_v": FULL_SCALE, "clock_hz": dict(CLOCK_HZ), "loops": loops, "comparators": comparators}
     check_finite(params)
     chopped = {(index, mode): results[mode][index]["chopped_error_v"] for index in range(len(loops)) for mode in modes}
+    cycle_gains = {(index, mode): results[mode][index]["cycle_gain"] for index in range(len(loops)) for mode in modes}
     missed = {mode: results[mode][0]["missed_toggles"] for mode in modes}
     return params, {"cpu": cpu, "noise": noise, "capacitors": capacitors, "chopped_error": chopped, "modes": modes,
-                    "missed_toggles": missed}
+                    "missed_toggles": missed, "cycle_gain": cycle_gains}
 
 
 def netlist_kind(netlist_text):
@@ -982,6 +1020,8 @@ def figures(params, extra):
             lines += [(f"{name}_{mode}_tau_ns", 1e9 * reading["tau_s"]), (f"{name}_{mode}_slew_v_per_us", 1e-6 * reading["slew_v_per_s"]),
                       (f"{name}_{mode}_phase2_ns", 1e9 * reading["phase2_s"]),
                       (f"{name}_{mode}_chopped_error_uv", 1e6 * extra["chopped_error"][(index, mode)]),
+                      (f"{name}_{mode}_output_gain_ppm", 1e6 * reading["output_gain"]),
+                      (f"{name}_{mode}_cycle_gain_ppm", 1e6 * (extra["cycle_gain"][(index, mode)] - 1)),
                       (f"{name}_{mode}_noise_uv_rms", 1e6 * noise["noise_v_rms"]),
                       (f"{name}_{mode}_noise_dbfs", inband_dbfs(noise["noise_v_rms"] ** 2))]
     lines += [(f"chop_missed_toggles_{mode}", count) for mode, count in extra.get("missed_toggles", {}).items()]

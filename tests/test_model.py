@@ -57,6 +57,15 @@ def with_curve(params, loops, curve, **mode_values):
     return params
 
 
+def with_mode_values(params, loops, **values):
+    """A copy with values of each mode's table set on the given loops."""
+    params = copy.deepcopy(params)
+    for index in loops:
+        for mode in model.MODES:
+            params["loops"][index][mode].update(values)
+    return params
+
+
 def first_steps(params, folder, level_fs, cycles=3):
     """Loop 1 output over the first cycles after a reset, with a DC input."""
     record = model.simulate(params, "precise", cycles, model.dc(level_fs), 0, folder, reset_cycles=2, trace=True)
@@ -80,6 +89,15 @@ def test_first_integrator_leak_of_one_over_a_at_60_db(ideal, folder):
     figures, _ = model.sine_figures(params, "precise", 65536, 0, folder)
     print(f"loop 1 leak of 1/A at 60 dB: SNDR {figures['sndr_db']:.2f} dB", flush=True)
     assert figures["sndr_db"] == pytest.approx(78.5, abs=1.0)
+
+
+def test_loop_one_gain_above_one_leaks_its_quantization_error(ideal, folder):
+    # p = 1.00197 leaves 0.197 % of loop 1's quantization error in y unshaped, 20 log10(1.97) = 5.9 dB more
+    # than the leak of 1/A at 60 dB in the test above (78.5 dB).
+    params = with_mode_values(ideal, (0,), output_gain=0.00197)
+    figures, _ = model.sine_figures(params, "precise", 65536, 0, folder)
+    print(f"loop 1 per-cycle gain 1.00197: SNDR {figures['sndr_db']:.2f} dB", flush=True)
+    assert figures["sndr_db"] == pytest.approx(72.6, abs=1.0)
 
 
 def test_swapped_dac_sign_collapses_sndr(ideal, folder):
@@ -232,6 +250,16 @@ def test_finite_gain_follows_the_charge_equation(ideal, folder):
     first = solve(0.5 * 0.3 * FULL_SCALE + 0.5 * FULL_SCALE)
     second = solve(first + k1 * e(first) + 0.5 * 0.3 * FULL_SCALE - 0.5 * FULL_SCALE)
     print(f"finite gain: {u1[1]:.6f} and {u1[2]:.6f} V, {first:.6f} and {second:.6f} V expected", flush=True)
+    assert u1[1] == pytest.approx(first, rel=1e-9)
+    assert u1[2] == pytest.approx(second, rel=1e-9)
+
+
+@pytest.mark.parametrize("output_gain", [2e-3, -3e-3])
+def test_output_gain_adds_charge_in_proportion_to_the_output(ideal, folder, output_gain):
+    u1, _ = first_steps(with_mode_values(ideal, (0,), output_gain=output_gain), folder, 0.3)
+    first = 0.5 * 0.3 * FULL_SCALE + 0.5 * FULL_SCALE
+    second = first * (1 + output_gain) + 0.5 * 0.3 * FULL_SCALE - 0.5 * FULL_SCALE
+    print(f"output gain {output_gain:+g}: {u1[1]:.6f} and {u1[2]:.6f} V, {first:.6f} and {second:.6f} V expected", flush=True)
     assert u1[1] == pytest.approx(first, rel=1e-9)
     assert u1[2] == pytest.approx(second, rel=1e-9)
 

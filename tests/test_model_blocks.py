@@ -15,18 +15,19 @@ CASES = Path(__file__).resolve().parent / "cases"
 FS = model_blocks.FULL_SCALE
 
 
-def walk(gain, dac_pos, dac_neg, offset, k1=1.1, k2=2.15, amplifier_gain=2000.0, chopped=0.0):
+def walk(gain, dac_pos, dac_neg, offset, k1=1.1, k2=2.15, amplifier_gain=2000.0, chopped=0.0, output_gain=0.0):
     """End-of-phase-2 readings of one precise run of the charge equation with a linear OTA.
 
     The OTA's summing-node error carries chopped volts with the sign of each reading's chopper state, which
-    starts crossed at the release and toggles every cycle, as the circuit's does."""
+    starts crossed at the release and toggles every cycle, as the circuit's does. Each cycle adds output_gain
+    times the output it starts from to the charge."""
     cycles, marks = model_blocks.schedule("precise")
     loop = 0 if gain > 0.45 else 1
     signs = numpy.array([(-1.0) ** (index + 1) for index in range(len(cycles) + 1)])
     u = [0.0]
     for index, cycle in enumerate(cycles):
         x, d = cycle[loop]
-        charge = gain * (x + offset) - FS * d * (dac_pos if d > 0 else dac_neg if d < 0 else 0.0)
+        charge = gain * (x + offset) - FS * d * (dac_pos if d > 0 else dac_neg if d < 0 else 0.0) + output_gain * u[-1]
         # solve u' + k2 (u'/A + V s') = u + k1 (u/A + V s) + charge
         previous, following = signs[index], signs[index + 1]
         u.append((u[-1] * (1 + k1 / amplifier_gain) + k1 * chopped * previous - k2 * chopped * following + charge)
@@ -36,7 +37,7 @@ def walk(gain, dac_pos, dac_neg, offset, k1=1.1, k2=2.15, amplifier_gain=2000.0,
 
 
 def read_back(u, e, marks, signs, nominal, k1=1.1, k2=2.15):
-    steps, curve, chopped = model_blocks.loop_steps(u, e, signs, marks, k1, k2)
+    steps, curve, chopped, _ = model_blocks.loop_steps(u, e, signs, marks, k1, k2)
     return model_blocks.gains(steps, marks, nominal, signs[1:]), numpy.array(curve), chopped
 
 
@@ -66,6 +67,31 @@ def test_chopped_offset_read_back(chopped):
     assert values["input_gain"] == pytest.approx(0.5, rel=1e-6)
     # the curve keeps the OTA's gain alone
     assert numpy.allclose(curve[:, 1], curve[:, 0] / 2000.0, atol=1e-9)
+
+
+@pytest.mark.parametrize("output_gain", [2.5e-3, -1.2e-3])
+def test_output_gain_read_back(output_gain):
+    print(f"a charge of {output_gain:+g} times the output each cycle, on a 66 dB OTA with a chopped offset")
+    k1, k2, amplifier_gain = 1.1, 2.15, 2000.0
+    u, e, marks, signs = walk(0.5, 0.5, 0.505, 1e-3, k1=k1, k2=k2, amplifier_gain=amplifier_gain, chopped=0.3e-3,
+                              output_gain=output_gain)
+    steps, _, _, found = model_blocks.loop_steps(u, e, signs, marks, k1, k2)
+    assert found == pytest.approx(output_gain, rel=1e-6, abs=1e-9)
+    values = model_blocks.gains(steps, marks, 0.5, signs[1:])
+    assert values["input_gain"] == pytest.approx(0.5, rel=1e-6)
+    assert values["dac_gain_pos"] == pytest.approx(0.5, rel=1e-6)
+    assert values["dac_gain_neg"] == pytest.approx(0.505, rel=1e-6)
+    assert values["offset_v"] == pytest.approx(1e-3, rel=1e-4)
+    # u[n+1] (1 + k2/A) = u[n] (1 + k1/A + g) + ...
+    expected = (1 + k1 / amplifier_gain + output_gain) / (1 + k2 / amplifier_gain)
+    assert model_blocks.cycle_gain(u, signs, marks) == pytest.approx(expected, rel=1e-9)
+
+
+def test_cycle_gain_without_the_walk_down_fails():
+    print("readings that end before the walk down must fail")
+    u, e, marks, signs = walk(0.5, 0.5, 0.5, 0.0)
+    with pytest.raises(BlockError, match="walk down"):
+        model_blocks.cycle_gain(u[:marks["walk_down"] + 2], signs[:marks["walk_down"] + 2], marks)
 
 
 def test_offset_fit_known_answer():
