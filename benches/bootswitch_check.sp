@@ -13,7 +13,7 @@ Vdd vdd 0 {vdd}
 Vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n {period/2-0.5n} {period})
 Rclk clk_source clk 100
 cwire_clk clk 0 20f
-xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd 0 clockgen
+xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb strobe1 vdd 0 clockgen
 
 * reset released before the first clock edge
 Vrst rst_source 0 pwl(0 {vdd} 4n {vdd} 5n 0)

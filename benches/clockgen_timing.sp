@@ -14,7 +14,7 @@ Vclk clk_source 0 pulse(0 {vdd} 10n 0.5n 0.5n {period/2-0.5n} {period})
 Rclk clk_source clk 100
 cwire_clk clk 0 20f
 
-xdut clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd 0 clockgen
+xdut clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb strobe1 vdd 0 clockgen
 
 * reset released before the first clock edge
 Vrst rst_source 0 pwl(0 {vdd} 4n {vdd} 5n 0)
@@ -34,8 +34,11 @@ XCp2db p2db 0 sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 XCchop chop 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 XCchopb chopb 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
+* comparator 1 clock, its tail and precharge gates and the wire, about 60 fF
+XCstrobe strobe1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 .control
-save v(vdd) v(p1) v(p1d) v(p2) v(p2d) v(p1b) v(p1db) v(p2b) v(p2db) v(chop) v(chopb)
+save v(vdd) v(p1) v(p1d) v(p2) v(p2d) v(p1b) v(p1db) v(p2b) v(p2db) v(chop) v(chopb) v(strobe1)
 tran 20p 760n
 
 * set levels from the supply
@@ -45,13 +48,14 @@ let high = v(vdd)[0]*9/10
 
 * measure the third cycle, p1 falling after 300 ns and rising after 450 ns
 * Every result starts at -1 because a failed meas keeps the value it had.
-foreach name gap12 gap21 gap12b gap21b delay1 delay2 width2 rise1 fall1 rise2 fall2 rise1d fall1d rise2d fall2d rise1b fall1b rise2b fall2b chop1 chop2 chopb1 chopb2
+foreach name gap12 gap21 gap12b gap21b gap21s delay1 delay2 width2 rise1 fall1 rise2 fall2 rise1d fall1d rise2d fall2d rise1b fall1b rise2b fall2b chop1 chop2 chopb1 chopb2 reset1 reset2
   let $name = -1
 end
 meas tran gap12 trig v(p1d) val=$&half fall=1 td=300n targ v(p2) val=$&half rise=1 td=300n
 meas tran gap21 trig v(p2d) val=$&half fall=1 td=450n targ v(p1) val=$&half rise=1 td=450n
 meas tran gap12b trig v(p1db) val=$&half rise=1 td=300n targ v(p2b) val=$&half fall=1 td=300n
 meas tran gap21b trig v(p2db) val=$&half rise=1 td=450n targ v(p1b) val=$&half fall=1 td=450n
+meas tran gap21s trig v(p2d) val=$&half fall=1 td=450n targ v(strobe1) val=$&half rise=1 td=450n
 meas tran delay1 trig v(p1) val=$&half fall=1 td=300n targ v(p1d) val=$&half fall=1 td=300n
 meas tran delay2 trig v(p2) val=$&half fall=1 td=450n targ v(p2d) val=$&half fall=1 td=450n
 meas tran width2 trig v(p2) val=$&half rise=1 td=300n targ v(p2) val=$&half fall=1 td=300n
@@ -61,6 +65,10 @@ meas tran chop1 trig v(p1) val=$&half fall=1 td=300n targ v(chop) val=$&half cro
 meas tran chop2 trig v(chop) val=$&half cross=1 td=300n targ v(p2) val=$&half rise=1 td=300n
 meas tran chopb1 trig v(p1) val=$&half fall=1 td=300n targ v(chopb) val=$&half cross=1 td=300n
 meas tran chopb2 trig v(chopb) val=$&half cross=1 td=300n targ v(p2) val=$&half rise=1 td=300n
+
+* time comparator 1's reset from the chop edge
+meas tran reset1 trig v(chop) val=$&half cross=1 td=300n targ v(strobe1) val=$&half fall=1 td=300n
+meas tran reset2 trig v(chopb) val=$&half cross=1 td=300n targ v(strobe1) val=$&half fall=1 td=300n
 
 * measure edges from 10 to 90 percent
 meas tran rise1 trig v(p1) val=$&low rise=1 td=450n targ v(p1) val=$&high rise=1 td=450n
@@ -78,7 +86,7 @@ meas tran fall2b trig v(p2b) val=$&high fall=1 td=300n targ v(p2b) val=$&low fal
 
 * check that every measurement succeeded
 let failed = 0
-foreach name gap12 gap21 gap12b gap21b delay1 delay2 width2 rise1 fall1 rise2 fall2 rise1d fall1d rise2d fall2d rise1b fall1b rise2b fall2b chop1 chop2 chopb1 chopb2
+foreach name gap12 gap21 gap12b gap21b gap21s delay1 delay2 width2 rise1 fall1 rise2 fall2 rise1d fall1d rise2d fall2d rise1b fall1b rise2b fall2b chop1 chop2 chopb1 chopb2 reset1 reset2
   if $name = -1
     echo "$name failed"
     let failed = failed + 1
@@ -87,7 +95,7 @@ end
 
 * reduce to worst cases
 let gap_min = gap12
-foreach name gap21 gap12b gap21b
+foreach name gap21 gap12b gap21b gap21s
   if $name < gap_min
     let gap_min = $name
   end
@@ -127,6 +135,12 @@ if failed = 0
   echo "chop_before_p2_ns = $&chop_before_p2_ns"
   echo "chopb_after_p1_ns = $&chopb_after_p1_ns"
   echo "chopb_before_p2_ns = $&chopb_before_p2_ns"
+  let strobe_after_chop = reset1
+  if reset2 < reset1
+    let strobe_after_chop = reset2
+  end
+  let strobe_after_chop_ns = strobe_after_chop*1e9
+  echo "strobe_after_chop_ns = $&strobe_after_chop_ns"
 end
 
 * count the chop phase's edges against p1's falling edges from the first rise of p1 to the

@@ -24,7 +24,7 @@ Rrefn refn_source vrefn 20
 * clock, phase 1 first
 Vclk clk_source 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
 Rclk clk_source clk 50
-xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd 0 clockgen
+xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb strobe1 vdd 0 clockgen
 
 * bias
 Vspeed speed_source 0 {speedlevel*vdd}

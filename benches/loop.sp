@@ -22,10 +22,10 @@ Xbiasf speedf vbpf vbpcf vbnf vbncf vocmf vcmif vdd 0 bias
 * their dc values freeze those phases for op and ac.
 Vclkh clksh 0 dc {vdd} pulse(0 {vdd} 10.0000n 0.5n 0.5n 121.0703n 244.1406n)
 Rclkh clksh clkh 100
-Xclockh clkh vdd p1h p1dh p2h p2dh p1bh p1dbh p2bh p2dbh choph chopbh vdd 0 clockgen
+Xclockh clkh vdd p1h p1dh p2h p2dh p1bh p1dbh p2bh p2dbh choph chopbh strobeh vdd 0 clockgen
 Vclki clksi 0 dc 0 pulse(0 {vdd} 132.0703n 0.5n 0.5n 121.0703n 244.1406n)
 Rclki clksi clki 100
-Xclocki clki vdd p1i p1di p2i p2di p1bi p1dbi p2bi p2dbi chopi chopbi vdd 0 clockgen
+Xclocki clki vdd p1i p1di p2i p2di p1bi p1dbi p2bi p2dbi chopi chopbi strobei vdd 0 clockgen
 
 * CMFB reset, released after 0.5 us
 Vrst rsts 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)

@@ -54,7 +54,7 @@ for kind, dc, delay in (("h", "{vdd}", DELAY), ("i", "0", DELAY + PERIOD / 2)):
     width = PERIOD / 2 - 1e-9
     add(f"Vclk{kind} clks{kind} 0 dc {dc} pulse(0 {{vdd}} {delay * 1e9:.4f}n 0.5n 0.5n {width * 1e9:.4f}n {PERIOD * 1e9:.4f}n)")
     add(f"Rclk{kind} clks{kind} clk{kind} 100")
-    add(f"Xclock{kind} clk{kind} vdd p1{kind} p1d{kind} p2{kind} p2d{kind} p1b{kind} p1db{kind} p2b{kind} p2db{kind} chop{kind} chopb{kind} vdd 0 clockgen")
+    add(f"Xclock{kind} clk{kind} vdd p1{kind} p1d{kind} p2{kind} p2d{kind} p1b{kind} p1db{kind} p2b{kind} p2db{kind} chop{kind} chopb{kind} strobe{kind} vdd 0 clockgen")
 add("")
 add("* CMFB reset, released after 0.5 us")
 add("Vrst rsts 0 dc 0 pwl(0 {vdd} 0.5u {vdd} 0.501u 0)")

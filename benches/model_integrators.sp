@@ -23,7 +23,7 @@ Rrefn refn_source vrefn 20
 * clock, phase 1 first
 Vclk clk_source 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
 Rclk clk_source clk 50
-xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd 0 clockgen
+xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb strobe1 vdd 0 clockgen
 
 * bias
 Vspeed speed_source 0 {speedlevel*vdd}
@@ -85,7 +85,7 @@ xint2 vinp2 vinn2 u2p u2n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d 
 * The comparators' bits steer nothing here. Their input charge changes as they decide and reset,
 * so they load the outputs as they do in the modulator. Loop 2's sampling switch is open in
 * phase 2, when u1 is read and when it settles, so its capacitor is left out of the load.
-xcomparator1 u1p u1n p1 p2d rst c1 dposload1 dnegload1 vdd 0 comparator
+xcomparator1 u1p u1n strobe1 p2d rst c1 dposload1 dnegload1 vdd 0 comparator
 xcomparator2 u2p u2n p1 p2d rst c2 dposload2 dnegload2 vdd 0 comparator
 Cc1 c1 0 100f
 Cc2 c2 0 100f

@@ -26,7 +26,7 @@ Rrefn refn_source vrefn 20
 * clock, phase 1 first
 Vclk clk_source 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
 Rclk clk_source clk 50
-xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd 0 clockgen
+xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb strobe1 vdd 0 clockgen
 
 * bias, precise mode
 Vspeed speed_source 0 0
@@ -60,7 +60,7 @@ Rdpos2 dpos2 0 1k
 Rdneg2 dneg2 0 1k
 
 * loop comparator, a load on u1 with its own kickback
-xload u1p u1n p1 p2d rst dload dposload dnegload vdd 0 comparator
+xload u1p u1n strobe1 p2d rst dload dposload dnegload vdd 0 comparator
 
 * wire loads
 cwire_u1p u1p 0 20f

@@ -7,6 +7,7 @@ jescascadeadc first integrator settling after a full-scale DAC step
 .include ../circuits/ota2.spice
 .include ../circuits/integrator1.spice
 .include ../circuits/integrator2.spice
+.include ../circuits/comparator.spice
 
 * The CMFB settles within about 16 cycles of the operating point, so the DAC stays idle for
 * hold + rest cycles. One cycle with d = +1 and no input then takes the output to -0.45 V, where
@@ -27,7 +28,7 @@ Rrefn refn_source vrefn 20
 Vclk clk_source clk_stretch pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period} {hold+rest+4})
 Vstretch clk_stretch 0 pwl(0 0 {step+period/2} 0 {step+period/2+1n} {-vdd} {step+period/2+stretch} {-vdd} {step+period/2+stretch+1n} 0)
 Rclk clk_source clk 50
-xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd 0 clockgen
+xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb strobe1 vdd 0 clockgen
 
 * fast bias
 Vspeed speed_source 0 {vdd}
@@ -68,9 +69,10 @@ Rdacidle dacidle 0 1k
 xint2 u1p u1n u2p u2n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db
 + dacidle dacidle vdd vdd 0 integrator2
 
-* comparator input
-Xcomparatorp u1p 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
-Xcomparatorn u1n 0 sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+* comparator, clocked as in the modulator
+* It resets early in phase 2 and gives its input charge back to u1 during the step.
+xcomparator u1p u1n strobe1 p2d rst bit dposload dnegload vdd 0 comparator
+Cbit bit 0 100f
 cwire_u1p u1p 0 20f
 cwire_u1n u1n 0 20f
 

@@ -71,7 +71,7 @@ Xp2 out middle vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24
 Xn2 out middle vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ edges under 1 ns, a short break at the current-carrying switches
 .ends clockgen_chop_driver
 
-.subckt clockgen clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd vss
+.subckt clockgen clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb strobe vdd vss
 
 * buffer the clock input
 Xpin clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on the clock net
@@ -142,5 +142,13 @@ cwire_chopnext chopnext vss 2f
 * drive the chopper switches
 Xdrivechop chopstate chop vdd vss clockgen_chop_driver
 Xdrivechopb chopnext chopb vdd vss clockgen_chop_driver
+
+* comparator 1 strobe, rising with p1 and falling a long delay into phase 2
+* A StrongARM gives back its input pair's channel charge, about 40 fF times u1, when it resets.
+* On p1's fall that kick was still on the summing nodes at the chop edge, whose swap of the
+* pair's gates carried it into Ci: loop 1 gained 0.2 % a cycle. Reset in phase 2 leaves the kick
+* to settle with the charge transfer.
+Xstrobeinv late2 strobe_b vdd vss clockgen_inv
+Xdrivestrobe strobe_b strobe vdd vss clockgen_chop_driver
 
 .ends clockgen

@@ -3,14 +3,15 @@
 .subckt modulator vinp vinn vrefp vrefn clk speed rst c1 c2 vdd vss
 
 * clocks and bias
-xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb vdd vss clockgen
+xclock clk rst p1 p1d p2 p2d p1b p1db p2b p2db chop chopb strobe1 vdd vss clockgen
 xbias speed vbp vbpc vbn vbnc vocm vcmi vdd vss bias
 
 * loop 1, a = 0.5
 xint1 vinp vinn u1p u1n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db chop chopb
 + dpos1 dneg1 rst vdd vss integrator1
-* The comparators fire on p1, after p2d has opened the DAC switches, so a new decision never reverses a connected DAC pair.
-xcomp1 u1p u1n p1 p2d rst c1 dpos1 dneg1 vdd vss comparator
+* The comparators fire as p1 rises, after p2d has opened the DAC switches, so a new decision never reverses a connected DAC pair.
+* Comparator 1 resets in phase 2, after the chop edge, and comparator 2 as p1 falls.
+xcomp1 u1p u1n strobe1 p2d rst c1 dpos1 dneg1 vdd vss comparator
 
 * loop 2, a = 0.4, sampling u1 directly
 xint2 u1p u1n u2p u2n vrefp vrefn vcmi vocm vbp vbpc vbn vbnc p1 p1d p2 p2d p1b p1db p2b p2db

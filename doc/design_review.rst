@@ -430,3 +430,10 @@ Its cases E1 to E7 were taken on together with the chopped first integrator.
      - Both claims withdrawn, and the recovery stated as run: 7 cycles at ss_cold.
      - The README and datasheet
      - Fixed
+   * - E9
+     - Loop 1 gained 0.2 % a cycle: comparator 1's reset kick was on the summing nodes
+       at the chop edge, and the model's deck had no comparators.
+     - Blocks the SNDR rows
+     - Comparator 1 resets on a strobe into phase 2, and the model fits the gain.
+     - ``cycle_gain_loop1``, ``strobe_after_chop``
+     - Fixed

@@ -122,11 +122,11 @@ On 2 cores of this speed the whole run would need about 256 minutes of wall time
 
 ## How it works
 
-Each loop samples its input on Cs in phase 1 with bootstrapped switches, while the top plates sit at vcmi (about 0.4 V). In phase 2 the bottom plates of the pair are shorted, the top plates go to the summing nodes, and the DAC pair, precharged across vrefp and vrefn, is connected straight or crossed by the comparator's last decision. The OTA is a folded cascode with a low-threshold PMOS input pair at vcmi and a switched-capacitor CMFB to vocm = vdd/2. OTA1 is chopped once a clock cycle. NMOS switches between the summing nodes and the pair's gates, NMOS switches between the folding nodes and the NMOS cascodes, and PMOS switches between the PMOS sources and their cascodes swap the two sides together, so the offset and flicker of the pair, the sinks, the steered sinks and the sources alternate sign every cycle. Loop 1 sees the offset as an input at fs/2, which the sinc3 zeros null, and only the choppers' own mismatch and the devices outside them leave a DC residual. The chop phase comes from a divide-by-two in the clock generator, held low by rst. Its master latch is open only while phase 1's enable and its delayed copy are both high, and its slave only while p1d's enable is low, so the two never open together, and the chop edge lies in the gap after loop 2 has sampled u1 and before phase 2 transfers charge. A small switched capacitor on each summing node returns its common mode to vcmi every cycle. The comparators are StrongARM latches clocked by p1, which rises only after p2d has opened the DAC switches, so a new decision never reverses a connected DAC pair. Loop 2 samples u1 directly in phase 1, so the cancellation needs no analog subtractor.
+Each loop samples its input on Cs in phase 1 with bootstrapped switches, while the top plates sit at vcmi (about 0.4 V). In phase 2 the bottom plates of the pair are shorted, the top plates go to the summing nodes, and the DAC pair, precharged across vrefp and vrefn, is connected straight or crossed by the comparator's last decision. The OTA is a folded cascode with a low-threshold PMOS input pair at vcmi and a switched-capacitor CMFB to vocm = vdd/2. OTA1 is chopped once a clock cycle. NMOS switches between the summing nodes and the pair's gates, NMOS switches between the folding nodes and the NMOS cascodes, and PMOS switches between the PMOS sources and their cascodes swap the two sides together, so the offset and flicker of the pair, the sinks, the steered sinks and the sources alternate sign every cycle. Loop 1 sees the offset as an input at fs/2, which the sinc3 zeros null, and only the choppers' own mismatch and the devices outside them leave a DC residual. The chop phase comes from a divide-by-two in the clock generator, held low by rst. Its master latch is open only while phase 1's enable and its delayed copy are both high, and its slave only while p1d's enable is low, so the two never open together, and the chop edge lies in the gap after loop 2 has sampled u1 and before phase 2 transfers charge. A small switched capacitor on each summing node returns its common mode to vcmi every cycle. The comparators are StrongARM latches that decide as p1 rises, which comes only after p2d has opened the DAC switches, so a new decision never reverses a connected DAC pair. A StrongARM gives back its input pair's channel charge, about 40 fF times its input, when it resets. Comparator 2 resets as p1 falls, but comparator 1 resets a long delay into phase 2, on a strobe from the clock generator, because its kick must not be on the summing nodes when the chop edge swaps OTA1's gates between them. Loop 2 samples u1 directly in phase 1, so the cancellation needs no analog subtractor.
 
 A beta-multiplier bias on res_high_po, whose core runs in weak inversion so that its current follows UT/R and holds the input pair's gm at fast, hot, high-resistance corners, makes the OTA bias voltages, vocm and vcmi with a start-up leg. During reset the integrators short their outputs and tie the CMFB node to them, which defines the operating point, and the switched-capacitor CMFB takes over after the release.
 
-The model (`model/modulator.sv`) steps both loops once a clock cycle with the charge equation of each integrator: the input and DAC charge gains, the integrator's offset, the OTA's summing-node error as a function of its output (which gives the leak and the gain compression), incomplete settling with slewing, the comparators' offset and hysteresis, and each loop's input-referred noise as a seeded random sequence. Every parameter comes from short block runs at the run's corner and mismatch sample (`scripts/model_blocks.py`): one clocked deck of both integrators per mode, which steps each input and each DAC, walks each output over +-0.75 V and idles at zero input, one comparator ramp and one .noise deck. The kit's MIM capacitors carry mismatch and every unit is a separate instance, so each mismatch sample's block runs see that sample's capacitor ratios. The model's bitstreams go through the same RTL as the transistor runs' bitstreams, and SNDR, THD and dynamic range are measured on y over the band of a coherent 262144-sample record with a 4-term Blackman-Harris window, with the figure of each coherent 65536-sample quarter and their range printed beside it. The model carries OTA1's offset as a residual and a part whose sign follows the chopper, both fitted on the integrator deck's idle cycles, and its noise comes from .noise on the integrators' own cells held in each phase, with loop 1's OTA taken at its density around fs/2 (an estimate). Long records run in Verilator and short ones in Icarus, and a test checks that both give the same record. A unit test compares that SNDR measure with the delta-sigma toolbox's SNR formula (Hann window, three signal bins, pydsm's `dbv`) on the ideal model's record and on a record of pydsm's own second-order modulator (`simulateDSM`), and requires agreement within 0.5 dB (84.91 against 84.84 dB, and 80.91 against 80.96 dB). The ideal parameters give 84.9 dB at -6 dBFS in precise mode, inside the plan's 83 dB to 85 dB, and a leak of 1/A at A = 60 dB gives 79.2 dB.
+The model (`model/modulator.sv`) steps both loops once a clock cycle with the charge equation of each integrator: the input and DAC charge gains, the integrator's offset, the OTA's summing-node error as a function of its output (which gives the leak and the gain compression), a charge in proportion to the output beyond that leak (loop 1's per-cycle gain at the chop edge), incomplete settling with slewing, the comparators' offset and hysteresis, and each loop's input-referred noise as a seeded random sequence. Every parameter comes from short block runs at the run's corner and mismatch sample (`scripts/model_blocks.py`): one clocked deck of both integrators per mode, with their comparators clocked as in the modulator as loads, which steps each input and each DAC, walks each output up and back down over +-0.75 V and idles at zero input, one comparator ramp and one .noise deck. The kit's MIM capacitors carry mismatch and every unit is a separate instance, so each mismatch sample's block runs see that sample's capacitor ratios. The model's bitstreams go through the same RTL as the transistor runs' bitstreams, and SNDR, THD and dynamic range are measured on y over the band of a coherent 262144-sample record with a 4-term Blackman-Harris window, with the figure of each coherent 65536-sample quarter and their range printed beside it. The model carries OTA1's offset as a residual and a part whose sign follows the chopper, both fitted on the integrator deck's idle cycles, and its noise comes from .noise on the integrators' own cells held in each phase, with loop 1's OTA taken at its density around fs/2 (an estimate). Long records run in Verilator and short ones in Icarus, and a test checks that both give the same record. A unit test compares that SNDR measure with the delta-sigma toolbox's SNR formula (Hann window, three signal bins, pydsm's `dbv`) on the ideal model's record and on a record of pydsm's own second-order modulator (`simulateDSM`), and requires agreement within 0.5 dB (84.91 against 84.84 dB, and 80.91 against 80.96 dB). The ideal parameters give 84.9 dB at -6 dBFS in precise mode, inside the plan's 83 dB to 85 dB, and a leak of 1/A at A = 60 dB gives 79.2 dB.
 
 The blocks are hand-written SPICE, one block a file, in `circuits/`. The benches are plain ngspice decks in `benches/`, and the scripts that turn their waveforms into figures are in `scripts/`, each with tests in `tests/`.
 

@@ -53,7 +53,7 @@ The input and both references are sampled on capacitors, so drive them from low-
 
 ## Timing
 
-The comparators decide as phase 1 begins, shortly after the rising edge of clk, and hold their decision until the next phase 1. The decimator samples c1 and c2 on the falling edge of clk. The comparators resolve within 50 ns at the slow cold corner, so the decisions are stable long before that edge in either mode.
+The comparators decide as phase 1 begins, shortly after the rising edge of clk, and hold their decision until the next phase 1. Comparator 1 resets a few nanoseconds into phase 2 and comparator 2 as phase 1 ends. The decimator samples c1 and c2 on the falling edge of clk. The comparators resolve within 50 ns at the slow cold corner, so the decisions are stable long before that edge in either mode.
 
 After power-up, hold rst high for at least 32 clock cycles while the common-mode feedback settles, and release the decimator's rst_n together with it. The decimator counts its decimation phase from the release, so the first complete word arrives 385 samples after it, and every 128 samples after that. valid stays low for the two words whose window still holds samples from before the release.
 

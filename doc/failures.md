@@ -100,6 +100,7 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - Driven by the real clock generator, the bootstrapped switch's shield device saw 2.03 V at turn-off at ss_cold. The bottom-plate pull-down is now 4 um wide, so the top plate drops first, and the gate pull-down is 1 um. The peak is 1.98 V or less at every corner.
 
 - bootswitch_check gives 2.119 V across the delayed ground driver's output and the supply at ff, because the clock edge kicks that node 0.14 V below ground through its gate-drain capacitance. 20 fF of MIM from that node to ground, tried on a scratch copy, removed the kick and left 2.065 V (the small switch's cascode against the gate node) and 2.040 V (the gate node kicked below ground at turn-off). It was not taken, because the switch is drawn inside integrator1 and the row would still be missed. Open, listed against the row.
+- Loop 1 gained about 0.2 % a cycle on its own output with the chopper running, so 0.2 % of its quantization error reached y unshaped. The model's integrator deck loaded the outputs with MIM capacitors in place of the comparators and read a per-cycle gain of 0.9997, the OTA's leak alone, and the model met sndr_precise at 80 dB. With the comparators as loads, clocked as in the modulator, the same deck gave 1.00218 at tt and 1.00295 at ff in precise mode, and the model gave sndr_precise 71.2 dB and 70.3 dB (single `signoff sim` runs of the model bench, extracted integrator1). A StrongARM gives back its input pair's channel charge, about 40 fF times its input, when it resets. On p1's fall that kick was still on the summing nodes when the chop edge, 1.1 ns to 2.4 ns later, swapped the pair's gates between them, and the gates carried it into Ci. Loop 1 alone with loop 2 on its own source gave 1.0022 with the real comparator and 0.99953 with MIM loads (scratch decks at tt). Comparator 1 now resets on a strobe from the clock generator that rises with p1 and falls a long delay into phase 2, 5.0 ns to 11.0 ns after the chop edge (own row strobe_after_chop). The per-cycle gain is then 0.99958 to 0.99976 in precise mode and 0.99922 to 0.99940 in fast mode at the four corners, and the model gives sndr_precise 80.1 dB to 81.3 dB and sndr_fast 77.4 dB to 79.9 dB (same runs, without mismatch). The model's integrator deck keeps the comparators as loads, walks each output up and back down, and the model carries the charge in proportion to the output that the walks show (own rows cycle_gain_loop1 and cycle_gain_loop1_fast). The strobe rises 2.40 ns after p2d falls at ff, which is now the least gap of clock_gap.
 
 ## Model and its block runs
 
