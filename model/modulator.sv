@@ -66,7 +66,7 @@ module integrator_model #(
     localparam int MAX_POINTS = 256;
 
     real full_scale_v;
-    real k1, k2, input_gain, dac_gain_pos, dac_gain_neg, offset_v, offset_alternating_v;
+    real k1, k2, input_gain, dac_gain_pos, dac_gain_neg, offset_v, offset_alternating_v, input_decision_gain;
     real tau_s, slew_v_per_s, phase2_s, noise_v_rms, output_gain;
     real curve_u[MAX_POINTS];
     real curve_e[MAX_POINTS];
@@ -86,6 +86,7 @@ module integrator_model #(
         read_real(file, {NAME, "_dac_gain_neg"}, dac_gain_neg);
         read_real(file, {NAME, "_offset_v"}, offset_v);
         read_real(file, {NAME, "_offset_alternating_v"}, offset_alternating_v);
+        read_real(file, {NAME, "_input_decision_gain"}, input_decision_gain);
         read_real(file, {NAME, "_tau_s"}, tau_s);
         read_real(file, {NAME, "_slew_v_per_s"}, slew_v_per_s);
         read_real(file, {NAME, "_phase2_s"}, phase2_s);
@@ -183,14 +184,16 @@ module integrator_model #(
 
     // Integrate input and DAC charge in phase 2
     // The offset is a residual and a part whose sign follows OTA1's chopper. output_gain is charge that
-    // each cycle adds in proportion to the output it starts from, beyond the OTA's gain (the chop edge).
+    // each cycle adds in proportion to the output it starts from, beyond the OTA's gain (the chop edge), and
+    // input_decision_gain charge in proportion to input times decision (bottom-plate strays on the DAC plates).
     always @(negedge clk) begin
         real offset, step, target;
         if (rst) begin
             u <= 0.0;
         end else begin
             offset = offset_v + (crossed ? -offset_alternating_v : offset_alternating_v);
-            step = input_gain * (sampled + offset) - full_scale_v * d * ((d > 0) ? dac_gain_pos : dac_gain_neg);
+            step = input_gain * (sampled + offset) + input_decision_gain * sampled * d
+                   - full_scale_v * d * ((d > 0) ? dac_gain_pos : dac_gain_neg);
             target = charge_balance(u + k1 * error_voltage(u) + output_gain * u + step);
             u <= u + (target - u) * (1.0 - settling_error(target - u));
         end

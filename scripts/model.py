@@ -27,7 +27,8 @@ VERILATOR_FROM = 200000
 MODES = ("precise", "fast")
 # Lead-in cycles between the release of reset and the analysed record, more than the cancellation's two unfilled samples
 LEAD_CYCLES = 16
-LOOP_KEYS = ("k1", "k2", "input_gain", "dac_gain_pos", "dac_gain_neg", "offset_v", "offset_alternating_v")
+LOOP_KEYS = ("k1", "k2", "input_gain", "dac_gain_pos", "dac_gain_neg", "offset_v", "offset_alternating_v",
+             "input_decision_gain")
 MODE_KEYS = ("tau_s", "slew_v_per_s", "phase2_s", "noise_v_rms", "output_gain")
 
 

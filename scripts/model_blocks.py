@@ -95,6 +95,12 @@ TOP = 0.75
 WALK_COUNT = 7
 WALK_STEP = 2 * TOP / WALK_COUNT
 INPUT_STEP = 0.5 * FULL_SCALE
+# Input at both signs under each decision, twice, from the bottom of the walk back to it
+# The second run takes the four in another order after two idle cycles, so that over the eight the
+# products of input and decision sum to zero against the input, the decision, the output, its square,
+# the chopper state, its products with the decision, the input and the output, and nearly the step before.
+CROSS = [(INPUT_STEP, -1), (-INPUT_STEP, -1), (INPUT_STEP, 1), (-INPUT_STEP, 1), (0.0, 0), (0.0, 0),
+         (-INPUT_STEP, -1), (INPUT_STEP, -1), (-INPUT_STEP, 1), (INPUT_STEP, 1)]
 WINDOW = {"precise": (400e-9, 2e-9), "fast": (117e-9, 0.5e-9)}
 
 
@@ -123,6 +129,8 @@ def schedule(mode):
             level += gain * (cycles[-1][0] - FULL_SCALE)
         cycles += [(WALK_STEP / gain - FULL_SCALE, -1)] * WALK_COUNT
         cycles += [(FULL_SCALE - WALK_STEP / gain, 1)] * WALK_COUNT
+        if mode == "precise":
+            cycles += CROSS
         per_loop.append(cycles)
     if mode == "precise":
         marks = {"input_pos": start, "dac_pos": start + 1, "dac_neg": start + 2, "input_neg": start + 3, "walk": start + 4,
@@ -130,6 +138,8 @@ def schedule(mode):
     else:
         marks = {"dac_pos": start, "walk": start + 2}
     marks["walk_down"] = marks["walk"] + 1 + WALK_COUNT
+    if mode == "precise":
+        marks["cross"] = marks["walk_down"] + WALK_COUNT
     return list(zip(*per_loop)), marks
 
 
@@ -176,6 +186,8 @@ SETTLED = 1e-3
 # Largest distance, in tau, of the tail's middle point from the fitted exponential
 TAIL_MATCH = 0.15
 GAIN_RANGE = (0.8, 1.25)
+# Largest input-decision term, as a share of the nominal gain, that a working loop can show
+CROSS_LIMIT = 0.05
 
 
 def phase2_readings(columns, count):
@@ -297,10 +309,13 @@ def loop_steps(u, e, signs, marks, k1, k2):
 
 
 def gains(steps, marks, nominal, signs, input_step=INPUT_STEP, full_scale=FULL_SCALE):
-    """Charge gains of the input and of both DAC decisions, and the input-referred offset.
+    """Charge gains of the input and of both DAC decisions, the input-referred offset, and the input-decision term.
 
     signs gives the chopper state of each step (+1 straight). The offset is a residual plus a part whose
-    sign follows the chopper; both come from the idle steps and are taken out of every step before the gains."""
+    sign follows the chopper; both come from the idle steps and are taken out of every step before the gains.
+    The input-decision term is charge in proportion to input times decision (input_decision_gain x d), which
+    a stray from a sampling capacitor's bottom plate to the DAC plates gives when it is not balanced between
+    the decisions; it is the projection of the cross cycles' steps on their products of input and decision."""
     idle = slice(marks["idle"], marks["idle_end"])
     residual, alternating = offset_fit(steps[idle], signs[idle])
     corrected = steps - residual - alternating * signs
@@ -313,6 +328,12 @@ def gains(steps, marks, nominal, signs, input_step=INPUT_STEP, full_scale=FULL_S
         if not GAIN_RANGE[0] * nominal <= value <= GAIN_RANGE[1] * nominal:
             raise BlockError(f"{name} = {value:.4f}, not within {GAIN_RANGE} of the nominal {nominal}")
     values = {name: float(value) for name, value in values.items()}
+    products = numpy.array([x * d for x, d in CROSS])
+    cross = corrected[marks["cross"]:marks["cross"] + len(CROSS)]
+    values["input_decision_gain"] = float(products @ cross / (products @ products))
+    if abs(values["input_decision_gain"]) > CROSS_LIMIT * nominal:
+        raise BlockError(f"input_decision_gain = {values['input_decision_gain']:.4g}, beyond {CROSS_LIMIT} of the nominal "
+                         f"gain {nominal}; the input or the decision is not where the schedule puts it")
     values["offset_v"] = residual / values["input_gain"]
     values["offset_alternating_v"] = alternating / values["input_gain"]
     return values
@@ -1013,7 +1034,8 @@ def figures(params, extra):
                   (f"{name}_input_gain", loop["input_gain"]), (f"{name}_dac_gain_pos", loop["dac_gain_pos"]),
                   (f"{name}_dac_gain_neg", loop["dac_gain_neg"]), (f"{name}_dac_ratio_pct", 100 * (dac / loop["input_gain"] - 1)),
                   (f"{name}_offset_pct_fs", 100 * loop["offset_v"] / FULL_SCALE),
-                  (f"{name}_offset_alternating_pct_fs", 100 * loop["offset_alternating_v"] / FULL_SCALE)]
+                  (f"{name}_offset_alternating_pct_fs", 100 * loop["offset_alternating_v"] / FULL_SCALE),
+                  (f"{name}_input_decision_ppm", 1e6 * loop["input_decision_gain"])]
         for mode in modes:
             reading = loop[mode]
             noise = extra["noise"][(index, mode)]

@@ -100,6 +100,15 @@ def test_loop_one_gain_above_one_leaks_its_quantization_error(ideal, folder):
     assert figures["sndr_db"] == pytest.approx(72.6, abs=1.0)
 
 
+def test_input_decision_term_gives_a_second_harmonic(ideal, folder):
+    # An input gain of G + c d reads as x + (c / G) x^2 / FS at low frequency, so a -6 dBFS sine gets a second
+    # harmonic of (c / G) / 4 of itself: -73.0 dB for c = 4.47e-4 on loop 1.
+    params = changed(ideal, (0,), input_decision_gain=4.47e-4)
+    figures, _ = model.sine_figures(params, "precise", 65536, 0, folder)
+    print(f"loop 1 input-decision term 4.47e-4: THD {figures['thd_db']:.2f} dB, SNDR {figures['sndr_db']:.2f} dB", flush=True)
+    assert figures["thd_db"] == pytest.approx(20 * math.log10(4.47e-4 / 0.5 / 4), abs=1.0)
+
+
 def test_swapped_dac_sign_collapses_sndr(ideal, folder):
     for index, gain in ((0, 0.5), (1, 0.4)):
         params = changed(ideal, (index,), dac_gain_pos=-gain, dac_gain_neg=-gain)

@@ -15,12 +15,14 @@ CASES = Path(__file__).resolve().parent / "cases"
 FS = model_blocks.FULL_SCALE
 
 
-def walk(gain, dac_pos, dac_neg, offset, k1=1.1, k2=2.15, amplifier_gain=2000.0, chopped=0.0, output_gain=0.0):
+def walk(gain, dac_pos, dac_neg, offset, k1=1.1, k2=2.15, amplifier_gain=2000.0, chopped=0.0, output_gain=0.0,
+         input_decision=0.0, late_alternating=0.0):
     """End-of-phase-2 readings of one precise run of the charge equation with a linear OTA.
 
     The OTA's summing-node error carries chopped volts with the sign of each reading's chopper state, which
     starts crossed at the release and toggles every cycle, as the circuit's does. Each cycle adds output_gain
-    times the output it starts from to the charge."""
+    times the output it starts from, and input_decision times its input and decision, to the charge, and each
+    cycle after the idle ones late_alternating with the sign of its chopper state."""
     cycles, marks = model_blocks.schedule("precise")
     loop = 0 if gain > 0.45 else 1
     signs = numpy.array([(-1.0) ** (index + 1) for index in range(len(cycles) + 1)])
@@ -28,6 +30,7 @@ def walk(gain, dac_pos, dac_neg, offset, k1=1.1, k2=2.15, amplifier_gain=2000.0,
     for index, cycle in enumerate(cycles):
         x, d = cycle[loop]
         charge = gain * (x + offset) - FS * d * (dac_pos if d > 0 else dac_neg if d < 0 else 0.0) + output_gain * u[-1]
+        charge += input_decision * x * d + (late_alternating * following if index >= marks["idle_end"] else 0.0)
         # solve u' + k2 (u'/A + V s') = u + k1 (u/A + V s) + charge
         previous, following = signs[index], signs[index + 1]
         u.append((u[-1] * (1 + k1 / amplifier_gain) + k1 * chopped * previous - k2 * chopped * following + charge)
@@ -85,6 +88,53 @@ def test_output_gain_read_back(output_gain):
     # u[n+1] (1 + k2/A) = u[n] (1 + k1/A + g) + ...
     expected = (1 + k1 / amplifier_gain + output_gain) / (1 + k2 / amplifier_gain)
     assert model_blocks.cycle_gain(u, signs, marks) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("input_decision", [4.5e-4, -2e-4])
+def test_input_decision_term_read_back(input_decision):
+    print(f"a charge of {input_decision:+g} times input and decision, with a chop-edge gain and unequal DAC gains")
+    for loop_gain in (0.5, 0.4):
+        u, e, marks, signs = walk(loop_gain, loop_gain, 1.01 * loop_gain, 1e-3, output_gain=1e-3,
+                                  input_decision=input_decision)
+        values, _, _ = read_back(u, e, marks, signs, loop_gain)
+        assert values["input_decision_gain"] == pytest.approx(input_decision, rel=1e-5)
+        assert values["input_gain"] == pytest.approx(loop_gain, rel=1e-6)
+        assert values["dac_gain_neg"] == pytest.approx(1.01 * loop_gain, rel=1e-6)
+
+
+def test_input_decision_term_ignores_a_chopper_term_that_the_idle_cycles_miss():
+    print("150 uV a cycle with the chopper's sign from the first step on, which the offset fit does not see")
+    u, e, marks, signs = walk(0.5, 0.5, 0.5, 0.0, input_decision=2e-4, late_alternating=150e-6)
+    values, _, _ = read_back(u, e, marks, signs, 0.5)
+    assert values["input_decision_gain"] == pytest.approx(2e-4, rel=1e-4)
+
+
+def test_cross_cycles_leave_out_everything_but_the_product():
+    print("over the cross cycles the products of input and decision are orthogonal to the input, the decision, "
+          "the output, its square, the chopper state and its products with those, in both loops")
+    cycles, marks = model_blocks.schedule("precise")
+    products = numpy.array([x * d for x, d in model_blocks.CROSS])
+    assert numpy.count_nonzero(products) == 8
+    for loop, gain in enumerate(model_blocks.GAINS):
+        planned = numpy.cumsum([0.0] + [gain * (x - d * FS) for x, d in (cycle[loop] for cycle in cycles)])
+        start = marks["cross"]
+        assert [cycle[loop] for cycle in cycles[start:start + len(products)]] == model_blocks.CROSS
+        levels = planned[start:start + len(products)]
+        x = numpy.array([x for x, _ in model_blocks.CROSS])
+        d = numpy.array([d for _, d in model_blocks.CROSS])
+        chopper = (-1.0) ** numpy.arange(len(products))
+        for name, column in (("input", x), ("decision", d), ("output", levels), ("output squared", levels ** 2),
+                             ("chopper", chopper), ("chopper times decision", chopper * d),
+                             ("chopper times input", chopper * x), ("chopper times output", chopper * levels)):
+            assert products @ column == pytest.approx(0.0, abs=1e-12), name
+        assert numpy.all(numpy.abs(levels) <= model_blocks.TOP + 0.05)
+
+
+def test_input_decision_term_beyond_a_working_loop_fails():
+    print("an input-decision term of 10 % of the gain means a misplaced input or decision, and must fail")
+    u, e, marks, signs = walk(0.5, 0.5, 0.5, 0.0, input_decision=0.05)
+    with pytest.raises(BlockError, match="input_decision_gain"):
+        read_back(u, e, marks, signs, 0.5)
 
 
 def test_cycle_gain_without_the_walk_down_fails():
