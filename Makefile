@@ -41,12 +41,13 @@ plots: $(TT_PARAMS)
 
 # Unit tests of the measuring scripts, the drawn core, then both sign-off runs and the open items
 # Both runs go ahead whatever the first gives, and either failure fails the target.
-test: unit extracted
+test: unit
 	@status=0; signoff run $(CONFIG) -j $(JOBS) || status=$$?; \
 	signoff run signoff/integrator1.toml -j $(JOBS) || status=$$?; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-unit:
+# One test reads the couplings of the drawn core's extraction, so it is made first.
+unit: extracted
 	$(PYTHON) -m pytest -q tests
 
 # Shortest bench of each block at the crossing corners, outside CI

@@ -34,8 +34,8 @@ Xintegrateb7 sumb outn sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53 $ 0.625 pF uni
 Xintegrateb8 sumb outn sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53 $ 0.625 pF unit
 
 * DAC capacitors
-Xdac1 dac1p dac1n sky130_fd_pr__cap_mim_m3_1 W=17.265 L=17.265 $ Cs/4 less the extracted plate strays, about 3 % of the DAC charge at tt
-Xdac2 dac2p dac2n sky130_fd_pr__cap_mim_m3_1 W=17.265 L=17.265 $ Cs/4 less the extracted plate strays, about 3 % of the DAC charge at tt
+Xdac1 dac1p dac1n sky130_fd_pr__cap_mim_m3_1 W=17.29 L=17.29 $ Cs/4 less the extracted plate strays, about 3 % of the DAC charge at tt
+Xdac2 dac2p dac2n sky130_fd_pr__cap_mim_m3_1 W=17.29 L=17.29 $ Cs/4 less the extracted plate strays, about 3 % of the DAC charge at tt
 
 * Common-mode return capacitors
 Xreturna1 returna vss sky130_fd_pr__cap_mim_m3_1 W=17.53 L=17.53 $ large against the plate strays

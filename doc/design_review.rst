@@ -437,3 +437,10 @@ Its cases E1 to E7 were taken on together with the chopped first integrator.
      - Comparator 1 resets on a strobe into phase 2, and the model fits the gain.
      - ``cycle_gain_loop1``, ``strobe_after_chop``
      - Fixed
+   * - E10
+     - bottoma and bottomb coupled 5.19 fF apart to the two decisions' DAC plates, so
+       loop 1's DAC charge followed the input.
+     - Blocks the SNDR rows
+     - Bottom-plate tracks moved between the a and b groups, grounded trunks in the gaps.
+     - ``input_decision_loop1``, ``tests/test_dac_couplings.py``
+     - Fixed

@@ -51,7 +51,7 @@ MOS = {
 # MIM sizes, W and L
 MIM = {
     "unit": (17.53, 17.53),
-    "dac": (17.265, 17.265),
+    "dac": (17.29, 17.29),
     "boost": (10, 10),
     "sense": (9.85, 9.85),
     "switched": (6.92, 6.92),
@@ -590,6 +590,15 @@ SECOND = ["topb", "outn", "sumb"]
 LAST = ["vrefn", "dac1n", "dac2p", "vss", None, None, "dac1p", "dac2n"]
 DAC_PLATES = {"dac1p", "dac1n", "dac2p", "dac2n"}
 
+# The shorted bottom plates of Cs move by -x/2 and +x/2 in phase 2, while each DAC plate sits on
+# the summing node that the decision picks, so what they couple onto a DAC plate follows input
+# times decision, and only the coupling that each bottom plate has alike to both decisions'
+# plates cancels. Under the array the bottom plates therefore take the middle of the two tracks
+# between the a and b groups, beside their own top plates and far from the DAC tracks, which
+# their trunks cross alike, and their former tracks stay empty, so the return trunks keep
+# their distance from the DAC plates.
+BOTTOMS = ["bottoma", "bottomb"]
+
 
 def channel_order(pins, extra=()):
     nets = []
@@ -605,12 +614,15 @@ def channel_order(pins, extra=()):
         guarded = [net for net in middle if net in GUARDED]
         quiet = [net for net in QUIET if net in middle]
         middle = quiet[:1] + guarded + quiet[1:] + [net for net in middle if net not in guarded + quiet]
+    blanks = [None, None] if first and second else []
+    if last and first and second and set(BOTTOMS) <= set(middle):
+        middle = [None if net in BOTTOMS else net for net in middle]
+        blanks = [BOTTOMS[0], None, BOTTOMS[1]]
     spaced = []
     for net in middle:
-        if spaced and PARTNER.get(spaced[-1]) == net:
+        if spaced and net is not None and PARTNER.get(spaced[-1]) == net:
             spaced.append(None)
         spaced.append(net)
-    blanks = [None, None] if first and second else []
     order = []
     for net in first + blanks + second + spaced + last:
         if order and None not in (order[-1], net) and GUARDED & {order[-1], net}:
@@ -751,13 +763,23 @@ def side_order(items):
     return chosen
 
 
+# Grounded met3 trunk inside a gap side whose bottom plates face DAC plate trunks across the gap
+# It is as high as the side's trunks, so it also keeps the outputs from the DAC plates.
+def bottoms_shielded(chosen, facing):
+    if not set(BOTTOMS) & {item[3] for item in chosen} or not DAC_PLATES & facing:
+        return chosen
+    row = max(item[2] for item in chosen)
+    return chosen + [("met3", chosen[0][1], row, "vss", ("shield", "met3", None))]
+
+
 # Slot positions of each side of a gap
 # A slot is left empty between the trunks of partner nets, which would otherwise
 # run side by side for up to four unit rows.
 def gap_slots(items):
     sides = []
     for side in (0, 1):
-        chosen = shielded(side_order([item for item in items if item[1] == side]))
+        facing = {item[3] for item in items if item[1] != side}
+        chosen = bottoms_shielded(shielded(side_order([item for item in items if item[1] == side])), facing)
         placed, position = [], 0
         for index, item in enumerate(chosen):
             if index and item[3] is not None and PARTNER.get(chosen[index - 1][3]) == item[3]:
@@ -793,8 +815,9 @@ for gap, items in requests.items():
             if unit[0] == "empty":
                 continue
             if unit[0] == "shield":
-                rect("met4", slot - 0.2, array_bottom, slot + 0.2, base + tab_height(unit[1], unit[2]) + 0.3)
-                square("via3", slot, array_bottom + 0.2, 0.2)
+                rect(metal, slot - 0.2, array_bottom, slot + 0.2, base + tab_height(unit[1], unit[2]) + 0.3)
+                if metal == "met4":
+                    square("via3", slot, array_bottom + 0.2, 0.2)
                 array_trunks.append((slot, net))
                 continue
             tab = base + tab_height(metal, net)

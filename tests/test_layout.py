@@ -210,7 +210,7 @@ def test_return_trunks_are_shielded_from_the_dac_plates(drawn):
     print(f"return trunks beside a DAC plate: {exposed(drawn['gap_layout'])}")
     assert exposed(drawn["gap_layout"]) == []
     shields = [item for sides, _ in drawn["gap_layout"].values() for placed in sides for _, item in placed
-               if item[3] == "vss" and item[4][0] == "shield"]
+               if item[3] == "vss" and item[4][0] == "shield" and item[0] == "met4"]
     assert len(shields) == 2
 
 
@@ -222,6 +222,49 @@ def test_unshielded_return_trunk_is_caught(drawn):
     assert [item[3] for item in guarded] == ["returna", "vss", "dac1p", "dac2n"]
     assert guarded[1][2] == 0
     assert exposed({3: ([[], list(enumerate(guarded))], 0.0)}) == []
+
+
+# Gap sides whose bottom-plate trunks face DAC plate trunks with no grounded met3 trunk inside them
+def bottoms_exposed(gap_layout):
+    found = []
+    for gap, (sides, _) in gap_layout.items():
+        for side, placed in enumerate(sides):
+            items = [item for _, item in placed]
+            facing = {item[3] for _, item in sides[1 - side]}
+            if not {"bottoma", "bottomb"} & {item[3] for item in items} or not facing & {"dac1p", "dac1n", "dac2p", "dac2n"}:
+                continue
+            last = items[-1]
+            if (last[0], last[3], last[4][0]) != ("met3", "vss", "shield") or last[2] < max(item[2] for item in items):
+                found.append((gap, side))
+    return found
+
+
+def test_bottom_plate_trunks_are_shielded_from_facing_dac_trunks(drawn):
+    print(f"gap sides with bottom plates bare to DAC plates: {bottoms_exposed(drawn['gap_layout'])}")
+    assert bottoms_exposed(drawn["gap_layout"]) == []
+    shields = [item for sides, _ in drawn["gap_layout"].values() for placed in sides for _, item in placed
+               if item[4][0] == "shield" and item[0] == "met3"]
+    assert len(shields) == 2
+
+
+def test_unshielded_bottom_plate_trunk_is_caught(drawn):
+    items = [("met3", 0, 2, "bottomb", (2, 2)), ("met3", 0, 3, "bottoma", (2, 3))]
+    facing = [("met3", 1, 2, "dac2n", (3, 2))]
+    bare = {3: ([list(enumerate(items)), list(enumerate(facing))], 0.0)}
+    assert bottoms_exposed(bare) == [(3, 0)]
+    guarded = drawn["bottoms_shielded"](items, {"dac2n"})
+    assert [item[3] for item in guarded] == ["bottomb", "bottoma", "vss"]
+    assert bottoms_exposed({3: ([list(enumerate(guarded)), list(enumerate(facing))], 0.0)}) == []
+    assert drawn["bottoms_shielded"](items, {"outp"}) == items
+
+
+def test_bottom_plate_tracks_lie_between_the_a_and_b_groups(drawn):
+    order = drawn["channel_orders"][-1]
+    start = order.index("topa")
+    print(f"tracks between topa and topb under the array: {order[start:start + 5]}")
+    assert order[start:start + 5] == ["topa", "bottoma", None, "bottomb", "topb"]
+    plates = [index for index, net in enumerate(order) if net in {"dac1p", "dac1n", "dac2p", "dac2n"}]
+    assert min(plates) - order.index("bottomb") > 20
 
 
 def test_dac_unit_matches_the_schematic(drawn):

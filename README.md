@@ -69,7 +69,7 @@ The integrator offset with OTA1 chopped is +0.024 % to +0.028 % of full scale on
 
 ### Drawn core
 
-integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `signoff/integrator1.toml` (`make core`, also run by `make test`): zero DRC errors in KLayout and Magic, an LVS match, a capacitance-only extraction, the settling row above, and the planted fault `tests/faults/quad_gates_swapped.patch` (the input quad's cross-connection swapped), which lvs catches. Its area is 90,292 um^2 (252.8 um x 357.2 um). The choppers of OTA1 are drawn on the axes of the groups they serve: the folding-node chopper in the middle of the NMOS row, the source chopper in the middle of the PMOS row, and the input chopper in the switch row over the quad's axis. Each chopper's right pair is the mirror image of its left pair, and the script prints each pair's offset from its mirror image (zero), which `tests/test_layout.py` holds under 1 um. OTA1's matched groups (sinks, steered sinks, NMOS and PMOS cascodes and PMOS sources) are split into halves placed mirror-image about a common centroid, and the input pair is a cross-coupled quad. The layout script prints each group's centroid offset (0.55 um for the quad, zero for the others), and `tests/test_layout.py` fails above 1 um. The picture `doc/integrator1_layout.png` is made from the GDS by `layout/plot.py`.
+integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `signoff/integrator1.toml` (`make core`, also run by `make test`): zero DRC errors in KLayout and Magic, an LVS match, a capacitance-only extraction, the settling row above, and the planted fault `tests/faults/quad_gates_swapped.patch` (the input quad's cross-connection swapped), which lvs catches. Its area is 90,292 um^2 (252.8 um x 357.2 um). The choppers of OTA1 are drawn on the axes of the groups they serve: the folding-node chopper in the middle of the NMOS row, the source chopper in the middle of the PMOS row, and the input chopper in the switch row over the quad's axis. Each chopper's right pair is the mirror image of its left pair, and the script prints each pair's offset from its mirror image (zero), which `tests/test_layout.py` holds under 1 um. OTA1's matched groups (sinks, steered sinks, NMOS and PMOS cascodes and PMOS sources) are split into halves placed mirror-image about a common centroid, and the input pair is a cross-coupled quad. The layout script prints each group's centroid offset (0.55 um for the quad, zero for the others), and `tests/test_layout.py` fails above 1 um. The shorted bottom plates of Cs move with the input in phase 2 while each DAC plate sits on the summing node that the decision picks, so each bottom plate must couple alike to both decisions' DAC plates. Under the array the bottom plates run between the a and b groups, far from the DAC tracks, and a grounded met3 trunk closes each array gap side whose bottom plates face DAC plate trunks. `scripts/dac_couplings.py` reads the difference between the two bottom plates from Magic's extraction, and `tests/test_dac_couplings.py` holds it under 0.5 fF. The picture `doc/integrator1_layout.png` is made from the GDS by `layout/plot.py`.
 
 ### Decimator
 
@@ -126,7 +126,7 @@ Each loop samples its input on Cs in phase 1 with bootstrapped switches, while t
 
 A beta-multiplier bias on res_high_po, whose core runs in weak inversion so that its current follows UT/R and holds the input pair's gm at fast, hot, high-resistance corners, makes the OTA bias voltages, vocm and vcmi with a start-up leg. During reset the integrators short their outputs and tie the CMFB node to them, which defines the operating point, and the switched-capacitor CMFB takes over after the release.
 
-The model (`model/modulator.sv`) steps both loops once a clock cycle with the charge equation of each integrator: the input and DAC charge gains, the integrator's offset, the OTA's summing-node error as a function of its output (which gives the leak and the gain compression), a charge in proportion to the output beyond that leak (loop 1's per-cycle gain at the chop edge), incomplete settling with slewing, the comparators' offset and hysteresis, and each loop's input-referred noise as a seeded random sequence. Every parameter comes from short block runs at the run's corner and mismatch sample (`scripts/model_blocks.py`): one clocked deck of both integrators per mode, with their comparators clocked as in the modulator as loads, which steps each input and each DAC, walks each output up and back down over +-0.75 V and idles at zero input, one comparator ramp and one .noise deck. The kit's MIM capacitors carry mismatch and every unit is a separate instance, so each mismatch sample's block runs see that sample's capacitor ratios. The model's bitstreams go through the same RTL as the transistor runs' bitstreams, and SNDR, THD and dynamic range are measured on y over the band of a coherent 262144-sample record with a 4-term Blackman-Harris window, with the figure of each coherent 65536-sample quarter and their range printed beside it. The model carries OTA1's offset as a residual and a part whose sign follows the chopper, both fitted on the integrator deck's idle cycles, and its noise comes from .noise on the integrators' own cells held in each phase, with loop 1's OTA taken at its density around fs/2 (an estimate). Long records run in Verilator and short ones in Icarus, and a test checks that both give the same record. A unit test compares that SNDR measure with the delta-sigma toolbox's SNR formula (Hann window, three signal bins, pydsm's `dbv`) on the ideal model's record and on a record of pydsm's own second-order modulator (`simulateDSM`), and requires agreement within 0.5 dB (84.91 against 84.84 dB, and 80.91 against 80.96 dB). The ideal parameters give 84.9 dB at -6 dBFS in precise mode, inside the plan's 83 dB to 85 dB, and a leak of 1/A at A = 60 dB gives 79.2 dB.
+The model (`model/modulator.sv`) steps both loops once a clock cycle with the charge equation of each integrator: the input and DAC charge gains, the integrator's offset, the OTA's summing-node error as a function of its output (which gives the leak and the gain compression), a charge in proportion to the output beyond that leak (loop 1's per-cycle gain at the chop edge), a charge in proportion to input times decision, incomplete settling with slewing, the comparators' offset and hysteresis, and each loop's input-referred noise as a seeded random sequence. Every parameter comes from short block runs at the run's corner and mismatch sample (`scripts/model_blocks.py`): one clocked deck of both integrators per mode, with their comparators clocked as in the modulator as loads, which steps each input and each DAC, runs the input at both signs under each decision, walks each output up and back down over +-0.75 V and idles at zero input, one comparator ramp and one .noise deck. The kit's MIM capacitors carry mismatch and every unit is a separate instance, so each mismatch sample's block runs see that sample's capacitor ratios. The model's bitstreams go through the same RTL as the transistor runs' bitstreams, and SNDR, THD and dynamic range are measured on y over the band of a coherent 262144-sample record with a 4-term Blackman-Harris window, with the figure of each coherent 65536-sample quarter and their range printed beside it. The model carries OTA1's offset as a residual and a part whose sign follows the chopper, both fitted on the integrator deck's idle cycles, and its noise comes from .noise on the integrators' own cells held in each phase, with loop 1's OTA taken at its density around fs/2 (an estimate). Long records run in Verilator and short ones in Icarus, and a test checks that both give the same record. A unit test compares that SNDR measure with the delta-sigma toolbox's SNR formula (Hann window, three signal bins, pydsm's `dbv`) on the ideal model's record and on a record of pydsm's own second-order modulator (`simulateDSM`), and requires agreement within 0.5 dB (84.91 against 84.84 dB, and 80.91 against 80.96 dB). The ideal parameters give 84.9 dB at -6 dBFS in precise mode, inside the plan's 83 dB to 85 dB, and a leak of 1/A at A = 60 dB gives 79.2 dB.
 
 The blocks are hand-written SPICE, one block a file, in `circuits/`. The benches are plain ngspice decks in `benches/`, and the scripts that turn their waveforms into figures are in `scripts/`, each with tests in `tests/`.
 
@@ -143,6 +143,7 @@ The blocks are hand-written SPICE, one block a file, in `circuits/`. The benches
 | `model/` | real-number SystemVerilog model of both loops, its testbench and two parameter sets (ideal, and ideal with the plan's noise budget) |
 | `scripts/model_blocks.py`, `benches/model_*.sp` | the model's block runs and their deck templates |
 | `scripts/dac_ratio.py` | DAC gain against input gain of both integrators, from the block runs' own integrator deck |
+| `scripts/dac_couplings.py` | coupling of the bottom plates of Cs to the DAC plates that follows the decision, from integrator1's extraction |
 | `benches/recovery.sp`, `scripts/recovery_post.py` | whole modulator through a mode change and a 1.2 full-scale overload |
 | `scripts/model.py`, `scripts/spectrum.py`, `scripts/model_bench.py` | model runs in Icarus, SNDR, THD and dynamic range, and the model bench |
 | `scripts/decimator_bench.py`, `scripts/decimator_reference.py`, `benches/decimator_tb.sv` | self-checking decimator bench and its reference |
