@@ -52,7 +52,7 @@ Each entry gives what failed, its cause and the fix. Entries that are still open
 - Down trunks at 1 um pitch coupled returna to sumb with 7.8 fF. Other nets now keep 3 um from the summing, output and DAC nets, and partner trunks 4 um from each other.
 - The DAC charge of loop 1 followed the input on the drawn core. In phase 2 the shorted bottom plates of Cs move by -x/2 and +x/2, while each DAC plate sits on the summing node that the decision picks, so only a coupling that a bottom plate has alike to both decisions' plates cancels. Magic's extraction held 2.24 fF from bottoma to dac2n and 2.93 fF from bottomb to dac1n, against 0.15 fF to 0.74 fF for the other six pairs, a difference of 5.19 fF between the two bottom plates (`scripts/dac_couplings.py`). bottomb's track under the array lay two tracks from dac1n's, and bottoma's trunk in the array gap faced dac2n's across it. The model bench fits an input-times-decision term of +499 ppm at tt and +575 ppm at ff on that drawing, and the model gives THD -72.1 dB and -70.9 dB (single `signoff sim` runs of the model bench, extracted integrator1). The bottom plates now take the middle of the tracks between the a and b groups under the array, their former tracks stay empty, and a grounded met3 trunk closes each array gap side whose bottom plates face DAC plate trunks. The difference is 0.04 fF, and a unit test holds it under 0.5 fF on the extraction.
 - Beside their own top plates the bottom plates add about 10 fF to each Cs, which raised loop 1's input gain by 0.4 % and moved dac_ratio_loop1 to -0.36 % (tt), -0.59 % (ss), +0.07 % (ff) and -0.62 % (ss_cold). The DAC unit was redrawn at W=L=17.29 um, which gives -0.12 %, -0.32 %, +0.36 % and -0.34 % (dac_ratio bench on the extracted integrator1).
-- The first fits of the term took four, then eight cycles whose products of input and decision lined up with other parts of the extraction's steps: the chopper state, whose alternating offset the idle cycles right after reset mis-measure, and the product of chopper state and decision, a charge of 30 uV to 54 uV a cycle on the extraction (a fit over every cycle after the idle ones) that the schematic does not show. They gave -193 ppm to +175 ppm on the mended drawing and moved with the mismatch sample. The cross cycles now run the four combinations twice, in two orders two idle cycles apart, so that their products of input and decision are orthogonal to the input, the decision, the output and its square, the chopper state and its products with the decision, the input and the output (a unit test checks the planned levels). The mended drawing then gives +29 ppm (ss) to +72 ppm (ff, a mismatch sample), and the first drawing +499 ppm (tt) and +575 ppm (ff), with sndr_precise 71.6 dB and 70.6 dB and sndr_fast 70.9 dB and 70.4 dB (single `signoff sim` runs of the model bench). The product of chopper state and decision is left out of the model and listed as `chop_decision`.
+- The first fits of the term took four, then eight cycles whose products of input and decision lined up with other parts of the extraction's steps: the chopper state, whose alternating offset the idle cycles right after reset mis-measure, and the product of chopper state and decision, a charge of 19 uV to 54 uV a cycle on the extraction (a fit over every cycle after the idle ones) against 1 uV on the schematic. They gave -193 ppm to +175 ppm on the mended drawing and moved with the mismatch sample. The cross cycles now run the four combinations twice, in two orders two idle cycles apart, so that their products of input and decision are orthogonal to the input, the decision, the output and its square, the chopper state and its products with the decision, the input and the output (a unit test checks the planned levels). The mended drawing then gives +29 ppm (ss) to +72 ppm (ff, a mismatch sample), and the first drawing +499 ppm (tt) and +575 ppm (ff), with sndr_precise 71.6 dB and 70.6 dB and sndr_fast 70.9 dB and 70.4 dB (single `signoff sim` runs of the model bench). The product of chopper state and decision is left out of the model and listed as `chop_decision`.
 - MIM units placed inside a transistor row had their pins above the first channel track, which left met1 slivers that failed DRC. The units were moved 3 um lower.
 - The bootstrapped switch grounded its boost capacitor while the gate was still high at each p1d fall, so about 26 fC flowed from u1 through the sampling device (u1p dipped 125 mV and u1n 139 mV at ss_cold, scratch settling run). An inverter from clk now drives the ground device a gate delay later, which cuts the dip to 7 mV. The shield device then saw 2.11 V at ss_cold (bootswitch_check), above the 1.98 V rating, where it saw 2.00 V before. The delayed ground lets the discharge start while the gate and top plate are still boosted (2.81 V and 2.84 V 0.1 ns after p1d's half point at ss_cold), and the pull-down's middle node was already at 0.70 V. Fixed by a cascode device gated by the top plate above the shield, which shares the drop (the stack sees at most 1.48 V), with the shield and cascode at 1 um, the discharge at 1.5 um, the ground device at 2 um and Xtop at W=0.5 L=0.4. A low-threshold shield alone gave 2.0 V to 2.09 V, and cascode and shield at 2 um cost gate drive and turn-off time, so both were rejected. bootswitch_check now prints the widest voltage across any two terminals of any switch device (device_max_v): 1.963 V at tt, 1.888 V at ss, 1.830 V at ss_cold and 2.119 V at ff, schematic, single runs. At ff the excess comes from sub-nanosecond edge kicks beyond the rails at the 1.98 V supply (late undershoots to -0.14 V when the bottom plate falls, and the clock generator's own p1db reaches 1.993 V), so it stays open.
 - The check over every device also found the hold instance's main device at 2.22 V gate to output at turn-on (tt), from the 0.9 V step of the shared bottom plates through 100 ohm into 2.5 pF. The weaker Xtop (W=0.5 L=0.4) brings it to 1.96 V at tt, 1.83 V at ss_cold and 2.02 V at ff (open with the edge kicks above). The gate now reaches input + 1 V 1.78 ns after p1d rises at ss_cold (0.46 ns before), and settling moved from 119.9 ns to 120.1 ns there.
