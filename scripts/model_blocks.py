@@ -123,8 +123,10 @@ def schedule(mode):
             level = -gain * FULL_SCALE
 
         # dive to the bottom of the walk, walk up with the DAC against an input near full scale, then back down
-        # A fast-mode dive in one cycle slews and leaves 1e-4 of its step in the first reading, so it takes two.
-        for remaining in range(2 if mode == "fast" else 1, 0, -1):
+        # The dive takes two cycles. In fast mode one slews and leaves 1e-4 of its step in the first reading, and
+        # loop 2's one, at the full-scale input, ends 30 mV short of the bottom, which its offset's drift over
+        # the cycles before can take to the walk's least cover.
+        for remaining in range(2, 0, -1):
             cycles.append((max(-FULL_SCALE, FULL_SCALE - (TOP + level) / (gain * remaining)), 1))
             level += gain * (cycles[-1][0] - FULL_SCALE)
         cycles += [(WALK_STEP / gain - FULL_SCALE, -1)] * WALK_COUNT
@@ -133,7 +135,7 @@ def schedule(mode):
             cycles += CROSS
         per_loop.append(cycles)
     if mode == "precise":
-        marks = {"input_pos": start, "dac_pos": start + 1, "dac_neg": start + 2, "input_neg": start + 3, "walk": start + 4,
+        marks = {"input_pos": start, "dac_pos": start + 1, "dac_neg": start + 2, "input_neg": start + 3, "walk": start + 5,
                  "idle": 0, "idle_end": idle}
     else:
         marks = {"dac_pos": start, "walk": start + 2}

@@ -182,8 +182,7 @@ def test_double_gain_fails():
 def test_swapped_dac_sign_fails():
     print("a DAC that adds instead of subtracting must fail")
     u, e, marks, signs = walk(0.5, -0.5, -0.5, 0.0)
-    # the walk runs away before the gains are read
-    with pytest.raises(BlockError, match="walk covers"):
+    with pytest.raises(BlockError, match="walk covers|dac_gain"):
         read_back(u, e, marks, signs, 0.5)
     steps = model_blocks.charge_steps(u, e, 1.1, 2.15)
     with pytest.raises(BlockError, match="dac_gain"):

@@ -132,6 +132,8 @@ These entries come from single `signoff sim` runs of the model bench on the extr
 
   A Cd2 sized for its plate strays would meet the THD row, and the dynamic range, taken from a zero-input record, is set by the leak of loop 1's finite OTA gain (about 68 dB) together with loop 2's DAC gain error, so it needs both.
 
+- The first clean-clone CI run with the cross cycles refused the model bench's second mismatch sample at ss and ss_cold: loop 2's walk began at -0.679 V against the -0.68 V it must cover. Its one-cycle dive, at the full-scale input, ends 30 mV short of the walk's bottom, and that sample's offset drifts loop 2 up by about 10 mV over the cycles before it, with the comparators now loading the outputs. Both loops now dive in two cycles, as fast mode already did, and the walk begins at the bottom whatever the drift. The three samples at ss and ss_cold then give sndr_precise 79.8 dB to 80.8 dB (single `signoff sim` run of the model bench).
+- The first clean-clone CI run with the cross cycles refused the model bench's second mismatch sample at ss and ss_cold: loop 2's walk began at -0.679 V against the -0.68 V it must cover. Its one-cycle dive, at the full-scale input, ends 30 mV short of the walk's bottom, and that sample's offset drifts loop 2 up by about 40 mV over the cycles before it. Both loops now dive in two cycles, as fast mode already did, and the walk begins at the bottom whatever the drift. The three samples at ss and ss_cold then give sndr_precise 79.8 dB to 80.8 dB (single `signoff sim` run of the model bench).
 - At ff (-20 C) the model bench refused every run: the lone kit switch of the noise deck gave 0.79 kT/C against the 0.8 to 1.2 that the reference check accepts. Its pole lies near 0.4 GHz there, and the 10 GHz sweep left about 2.5 % of the power out. The sampled powers now add the roll-off above the sweep's end, taken from the slope of its last decade, which gives 0.806 to 0.809 at ff in the clean-clone CI run of commit 038dc63, a thin margin; a spectrum that has not begun to fall is refused.
 
 ## Planted faults
