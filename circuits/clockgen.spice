@@ -145,9 +145,8 @@ Xdrivechopb chopnext chopb vdd vss clockgen_chop_driver
 
 * comparator 1 strobe, rising with p1 and falling a long delay into phase 2
 * A StrongARM gives back its input pair's channel charge, about 40 fF times u1, when it resets.
-* On p1's fall that kick was still on the summing nodes at the chop edge, whose swap of the
-* pair's gates carried it into Ci: loop 1 gained 0.2 % a cycle. Reset in phase 2 leaves the kick
-* to settle with the charge transfer.
+* Comparator 1 resets after the chop edge, because a kick still on the summing nodes when the
+* chopper swaps OTA1's gates is carried into Ci as a charge in proportion to u1.
 Xstrobeinv late2 strobe_b vdd vss clockgen_inv
 Xdrivestrobe strobe_b strobe vdd vss clockgen_chop_driver
 

@@ -259,8 +259,8 @@ wrong.
      - The fifth crossing ``fast_hot_high_rc`` in ``make crossings``: 116.64 ns, so the row
        is met, but the slack is -0.27 ns (settling bench of the crossing configuration on the
        extracted integrator1). ``settling`` and ``settling_slack`` at every corner.
-     - Row fixed. The slack at the fifth crossing is still open after three recorded
-       attempts, listed as ``settling_crossing``
+     - Row fixed. The slack at the fifth crossing was +0.10 ns in a single run on
+       commit 796d155, with comparator 1 as the settling bench's load
    * - D2
      - The settling row compared against half a period, but charge transfer ends when p2
        opens, which is 115 ns to 119 ns wide.
@@ -382,8 +382,8 @@ Its cases E1 to E7 were taken on together with the chopped first integrator.
        that slows or exceeds a quarter of the tolerance. The source chopper was widened
        for the fast-mode gain at slow transistors with low resistors.
      - ``settling`` and ``settling_slack`` at every corner; the crossing settling run
-     - Still open at the fifth crossing (117.10 ns, slack -0.78 ns), listed as
-       ``settling_crossing``
+     - Met at the fifth crossing in a single run on commit 796d155 (116.17 ns, slack
+       +0.10 ns)
    * - E4
      - The datasheet told the firmware to discard three words after an event, but a
        disturbance of 2 or more cycles touches up to four.

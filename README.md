@@ -18,21 +18,21 @@ jescascadeadc is a second-order MASH 1-1 switched-capacitor delta-sigma modulato
 
 ## Results
 
-The table below was printed by `scripts/results_table.py` from the `values.csv` files of the two `signoff run`s inside one `.ci/run` on a clean clone of commit 038dc63 (2026-12-25), with an empty HOME. integrator1 ended in SIGNOFF PASS, and jescascadeadc in SIGNOFF OPEN, because its one missed row stands in `signoff/pending`. The netlist column gives each figure's source. "extracted integrator1" means that the bench simulates Magic's extraction of the drawn, chopped first integrator (parallel fingers merged, `make extracted`) with every other block from its schematic. The model rows come from the real-number model, whose parameters the model bench measures in block runs on that same netlist at each corner and mismatch sample, and the agreement row compares the model with the transistor run. The loop deck holds the schematic OTAs. `modulator_dc` and `modulator_fast_dc` are the distance of the first complete word from the input, `agreement` is the distance of the model's word from the transistors' word, and rows with samples list each of their three mismatch samples.
+The table below was printed by `scripts/results_table.py` from the `values.csv` files of the two `signoff run`s inside one `.ci/run` on a clean clone of commit 796d155 (2026-12-25), with an empty HOME. integrator1 ended in SIGNOFF PASS, and jescascadeadc in SIGNOFF OPEN, because its one missed row stands in `signoff/pending`. The netlist column gives each figure's source. "extracted integrator1" means that the bench simulates Magic's extraction of the drawn, chopped first integrator (parallel fingers merged, `make extracted`) with every other block from its schematic. The model rows come from the real-number model, whose parameters the model bench measures in block runs on that same netlist at each corner and mismatch sample, and the agreement row compares the model with the transistor run. The loop deck holds the schematic OTAs. `modulator_dc` and `modulator_fast_dc` are the distance of the first complete word from the input, `agreement` is the distance of the model's word from the transistors' word, and rows with samples list each of their three mismatch samples.
 
 | Row | Limit | tt | ss | ff | ss_cold | Unit | Netlist |
 |---|---|---|---|---|---|---|---|
-| modulator_dc | at most 1.0 | 0.05858 | 0.14 | 0.05014 | 0.1552 | % of full scale | extracted integrator1 |
-| agreement | at most 0.3 | 0.02441 | 0.02193 | 0.06323 | 0.01373 | % of full scale | model against extracted integrator1 |
-| modulator_fast_dc | at most 1.0 | 0.1162 |  |  |  | % of full scale | extracted integrator1 |
+| modulator_dc | at most 1.0 | 0.02067 | 0.07422 | 0.1328 | 0.07717 | % of full scale | extracted integrator1 |
+| agreement | at most 0.3 | 0.06781 | 0.0474 | 0.04883 | 0.06695 | % of full scale | model against extracted integrator1 |
+| modulator_fast_dc | at most 1.0 | 0.1262 |  |  |  | % of full scale | extracted integrator1 |
 | power_fast | at most 2.4 | 1.481 |  |  |  | mW | extracted integrator1 |
-| sndr_precise | at least 76 | 80.48 / 80.44 / 80.63 | 79.87 / 80.46 / 80.36 | 81.12 / 80.91 / 81.55 | 81.12 / 80.85 / 81.03 | dB | model, block runs on extracted integrator1 |
-| sndr_fast | at least 72 | 79.53 | 78.03 | 79.78 | 79.74 | dB | model, block runs on extracted integrator1 |
-| dynamic_range | at least 84 | 76.58 | 75.51 | 76.94 | 76.44 | dB | model, block runs on extracted integrator1 |
-| thd | at most -90 | -101.2 | -100.5 | -97.59 | -97.94 | dB | model, block runs on extracted integrator1 |
-| ota_gain_precise | at least 60 | 67.83 | 63.39 | 68.7 | 67.15 | dB | extracted integrator1 |
-| ota_gain_fast | at least 54 | 64.57 | 57.55 | 65.56 | 64.36 | dB | extracted integrator1 |
-| settling | at most 122.07 | 70.36 | 90.47 | 56.74 | 86.19 | ns | extracted integrator1 |
+| sndr_precise | at least 76 | 80.71 / 80.53 / 80.95 | 79.82 / 79.93 / 80.64 | 80.44 / 80.64 / 81.08 | 80.57 / 80.52 / 80.77 | dB | model, block runs on extracted integrator1 |
+| sndr_fast | at least 72 | 78.39 | 77.63 | 79.01 | 79.05 | dB | model, block runs on extracted integrator1 |
+| dynamic_range | at least 84 | 78.06 | 75.85 | 79.73 | 75.85 | dB | model, block runs on extracted integrator1 |
+| thd | at most -90 | -92.56 | -96.56 | -89.72 | -95.11 | dB | model, block runs on extracted integrator1 |
+| ota_gain_precise | at least 60 | 67.84 | 63.38 | 68.71 | 67.34 | dB | extracted integrator1 |
+| ota_gain_fast | at least 54 | 64.57 | 57.45 | 65.57 | 64.66 | dB | extracted integrator1 |
+| settling | at most 122.07 | 70.07 | 89.94 | 56.66 | 86.17 | ns | extracted integrator1 |
 | phase_margin_precise | at least 60 | 74.83 | 75.08 | 74.3 | 75.64 | deg | schematic |
 | phase_margin_fast | at least 60 | 74.32 | 74.19 | 74.15 | 73.43 | deg | schematic |
 | bias_startup | at most 20 | 10.07 | 9.438 | 10.09 | 10.33 | us | schematic |
@@ -44,32 +44,37 @@ The table below was printed by `scripts/results_table.py` from the `values.csv` 
 | flow_hold | at least 0 | 0.1208 |  |  |  | ns | routed netlist |
 | flow_route | at most 0 | 0 |  |  |  |  | routed netlist |
 | decimator_events | at most 0 | 0 |  |  |  |  | RTL |
-| summing_cm | at most 50 | 29.89 | 23.93 | 36.88 | 24.59 | mV | extracted integrator1 |
-| clock_gap | at least 2 | 3.819 | 5.672 | 2.569 | 5.405 | ns | schematic |
+| summing_cm | at most 50 | 29.77 | 23.87 | 36.83 | 24.52 | mV | extracted integrator1 |
+| clock_gap | at least 2 | 3.533 | 5.25 | 2.4 | 5.063 | ns | schematic |
 | chop_edges | at most 0 | 0 | 0 | 0 | 0 |  | schematic |
-| chop_after_p1 | at least 0.5 | 1.608 | 2.349 | 1.141 | 2.413 | ns | schematic |
+| chop_after_p1 | at least 0.5 | 1.608 | 2.349 | 1.142 | 2.413 | ns | schematic |
 | chop_before_p2 | at least 0.5 | 3.901 | 5.765 | 2.644 | 5.586 | ns | schematic |
-| settling_slack | at least 0 | 46.71 | 24.31 | 61.82 | 28.68 | ns | extracted integrator1 |
-| integrator_offset | -0.5 to 0.5 | 0.02358 / 0.02359 / 0.02787 |  |  |  | % of full scale | extracted integrator1 |
-| integrator_offset_corners | -0.5 to 0.5 |  | 0.04513 | 0.02921 | 0.05757 | % of full scale | extracted integrator1 |
-| dac_ratio_loop1 | -0.5 to 0.5 | 0.02637 | -0.2719 | 0.4784 | -0.2953 | % | block runs on extracted integrator1 |
-| dac_ratio_loop2 | -0.5 to 0.5 | -0.01668 | -0.243 | 0.2941 | -0.3131 | % | block runs on extracted integrator1 |
+| strobe_after_chop | at least 2 | 7.34 | 10.97 | 4.983 | 10.59 | ns | schematic |
+| settling_slack | at least 0 | 47 | 24.86 | 61.9 | 28.71 | ns | extracted integrator1 |
+| cycle_gain_loop1 | -1000 to 1000 | -311.2 / -284.7 / -296.8 | -446.6 / -391.7 / -412.8 | -246.5 / -211.6 / -224.3 | -413.3 / -391.4 / -397.8 | ppm | model, block runs on extracted integrator1 |
+| cycle_gain_loop1_fast | -2000 to 2000 | -645 | -771.5 | -595.2 | -633.1 | ppm | model, block runs on extracted integrator1 |
+| input_decision_loop1 | -100 to 100 | 53.59 / 57.57 / 48.33 | 32.13 / 43.68 / 33 | 74.66 / 78.94 / 63.91 | 42.71 / 45.84 / 34.31 | ppm | model, block runs on extracted integrator1 |
+| input_decision_loop2 | -500 to 500 | 1.829 / 7.56 / -6.047 | 1.516 / 6.963 / -4.124 | 3.092 / 7.898 / -10.03 | 0.6736 / 6.763 / -3.769 | ppm | model, block runs on extracted integrator1 |
+| integrator_offset | -0.5 to 0.5 | 0.03642 / 0.02649 / 0.0317 |  |  |  | % of full scale | extracted integrator1 |
+| integrator_offset_corners | -0.5 to 0.5 |  | 0.03642 | 0.01635 | 0.04621 | % of full scale | extracted integrator1 |
+| dac_ratio_loop1 | -0.5 to 0.5 | -0.1151 | -0.3164 | 0.3551 | -0.3388 | % | block runs on extracted integrator1 |
+| dac_ratio_loop2 | -0.5 to 0.5 | -0.01805 | -0.2435 | 0.2893 | -0.3134 | % | block runs on extracted integrator1 |
 | bootswitch_stress | at most 1.98 | 1.963 | 1.888 | 2.121 | 1.832 | V | schematic |
 | mode_change_recovery | at most 20 |  | 7 |  | 6 | cycles | extracted integrator1 |
 | overload_recovery | at most 10 |  | 5 |  | 7 | cycles | extracted integrator1 |
-| integrator1 settling | at most 122.07 | 70.36 | not run | not run | not run | ns | extracted integrator1 |
+| integrator1 settling | at most 122.07 | 70.07 | not run | not run | not run | ns | extracted integrator1 |
 
-One row is missed and listed in `signoff/pending`: `bootswitch_stress` at ff (2.121 V against 1.98 V). The circuit fails sndr_precise and sndr_fast, although the model's figures in the table meet them. The model of this run leaves out two terms of the circuit: loop 1's per-cycle gain above one, which each chop edge of OTA1 gives, and the input-times-decision charge of the drawn core's bottom-plate couplings to the DAC plates. Every other binding and own row is met. The stretch row dynamic_range gates nothing and is missed (75.5 dB to 76.9 dB against 84 dB), and the THD figures in the table leave out the same two terms. dac_ratio_loop1 at ff is +0.478 % against +-0.5 %, the row with least margin. The chop divider's edges match p1's falls at every corner (`chop_edges`), and no block run of the model bench skipped a chopper toggle. The decimator's event case is judged by its own row, `decimator_events`. The planted faults `bias_no_startup` (caught by bias_startup), `vbnc_short_shift` (by sndr_fast), `cancel_c2_late` (by decimator_bench) and `quad_gates_swapped` (by lvs of the drawn core) are each caught. integrator1's own settling run is kept at tt ("not run" at the other corners), because the modulator's configuration runs the same deck on the same extraction at all four corners (the settling row above).
+One row is missed and listed in `signoff/pending`: `bootswitch_stress` at ff (2.121 V against 1.98 V). Every other binding and own row is met. The model that gives sndr_precise (79.8 dB to 81.1 dB on the twelve mismatch samples) and sndr_fast (77.6 dB to 79.1 dB) carries loop 1's per-cycle gain on its own output (`cycle_gain_loop1`) and the charge that follows input times decision (`input_decision_loop1`), both fitted on the block runs. The stretch rows gate nothing. dynamic_range is missed (75.8 dB to 79.7 dB against 84 dB), and THD is met at tt, ss and ss_cold (-92.6 dB to -96.6 dB) and missed at ff (-89.7 dB). The rows with least margin are clock_gap at ff (2.40 ns against 2 ns, set by comparator 1's strobe) and input_decision_loop1 at ff (+78.9 ppm against +-100 ppm). The chop divider's edges match p1's falls at every corner (`chop_edges`). In the model bench's block runs the precise integrator deck at tt skipped one chopper toggle, and the fits took that cycle's chopper state as it was read. The decimator's event case is judged by its own row, `decimator_events`. The planted faults `bias_no_startup` (caught by bias_startup), `vbnc_short_shift` (by sndr_fast), `cancel_c2_late` (by decimator_bench) and `quad_gates_swapped` (by lvs of the drawn core) are each caught. integrator1's own settling run is kept at tt ("not run" at the other corners), because the modulator's configuration runs the same deck on the same extraction at all four corners (the settling row above).
 
-The integrator offset with OTA1 chopped is +0.024 % to +0.028 % of full scale on the three seeds at tt and +0.029 % to +0.058 % without mismatch at the other corners (same CI run, extracted core). An earlier 16-seed offset run at tt on the extracted core of commit 742bba9 (`signoff sim signoff/jescascadeadc.toml offset --corner tt --samples 16`) finished 12 of its 16 seeds before its 40-minute limit stopped it under load. Those 12 seeds give a mean of +0.042 % and a sigma of 0.012 % of full scale (+0.019 % to +0.065 %), against 0.421 % before chopping and the 0.10 % goal. Three seeds at each of the four corners on the schematic gave -0.016 % to +0.028 %, with no corner trend, so `integrator_offset` judges three seeds at tt and `integrator_offset_corners` the other corners without mismatch.
+The integrator offset with OTA1 chopped is +0.026 % to +0.036 % of full scale on the three seeds at tt and +0.016 % to +0.046 % without mismatch at the other corners (same CI run, extracted core). An earlier 16-seed offset run at tt on the extracted core of commit 742bba9 (`signoff sim signoff/jescascadeadc.toml offset --corner tt --samples 16`) finished 12 of its 16 seeds before its 40-minute limit stopped it under load. Those 12 seeds give a mean of +0.042 % and a sigma of 0.012 % of full scale (+0.019 % to +0.065 %), against 0.421 % before chopping and the 0.10 % goal. Three seeds at each of the four corners on the schematic gave -0.016 % to +0.028 %, with no corner trend, so `integrator_offset` judges three seeds at tt and `integrator_offset_corners` the other corners without mismatch.
 
 ### Crossing corners
 
-`make crossings` runs the block benches at five corners that the specification's corners leave out (slow and cold, fast and hot, both at 1.62 V, slow or fast transistors against low or high resistors and capacitors, and fast transistors with high resistors and capacitors, hot, at 1.62 V). `doc/crossings.md` was written from the sweep on the netlists of commit 2ec52da, one layout change before this revision. There every row is met except settling at the fifth crossing (125.4 ns, slack -9.0 ns) and the switch stress at fast_high_rc (2.103 V). The layout of this revision shortened OTA1's straps, and single settling runs of the crossing configuration on it give 116.64 ns with a slack of -0.27 ns at the fifth crossing and 106.52 ns at fast and hot, so the row is met there and the slack stays open (`settling_crossing`). The fast-mode gain at ss transistors with low resistors and capacitors is 55.35 dB against 54 dB (single run, this revision).
+`make crossings` runs the block benches at five corners that the specification's corners leave out (slow and cold, fast and hot, both at 1.62 V, slow or fast transistors against low or high resistors and capacitors, and fast transistors with high resistors and capacitors, hot, at 1.62 V). `doc/crossings.md` was written from the sweep on the netlists of commit 2ec52da, several layout changes before this revision. There every row is met except settling at the fifth crossing (125.4 ns, slack -9.0 ns) and the switch stress at fast_high_rc (2.103 V). Single runs of the crossing configuration on commit 796d155, whose settling bench loads u1 with comparator 1 on its strobe, give 116.17 ns of settling with a slack of +0.10 ns at the fifth crossing, so both rows are met there with little to spare, and a fast-mode gain of 54.68 dB (precise 63.07 dB) at slow transistors with low resistors and capacitors against 54 dB. The other benches have not been run at the crossings on this revision.
 
 ### Drawn core
 
-integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `signoff/integrator1.toml` (`make core`, also run by `make test`): zero DRC errors in KLayout and Magic, an LVS match, a capacitance-only extraction, the settling row above, and the planted fault `tests/faults/quad_gates_swapped.patch` (the input quad's cross-connection swapped), which lvs catches. Its area is 90,292 um^2 (252.8 um x 357.2 um). The choppers of OTA1 are drawn on the axes of the groups they serve: the folding-node chopper in the middle of the NMOS row, the source chopper in the middle of the PMOS row, and the input chopper in the switch row over the quad's axis. Each chopper's right pair is the mirror image of its left pair, and the script prints each pair's offset from its mirror image (zero), which `tests/test_layout.py` holds under 1 um. OTA1's matched groups (sinks, steered sinks, NMOS and PMOS cascodes and PMOS sources) are split into halves placed mirror-image about a common centroid, and the input pair is a cross-coupled quad. The layout script prints each group's centroid offset (0.55 um for the quad, zero for the others), and `tests/test_layout.py` fails above 1 um. The shorted bottom plates of Cs move with the input in phase 2 while each DAC plate sits on the summing node that the decision picks, so each bottom plate must couple alike to both decisions' DAC plates. Under the array the bottom plates run between the a and b groups, far from the DAC tracks, and a grounded met3 trunk closes each array gap side whose bottom plates face DAC plate trunks. `scripts/dac_couplings.py` reads the difference between the two bottom plates from Magic's extraction, and `tests/test_dac_couplings.py` holds it under 0.5 fF. The picture `doc/integrator1_layout.png` is made from the GDS by `layout/plot.py`.
+integrator1 is drawn by `layout/integrator1.py` (`make gds`) and signed off by `signoff/integrator1.toml` (`make core`, also run by `make test`): zero DRC errors in KLayout and Magic, an LVS match, a capacitance-only extraction, the settling row above, and the planted fault `tests/faults/quad_gates_swapped.patch` (the input quad's cross-connection swapped), which lvs catches. Its area is 90,494 um^2 (252.8 um x 358.0 um), from the CI run of commit 796d155. The choppers of OTA1 are drawn on the axes of the groups they serve: the folding-node chopper in the middle of the NMOS row, the source chopper in the middle of the PMOS row, and the input chopper in the switch row over the quad's axis. Each chopper's right pair is the mirror image of its left pair, and the script prints each pair's offset from its mirror image (zero), which `tests/test_layout.py` holds under 1 um. OTA1's matched groups (sinks, steered sinks, NMOS and PMOS cascodes and PMOS sources) are split into halves placed mirror-image about a common centroid, and the input pair is a cross-coupled quad. The layout script prints each group's centroid offset (0.55 um for the quad, zero for the others), and `tests/test_layout.py` fails above 1 um. The shorted bottom plates of Cs move with the input in phase 2 while each DAC plate sits on the summing node that the decision picks, so each bottom plate must couple alike to both decisions' DAC plates. Under the array the bottom plates run between the a and b groups, far from the DAC tracks, and a grounded met3 trunk closes each array gap side whose bottom plates face DAC plate trunks. `scripts/dac_couplings.py` reads the difference between the two bottom plates from Magic's extraction, and `tests/test_dac_couplings.py` holds it under 0.5 fF. The picture `doc/integrator1_layout.png` is made from the GDS by `layout/plot.py`.
 
 ### Decimator
 
@@ -96,29 +101,29 @@ You need the tools of this machine: ngspice 45, Icarus Verilog, Verilator, Yosys
 
 ## Run time
 
-The clean-clone `.ci/run` of commit 038dc63 took 1 h 21 min 33 s of wall time and 511.7 CPU-minutes (30542 s user and 161 s system, `/usr/bin/time`) on this machine (CPU model AMD EPYC, 8 cores), with no other work running. The table gives each bench's runs in that CI run (`scripts/run_times.py`). Command benches print their CPU. For deck benches the figure is the wall time of the one-thread ngspice run from its folder, which bounds its CPU, and the flow runs on 2 cores, so its CPU is up to twice its wall time. Each bench's `minutes` is at least four times its longest run; the minutes were raised to that after this run, in the next commit.
+The clean-clone `.ci/run` of commit 796d155 took 1 h 16 min 54 s of wall time and 486.7 CPU-minutes (29048 s user and 155 s system, `/usr/bin/time`) on this machine (CPU model AMD EPYC, 8 cores), with no other work running. The table gives each bench's runs in that CI run (`scripts/run_times.py`). Command benches print their CPU. For deck benches the figure is the wall time of the one-thread ngspice run from its folder, which bounds its CPU, and the flow runs on 2 cores, so its CPU is up to twice its wall time. Each bench's `minutes` is at least four times its longest run.
 
 | Bench | Runs | CPU seconds a run | Taken from | Minutes allowed | Longest run in minutes allowed |
 |---|---|---|---|---|---|
-| bootswitch_check | 4 | 41 to 61 | wall time of the run | 5 | 20 % |
-| clockgen_timing | 4 | 44 to 60 | wall time of the run | 5 | 20 % |
-| dac_ratio | 4 | 110 to 151 | printed CPU | 11 | 23 % |
-| decimator | 1 | 11 to 11 | wall time of the run | 5 | 4 % |
-| flow | 1 | 454 to 454 | wall time of the run | 31 | 24 % |
-| gain | 4 | 518 to 756 | wall time of the run | 51 | 25 % |
-| loop | 4 | 259 to 313 | wall time of the run | 21 | 25 % |
-| model | 16 | 159 to 295 | printed CPU | 20 | 25 % |
-| modulator_fast | 1 | 3397 to 3397 | wall time of the run | 230 | 25 % |
-| modulator_precise | 4 | 3175 to 4132 | printed CPU | 280 | 25 % |
-| offset | 6 | 273 to 385 | wall time of the run | 26 | 25 % |
-| recovery | 2 | 540 to 605 | wall time of the run | 41 | 25 % |
+| bootswitch_check | 4 | 37 to 41 | wall time of the run | 5 | 14 % |
+| clockgen_timing | 4 | 32 to 43 | wall time of the run | 5 | 14 % |
+| dac_ratio | 4 | 186 to 267 | printed CPU | 22 | 20 % |
+| decimator | 1 | 7 to 7 | wall time of the run | 5 | 2 % |
+| flow | 1 | 278 to 278 | wall time of the run | 31 | 15 % |
+| gain | 4 | 304 to 447 | wall time of the run | 51 | 15 % |
+| loop | 4 | 179 to 268 | wall time of the run | 25 | 18 % |
+| model | 16 | 292 to 631 | printed CPU | 42 | 25 % |
+| modulator_fast | 1 | 2824 to 2824 | wall time of the run | 230 | 20 % |
+| modulator_precise | 4 | 2827 to 3742 | printed CPU | 280 | 22 % |
+| offset | 6 | 178 to 295 | wall time of the run | 26 | 19 % |
+| recovery | 2 | 418 to 470 | wall time of the run | 41 | 19 % |
 | reset | 1 | under 1 | wall time of the run | 5 | 0 % |
-| settling | 4 | 162 to 240 | wall time of the run | 16 | 25 % |
-| startup | 4 | 3 to 5 | wall time of the run | 5 | 2 % |
+| settling | 4 | 85 to 145 | wall time of the run | 16 | 15 % |
+| startup | 4 | 2 to 2 | wall time of the run | 5 | 1 % |
 
-integrator1's own settling run took 114 s (minutes allowed 10).
+integrator1's own settling run took 66 s (minutes allowed 10).
 
-On 2 cores of this speed the whole run would need about 256 minutes of wall time (half its CPU), over CI's 120 minutes, so `run_time` stays open in `signoff/pending`. The CPU of one deck is not steady on this machine: a clockgen_timing run took 39 s and 71 s a few minutes apart. bootswitch_check took 41 s to 61 s here against 19 s to 22 s in the CI run of commit ae41372, but its clock generator has since gained the chop divider and its drivers, so that comparison does not separate the machine from the circuit. The four precise runs (3175 to 4132 CPU-s each) and the fast run (3397 s) are half the total. trtol=20 was tried on the precise deck to cut them and rejected, because it moved the first word at ss by 0.07 % of full scale (failure notes, section Run time).
+On 2 cores of this speed the whole run would need about 244 minutes of wall time (half its CPU), over CI's 120 minutes, so `run_time` stays open in `signoff/pending`. The four precise runs (2827 to 3742 CPU-s each) and the fast run (2824 s) are 52 % of the total. The model's precise integrator deck runs 35 cycles, with the comparators as loads, walks up and down and the cross cycles, and each of the 16 model runs took 292 to 631 CPU-s. trtol=20 was tried on the precise deck to cut the long runs and rejected, because it moved the first word at ss by 0.07 % of full scale (failure notes, section Run time).
 
 ## How it works
 
